@@ -1,0 +1,100 @@
+*-------------------------------------------------------------------------------
+* pumod_clkgen.spice  two-phase non-overlapping clock generator
+*-------------------------------------------------------------------------------
+.subckt pumod_clkgen VDDA VSS PD CLK Y YB P1 P1B P1D P1DB P2 P2B D2P D2PB D2N D2NB
+
+* sleep header
+* Every cell whose output is low in power-down sits on vddg, which collapses
+* in sleep. The output stages hold their levels from VDDA and VSS.
+XMH   vddg   PD     VDDA   VDDA   sg13_lv_pmos w=40u l=0.5u ng=1 ad=11.6p as=11.6p pd=80.58u ps=80.58u $ long L: 10x less leakage
+XCH   vddg   VSS    cap_cmim w=25.8u l=25.8u                  $ 1 pF, vddg droop < 90 mV on edges
+XPDB  pdb    PD                   vddg VSS sg13g2_inv_1
+
+* clock input
+XIN1  clkb   CLK                  vddg VSS sg13g2_inv_1         $ one load on the CLK line
+XIN2  clki   clkb                 vddg VSS sg13g2_inv_1
+
+* phase 1, after D2P and D2N fall
+XF1A  dany   D2P    D2N           vddg VSS sg13g2_or2_1
+XF1B  dfb1   dany                 vddg VSS sg13g2_dlygate4sd3_1 $ gap >= 1.1 ns at ff
+XF1C  dfb2   dfb1                 vddg VSS sg13g2_dlygate4sd3_1
+XF1D  dfb    dfb2                 vddg VSS sg13g2_dlygate4sd1_1
+XNR1  ph1    clkb   dfb           vddg VSS sg13g2_nor2_1
+XD1A  ph1x   ph1                  vddg VSS sg13g2_dlygate4sd3_1 $ P1D 1.2 ns late at ff
+XD1B  ph1y   ph1x                 vddg VSS sg13g2_dlygate4sd3_1
+XD1C  ph1z   ph1y                 vddg VSS sg13g2_dlygate4sd3_1
+XD1D  ph1d   ph1z                 vddg VSS sg13g2_dlygate4sd1_1
+
+* phase 2, after P1D falls
+XF2A  pfb1   P1D                  vddg VSS sg13g2_dlygate4sd3_1 $ gap >= 1.1 ns at ff
+XF2B  pfb2   pfb1                 vddg VSS sg13g2_dlygate4sd3_1
+XF2C  pfb    pfb2                 vddg VSS sg13g2_dlygate4sd1_1
+XNR2  ph2    clki   pfb           vddg VSS sg13g2_nor2_1
+XD2A  ph2x   ph2                  vddg VSS sg13g2_dlygate4sd3_1 $ P2D 1.1 ns late at ff
+XD2B  ph2y   ph2x                 vddg VSS sg13g2_dlygate4sd3_1
+XD2C  ph2z   ph2y                 vddg VSS sg13g2_dlygate4sd3_1
+XD2D  ph2d   ph2z                 vddg VSS sg13g2_dlygate4sd2_1 $ longer: and gate follows
+
+* DAC phase gating
+XAG1  dp     ph2d   Y             vddg VSS sg13g2_and2_1
+XAG2  dn     ph2d   YB            vddg VSS sg13g2_and2_1
+
+* output stages
+* A complement is one stage ahead of its true output, so the true output
+* carries the last turn-off edge that the other phase waits for.
+XP1C  P1B    ph1    pdb           VDDA VSS sg13g2_nand2_2       $ high in sleep, stacked off
+XP1A  p1n    ph1    pdb           VDDA VSS sg13g2_nand2_1
+XP1O  P1     p1n                  vddg VSS sg13g2_inv_2         $ 120 fF in 0.9 ns at ss
+XQ1C  P1DB   ph1d   pdb           VDDA VSS sg13g2_nand2_2
+XQ1A  p1dn   ph1d   pdb           VDDA VSS sg13g2_nand2_1
+XQ1O  P1D    p1dn                 vddg VSS sg13g2_inv_2
+XP2C  P2B    ph2    pdb           VDDA VSS sg13g2_nand2_2
+XP2A  p2n    ph2    pdb           VDDA VSS sg13g2_nand2_1
+XP2O  P2     p2n                  vddg VSS sg13g2_inv_2
+XDPC  D2PB   dp     pdb           VDDA VSS sg13g2_nand2_2
+XDPA  dpn    dp     pdb           VDDA VSS sg13g2_nand2_1
+XDPO  D2P    dpn                  vddg VSS sg13g2_inv_2
+XDNC  D2NB   dn     pdb           VDDA VSS sg13g2_nand2_2
+XDNA  dnn    dn     pdb           VDDA VSS sg13g2_nand2_1
+XDNO  D2N    dnn                  vddg VSS sg13g2_inv_2
+
+* wire loads
+XCW1  vddg   VSS    cparasitic c=20f                            $ rail along the row
+XCW2  pdb    VSS    cparasitic c=5f                             $ ten gates
+XCW3  clkb   VSS    cparasitic c=2f
+XCW4  clki   VSS    cparasitic c=2f
+XCW5  dany   VSS    cparasitic c=2f
+XCW6  dfb1   VSS    cparasitic c=1f
+XCW7  dfb2   VSS    cparasitic c=1f
+XCW8  dfb    VSS    cparasitic c=1f
+XCW9  ph1    VSS    cparasitic c=3f
+XCW10 ph1x   VSS    cparasitic c=1f
+XCW11 ph1y   VSS    cparasitic c=1f
+XCW12 ph1z   VSS    cparasitic c=1f
+XCW13 ph1d   VSS    cparasitic c=3f
+XCW14 pfb1   VSS    cparasitic c=1f
+XCW15 pfb2   VSS    cparasitic c=1f
+XCW16 pfb    VSS    cparasitic c=2f
+XCW17 ph2    VSS    cparasitic c=3f
+XCW18 ph2x   VSS    cparasitic c=1f
+XCW19 ph2y   VSS    cparasitic c=1f
+XCW20 ph2z   VSS    cparasitic c=1f
+XCW21 ph2d   VSS    cparasitic c=3f
+XCW22 dp     VSS    cparasitic c=2f
+XCW23 dn     VSS    cparasitic c=2f
+XCW24 p1n    VSS    cparasitic c=1f
+XCW25 p1dn   VSS    cparasitic c=1f
+XCW26 p2n    VSS    cparasitic c=1f
+XCW27 dpn    VSS    cparasitic c=1f
+XCW28 dnn    VSS    cparasitic c=1f
+XCW29 P1     VSS    cparasitic c=20f                            $ route to both integrators
+XCW30 P1B    VSS    cparasitic c=20f
+XCW31 P1D    VSS    cparasitic c=20f
+XCW32 P1DB   VSS    cparasitic c=20f
+XCW33 P2     VSS    cparasitic c=20f
+XCW34 P2B    VSS    cparasitic c=20f
+XCW35 D2P    VSS    cparasitic c=20f
+XCW36 D2PB   VSS    cparasitic c=20f
+XCW37 D2N    VSS    cparasitic c=20f
+XCW38 D2NB   VSS    cparasitic c=20f
+.ends pumod_clkgen

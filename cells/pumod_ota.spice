@@ -1,0 +1,172 @@
+*-------------------------------------------------------------------------------
+* pumod_ota.spice  folded-cascode OTA with switched-capacitor CMFB
+*-------------------------------------------------------------------------------
+.subckt pumod_ota VDDA VSS PD IB INP INN OUTP OUTN P1 P1B P2 P2B VREFP VREFN
+XCORE VDDA VSS PD PDB IB INP INN OUTP OUTN CMC VBPN pumod_ota_core
+XCMFB VDDA VSS PD OUTP OUTN CMC VBPN P1 P1B P2 P2B VREFP VREFN pumod_ota_cmfb
+XWC   CMC VSS cparasitic c=5f
+.ends pumod_ota
+
+*-------------------------------------------------------------------------------
+* Amplifier and bias
+*-------------------------------------------------------------------------------
+* CMC is the gate of the top current sources; VBPN is their replica bias, which
+* the CMFB refresh plates return to.
+.subckt pumod_ota_core VDDA VSS PD PDB IB INP INN OUTP OUTN CMC VBPN
+
+* PD inverter
+XMI1  PDB   PD    VDDA  VDDA  sg13_lv_pmos w=0.6u l=0.5u ng=1  ad=0.174p as=0.174p pd=1.78u  ps=1.78u  $ long L: sleep leakage
+XMI2  PDB   PD    VSS   VSS   sg13_lv_nmos w=0.3u l=0.5u ng=1  ad=0.087p as=0.087p pd=1.18u  ps=1.18u
+
+* Bias current input
+XMIB  IB    IB    VDDA  VDDA  sg13_lv_pmos w=5u   l=1u   ng=2  ad=0.95p  as=1.45p  pd=0.76u  ps=11.16u $ 10 uA in, 2 uA/um
+
+* Tail
+XMT   TAIL  IB    VDDA  VDDA  sg13_lv_pmos w=25u  l=1u   ng=10 ad=4.75p  as=5.25p  pd=3.8u   ps=14.2u  $ 5 x IB = 50 uA
+
+* Input pair, common-centroid in layout
+XM1   FN    INP   TAIL  TAIL  sg13_lv_pmos w=60u  l=0.3u ng=10 ad=11.4p  as=12.6p  pd=3.8u   ps=28.2u  $ 25 uA, weak inversion: gm/Id ~ 20
+XM2   FP    INN   TAIL  TAIL  sg13_lv_pmos w=60u  l=0.3u ng=10 ad=11.4p  as=12.6p  pd=3.8u   ps=28.2u
+
+* Folding sinks
+XM3   FN    VBN   VSS   VSS   sg13_lv_nmos w=40u  l=1u   ng=8  ad=7.6p   as=8.6p   pd=3.04u  ps=23.44u $ 40 uA, 1:4 to XMR
+XM4   FP    VBN   VSS   VSS   sg13_lv_nmos w=40u  l=1u   ng=8  ad=7.6p   as=8.6p   pd=3.04u  ps=23.44u
+
+* NMOS cascodes
+XM5   OUTN  GBN   FN    VSS   sg13_lv_nmos w=24u  l=0.5u ng=6  ad=4.56p  as=5.56p  pd=2.28u  ps=18.68u $ 15 uA, short L: fold pole
+XM6   OUTP  GBP   FP    VSS   sg13_lv_nmos w=24u  l=0.5u ng=6  ad=4.56p  as=5.56p  pd=2.28u  ps=18.68u
+
+* Boosters of the NMOS cascodes
+* Each holds its fold node at NR, the drain of the sink reference.
+XMA1  GBN   FN    SA    VDDA  sg13_lv_pmos w=8u   l=0.5u ng=2  ad=1.52p  as=2.32p  pd=0.76u  ps=17.16u $ bulk at VDDA:
+XMA2  DA    NR    SA    VDDA  sg13_lv_pmos w=8u   l=0.5u ng=2  ad=1.52p  as=2.32p  pd=0.76u  ps=17.16u $ Vsb adds headroom
+XMA3  GBN   DA    VSS   VSS   sg13_lv_nmos w=2u   l=1u   ng=1  ad=0.58p  as=0.58p  pd=4.58u  ps=4.58u
+XMA4  DA    DA    VSS   VSS   sg13_lv_nmos w=2u   l=1u   ng=1  ad=0.58p  as=0.58p  pd=4.58u  ps=4.58u
+XMAT  SA1   IB    VDDA  VDDA  sg13_lv_pmos w=2.5u l=1u   ng=1  ad=0.725p as=0.725p pd=5.58u  ps=5.58u  $ 5 uA
+XMKA  SA    PD    SA1   VDDA  sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.58p  as=0.58p  pd=4.58u  ps=4.58u  $ PD cut
+XCA   GBN   VSS   cap_cmim w=11.5u l=11.5u                                                          $ 200 fF: booster UGF ~ 25 MHz, well damped
+XMD1  GBP   FP    SB    VDDA  sg13_lv_pmos w=8u   l=0.5u ng=2  ad=1.52p  as=2.32p  pd=0.76u  ps=17.16u
+XMD2  DB    NR    SB    VDDA  sg13_lv_pmos w=8u   l=0.5u ng=2  ad=1.52p  as=2.32p  pd=0.76u  ps=17.16u
+XMD3  GBP   DB    VSS   VSS   sg13_lv_nmos w=2u   l=1u   ng=1  ad=0.58p  as=0.58p  pd=4.58u  ps=4.58u
+XMD4  DB    DB    VSS   VSS   sg13_lv_nmos w=2u   l=1u   ng=1  ad=0.58p  as=0.58p  pd=4.58u  ps=4.58u
+XMDT  SB1   IB    VDDA  VDDA  sg13_lv_pmos w=2.5u l=1u   ng=1  ad=0.725p as=0.725p pd=5.58u  ps=5.58u
+XMKD  SB    PD    SB1   VDDA  sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.58p  as=0.58p  pd=4.58u  ps=4.58u
+XCD   GBP   VSS   cap_cmim w=11.5u l=11.5u
+
+* PMOS cascodes
+XM7   OUTN  VCP   TN    VDDA  sg13_lv_pmos w=30u  l=0.5u ng=6  ad=5.7p   as=6.7p   pd=2.28u  ps=22.68u $ 0.5 uA/um
+XM8   OUTP  VCP   TP    VDDA  sg13_lv_pmos w=30u  l=0.5u ng=6  ad=5.7p   as=6.7p   pd=2.28u  ps=22.68u
+
+* Top sources, CMFB controlled
+XM9   TN    CMC   VDDA  VDDA  sg13_lv_pmos w=30u  l=1u   ng=6  ad=5.7p   as=6.7p   pd=2.28u  ps=22.68u $ 15 uA
+XM10  TP    CMC   VDDA  VDDA  sg13_lv_pmos w=30u  l=1u   ng=6  ad=5.7p   as=6.7p   pd=2.28u  ps=22.68u
+
+* Sink reference, wide-swing
+XMRB  NB1   IB    VDDA  VDDA  sg13_lv_pmos w=5u   l=1u   ng=2  ad=0.95p  as=1.45p  pd=0.76u  ps=11.16u $ 10 uA
+XMKR  VBN   PD    NB1   VDDA  sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.58p  as=0.58p  pd=4.58u  ps=4.58u  $ PD cut
+XMRC  VBN   VCN   NR    VSS   sg13_lv_nmos w=10u  l=0.5u ng=2  ad=1.9p   as=2.9p   pd=0.76u  ps=21.16u $ XM5 density
+XMR   NR    VBN   VSS   VSS   sg13_lv_nmos w=10u  l=1u   ng=2  ad=1.9p   as=2.9p   pd=0.76u  ps=21.16u $ 1:4 to XM3
+
+* NMOS cascode bias
+* NR = 5 uA x XRCN follows the PTAT bias current, as the saturation voltage
+* does in weak inversion.
+XMB2  NB2   IB    VDDA  VDDA  sg13_lv_pmos w=2.5u l=1u   ng=1  ad=0.725p as=0.725p pd=5.58u  ps=5.58u  $ 5 uA
+XMKC  VCN   PD    NB2   VDDA  sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.58p  as=0.58p  pd=4.58u  ps=4.58u  $ PD cut
+XMCN  VCN   VCN   NX    VSS   sg13_lv_nmos w=5u   l=0.5u ng=1  ad=1.45p  as=1.45p  pd=10.58u ps=10.58u $ XMRC density
+XRCN  NX    VSS   VSS   rppd  w=0.5u l=64u                                                          $ 33 kOhm: 0.16 V at tt
+
+* PMOS cascode bias
+XMN1  NP1   VBN   VSS   VSS   sg13_lv_nmos w=5u   l=1u   ng=1  ad=1.45p  as=1.45p  pd=10.58u ps=10.58u $ 5 uA
+XMN2  NP2   VCN   NP1   VSS   sg13_lv_nmos w=5u   l=1u   ng=1  ad=1.45p  as=1.45p  pd=10.58u ps=10.58u
+XMKP  VCP   PDB   NP2   VSS   sg13_lv_nmos w=2u   l=0.13u ng=1 ad=0.58p  as=0.58p  pd=4.58u  ps=4.58u  $ PD cut
+XMCP  VCP   VCP   PX    VDDA  sg13_lv_pmos w=10u  l=0.5u ng=2  ad=1.9p   as=2.9p   pd=0.76u  ps=21.16u $ XM7 density
+XRCP  VDDA  PX    VSS   rppd  w=0.5u l=64u                                                          $ Vsd of XM9
+
+* Replica of a top source, one third
+XMQN1 NQ1   VBN   VSS   VSS   sg13_lv_nmos w=5u   l=1u   ng=1  ad=1.45p  as=1.45p  pd=10.58u ps=10.58u $ 5 uA
+XMQN2 NQ2   VCN   NQ1   VSS   sg13_lv_nmos w=5u   l=1u   ng=1  ad=1.45p  as=1.45p  pd=10.58u ps=10.58u
+XMKQ  VBPN  PDB   NQ2   VSS   sg13_lv_nmos w=2u   l=0.13u ng=1 ad=0.58p  as=0.58p  pd=4.58u  ps=4.58u
+XMQC  VBPN  VCP   TQ    VDDA  sg13_lv_pmos w=10u  l=0.5u ng=2  ad=1.9p   as=2.9p   pd=0.76u  ps=21.16u
+XMQ   TQ    VBPN  VDDA  VDDA  sg13_lv_pmos w=10u  l=1u   ng=2  ad=1.9p   as=2.9p   pd=0.76u  ps=21.16u $ 1:3 to XM9
+
+* Power-down clamps
+* Every clamped mirror output has a PD cut in series (XMK*): otherwise the
+* off mirror device would leak straight into the clamp.
+XMP1  IB    PDB   VDDA  VDDA  sg13_lv_pmos w=0.5u l=0.5u ng=1  ad=0.145p as=0.145p pd=1.58u  ps=1.58u
+XMP2  VCP   PDB   VDDA  VDDA  sg13_lv_pmos w=0.5u l=0.5u ng=1  ad=0.145p as=0.145p pd=1.58u  ps=1.58u
+XMP3  CMC   PDB   VDDA  VDDA  sg13_lv_pmos w=0.5u l=0.5u ng=1  ad=0.145p as=0.145p pd=1.58u  ps=1.58u
+XMP4  VBPN  PDB   VDDA  VDDA  sg13_lv_pmos w=0.5u l=0.5u ng=1  ad=0.145p as=0.145p pd=1.58u  ps=1.58u
+XMP5  VBN   PD    VSS   VSS   sg13_lv_nmos w=0.5u l=0.5u ng=1  ad=0.145p as=0.145p pd=1.58u  ps=1.58u
+XMP6  VCN   PD    VSS   VSS   sg13_lv_nmos w=0.5u l=0.5u ng=1  ad=0.145p as=0.145p pd=1.58u  ps=1.58u
+XMP7  GBN   PD    VSS   VSS   sg13_lv_nmos w=0.5u l=0.5u ng=1  ad=0.145p as=0.145p pd=1.58u  ps=1.58u
+XMP8  GBP   PD    VSS   VSS   sg13_lv_nmos w=0.5u l=0.5u ng=1  ad=0.145p as=0.145p pd=1.58u  ps=1.58u
+
+* Wire loads
+XWF1  FN    VSS   cparasitic c=5f
+XWF2  FP    VSS   cparasitic c=5f
+XWT   TAIL  VSS   cparasitic c=5f
+XWO1  OUTN  VSS   cparasitic c=10f
+XWO2  OUTP  VSS   cparasitic c=10f
+XWB1  VBN   VSS   cparasitic c=5f
+XWB2  VCN   VSS   cparasitic c=5f
+XWB3  VCP   VSS   cparasitic c=5f
+XWB4  IB    VSS   cparasitic c=5f
+.ends pumod_ota_core
+
+*-------------------------------------------------------------------------------
+* Switched-capacitor common-mode feedback
+*-------------------------------------------------------------------------------
+* Each Cr is two halves, refreshed from VREFP and from VREFN, so a refresh
+* carries no differential charge. Bank A shares in P1, bank B in P2.
+.subckt pumod_ota_cmfb VDDA VSS PD OUTP OUTN CMC VBPN P1 P1B P2 P2B VREFP VREFN
+
+* Sense capacitors, 40 fF
+XCCP  CMC   OUTP  cap_cmim w=5.16u l=5.16u
+XCCN  CMC   OUTN  cap_cmim w=5.16u l=5.16u
+
+* Outputs to VSS in power-down
+* With CMC at VDDA this presets Cc to VDDA. Outputs at VDDA would put the full
+* supply across the NMOS cascode and sink, which leak 0.5 uA a side at ff 125 C.
+XMZP  OUTP  PD    VSS   VSS   sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMZN  OUTN  PD    VSS   VSS   sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+
+* Bank A
+XBA   VDDA VSS OUTP OUTN CMC VBPN P1 P1B P2 P2B VREFP VREFN pumod_ota_bank
+* Bank B
+XBB   VDDA VSS OUTP OUTN CMC VBPN P2 P2B P1 P1B VREFP VREFN pumod_ota_bank
+.ends pumod_ota_cmfb
+
+*-------------------------------------------------------------------------------
+* One refresh bank: Cr = 2 x 60 fF per side, 3 x Cc
+*-------------------------------------------------------------------------------
+.subckt pumod_ota_bank VDDA VSS OUTP OUTN CMC VBPN S SB R RB VREFP VREFN
+
+* Capacitors, control plate common
+XC1   CA    AP1   cap_cmim w=6.32u l=6.32u
+XC2   CA    AP2   cap_cmim w=6.32u l=6.32u
+XC3   CA    AN1   cap_cmim w=6.32u l=6.32u
+XC4   CA    AN2   cap_cmim w=6.32u l=6.32u
+
+* Share
+XS1N  AP1   S     OUTP  VSS   sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XS1P  AP1   SB    OUTP  VDDA  sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.29p  as=0.29p  pd=2.58u ps=2.58u
+XS2N  AP2   S     OUTP  VSS   sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XS2P  AP2   SB    OUTP  VDDA  sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.29p  as=0.29p  pd=2.58u ps=2.58u
+XS3N  AN1   S     OUTN  VSS   sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XS3P  AN1   SB    OUTN  VDDA  sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.29p  as=0.29p  pd=2.58u ps=2.58u
+XS4N  AN2   S     OUTN  VSS   sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XS4P  AN2   SB    OUTN  VDDA  sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.29p  as=0.29p  pd=2.58u ps=2.58u
+XS5N  CA    S     CMC   VSS   sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XS5P  CA    SB    CMC   VDDA  sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.29p  as=0.29p  pd=2.58u ps=2.58u
+
+* Refresh
+XR1   AP1   RB    VREFP VDDA  sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.29p  as=0.29p  pd=2.58u ps=2.58u
+XR2   AP2   R     VREFN VSS   sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XR3   AN1   RB    VREFP VDDA  sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.29p  as=0.29p  pd=2.58u ps=2.58u
+XR4   AN2   R     VREFN VSS   sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XR5N  CA    R     VBPN  VSS   sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XR5P  CA    RB    VBPN  VDDA  sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.29p  as=0.29p  pd=2.58u ps=2.58u
+
+* Wire loads
+XWCA  CA    VSS   cparasitic c=3f
+.ends pumod_ota_bank

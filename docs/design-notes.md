@@ -1,0 +1,38 @@
+# PUMOD design notes
+
+Each design failure met while building the circuit, with its cause and the fix that is now
+in the design. Figures come from scratch benches of each block unless a bench of
+`signoff/pumod.toml` is named.
+
+## 1. Bias (pumod_bias)
+
+| # | failure | cause | fix |
+|---|---|---|---|
+| B1 | The start-up kick stayed half on while the loop ran, adding current when cold | One 0.15u/20u PMOS pull-up on the sense node gave about 370 nA, as much as the sense NMOS sank, so the sense node sat at 0.45 V | Five 0.15u/30u PMOS in series (tens of nA) and a 2u/2u sense device |
+| B2 | Mirror outputs ran 25 to 30 % above the core current | DIBL of plain 2u-long NMOS in weak inversion between 0.25 V and 0.6 V of Vds | Self-cascode mirror pairs (gates tied, top device 4 times the W/L of the bottom) |
+| B3 | Sleep current of 1.59 uA at ff, 1.26 V, 125 C | Weak-inversion devices at Vgs = 0 leak about 1.7 % of their on current there | PD-opened series NMOS in the outputs and the K-side branch, and the core cut to 2.5 uA with 1:4 mirrors (sleep 0.13 uA) |
+| B4 | VCMI spread from 0.15 to 0.37 V over corners | A current that rises with temperature, driven into a resistor | A diode made like the core device across the resistor: 0.20 to 0.29 V |
+
+## 2. Comparator (pumod_cmp)
+
+| # | failure | cause | fix |
+|---|---|---|---|
+| C1 | More than 1 mV of offset toward the previous decision, so +1 mV was not resolved | The NAND SR latch loaded the StrongARM outputs with a state-dependent capacitance | Equal inverters after the StrongARM, then a NOR latch |
+
+## 3. Clock generator (pumod_clkgen)
+
+| # | failure | cause | fix |
+|---|---|---|---|
+| K1 | P1D stuck at 0.89 V, nothing toggled | SPICE names are case-insensitive, so internal nets named p1d, d2p, d2n were the ports P1D, D2P, D2N | Distinct internal names (ph1, ph1d, dp, dn) |
+| K2 | Operating point failed at ss with 'timestep too small' | Supplies at full value at t = 0 with latches undecided | The block's own test ramps supplies, PD and Y from 0 over 5 ns |
+| K3 | Sleep leakage of 500 nA at ff, 125 C (budget 300 nA) | Every cell on VDDA; delay gates leak about 40 nA and a low inv_2 about 32 nA each. A long-L NMOS footer leaks more in this kit than a short one | A PD-controlled PMOS header (40u/0.5u) for the cells that are low in sleep, and stacked NAND output stages on VDDA: 51 nA |
+| K4 | The gated rail drooped 160 mV at ff and P1 dipped below 90 % as P1D rose | 20u header with no reservoir | 40u header and a 1 pF MIM reservoir: 85 mV |
+| K5 | Non-overlap gaps of 0.48 ns at ff | One sd3 delay cell gives only 0.4 ns and barely tracks the corner | Chains of sd3 + sd3 + sd1 |
+| K6 | The internal P2D delay was 0.94 ns at ff (1 ns wanted) | Chain one stage short | A fourth stage (sd2) in the P2D chain |
+
+## 4. Controller gate netlist
+
+| # | failure | cause | fix |
+|---|---|---|---|
+| L1 | ngspice stopped with 'unknown subckt' on the controller's cells | signoff includes a netlist key as it is, without the kit cells it instantiates | The netlist writer appends the kit's subcircuits that the netlist uses (decks that also use them get 'redefinition ignored' warnings) |
+| L2 | Five inverters fed the flip-flops' RESET_B | Synthesis kept one inverter per register | opt_merge before mapping, so one inverter serves all |
