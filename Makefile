@@ -27,7 +27,10 @@ CTRL_SYNTH := read_liberty -lib $(LIBERTY); \
 	tee -o $(CTRL_DIR)/stat.txt stat -liberty $(LIBERTY); \
 	write_json $(CTRL_DIR)/pumod_ctrl.json
 
-.PHONY: all ctrl clean
+SIGNOFF  ?= signoff
+CONFIG   := signoff/pumod.toml
+
+.PHONY: all ctrl test convert wake settle stab start switch powerup signoff clean
 
 all: ctrl
 
@@ -40,6 +43,21 @@ $(CTRL_DIR)/pumod_ctrl.json: rtl/pumod_ctrl.sv Makefile
 $(CTRL_DIR)/pumod_ctrl.spice: $(CTRL_DIR)/pumod_ctrl.json scripts/spice_netlist.py
 	$(PYTHON) scripts/spice_netlist.py $< --kit $(KIT_SPICE) --top pumod_ctrl \
 		--ports "$(CTRL_PORTS)" --supply VDD=VDDD --supply VSS=VSS -o $@
+
+# tests of the measurement code
+test:
+	$(PYTHON) -m pytest -q tests
+
+# one bench at the typical corner: the whole modulator converting +0.25 FS
+convert: ctrl
+	$(SIGNOFF) sim $(CONFIG) convert --corner tt --samples 0
+
+wake settle stab start switch powerup: ctrl
+	$(SIGNOFF) sim $(CONFIG) $@ --corner tt
+
+# every check, every corner
+signoff: all
+	$(SIGNOFF) run $(CONFIG) -j $$(nproc)
 
 clean:
 	rm -rf $(CTRL_DIR)

@@ -5,11 +5,11 @@ pumod convert: whole modulator at +0.25 of full scale, DC
 .include cells/pumod.spice
 
 .param tper = 390.625n
-.param tpd  = 10n
+.param tpd  = 100n
 
-* supplies
-VDDA vdda 0 {vdd}
-VDDD vddd 0 {vddd}
+* supplies ramped from 0 in 20 ns with PD high, so the run starts from a known state
+VDDA vdda 0 pwl(0 0 20n {vdd})
+VDDD vddd 0 pwl(0 0 20n {vddd})
 
 * +0.25 FS: 0.125 V differential about 0.6 V, 1 kOhm and 100 Ohm sources
 VINP sinp 0 0.6625
@@ -21,8 +21,8 @@ VRN  srefn 0 0.35
 RRP  srefp vrefp 100
 RRN  srefn vrefn 100
 
-* PD released at once; first CLK rising edge T/2 later
-VPD  spd 0 pwl(0 {vddd} {tpd} {vddd} {tpd+1n} 0)
+* PD released once the supplies are up; first CLK rising edge T/2 later
+VPD  spd 0 pwl(0 0 20n {vddd} {tpd} {vddd} {tpd+1n} 0)
 RPD  spd pd 50
 VCLK sclk 0 pulse(0 {vddd} {tpd+tper/2} 1n 1n {tper/2-1n} {tper})
 RCLK sclk clk 50
@@ -33,11 +33,11 @@ CDV dvalid 0 20f
 
 XDUT vdda vddd 0 clk pd vinp vinn vrefp vrefn dout dvalid pumod
 
-* DVALID by the 5th edge (1.8 us), then 160 cycles and a margin: 64.8 us
+* DVALID by the 4th edge (1.47 us), the 160th bit at the 164th edge (63.97 us)
 .options method=gear reltol=1e-3
 .control
 save v(clk) v(dvalid) v(dout) i(vdda) i(vddd)
-tran 1n 64.8u 0 2n
+tran 1n 64.3u 0 2n uic
 write convert.raw v(clk) v(dvalid) v(dout) i(vdda) i(vddd)
 .endc
 .end

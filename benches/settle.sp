@@ -2,14 +2,14 @@ pumod settle: first integrator full-scale steps in both directions
 *-------------------------------------------------------------------------------
 * settle.sp  first integrator step settling, with its real bias and load
 *-------------------------------------------------------------------------------
-* Five reset cycles, then two cycles whose P2 lasts 1 us so that the output
+* The supplies ramp with PD high, then five reset cycles, then two cycles whose P2 lasts 1 us so that the output
 * settles to its final value: +FS in with Y = 0 steps the output by +0.5 V,
 * -FS in with Y = 1 steps it back by -0.5 V. A second integrator loads the
 * first as in the modulator.
 
 .param tper = 390.625n
 .param half = {tper/2}
-.param tpd  = 10n
+.param tpd  = 100n
 .param r0   = {tpd + half}
 .param r5   = {r0 + 5*tper}
 .param f5   = {r5 + half}
@@ -17,9 +17,9 @@ pumod settle: first integrator full-scale steps in both directions
 .param f6   = {r6 + half}
 .param r7   = {f6 + 1u}
 
-* supplies
-VDDA vdda 0 {vdd}
-VDDD vddd 0 {vddd}
+* supplies ramped from 0 in 20 ns, so the run starts from a known state
+VDDA vdda 0 pwl(0 0 20n {vdd})
+VDDD vddd 0 pwl(0 0 20n {vddd})
 
 * input: +FS sampled in cycle 5, -FS in cycle 6
 VINP sinp 0 pwl(0 0.85 {f5+200n} 0.85 {f5+201n} 0.35)
@@ -32,7 +32,7 @@ RRP  srefp vrefp 100
 RRN  srefn vrefn 100
 
 * power-down release and clock, 50 Ohm, 1 ns edges
-VPD  spd 0 pwl(0 {vdd} {tpd} {vdd} {tpd+1n} 0)
+VPD  spd 0 pwl(0 0 20n {vdd} {tpd} {vdd} {tpd+1n} 0)
 RPD  spd pd 50
 VCLK sclk 0 pwl(0 0
 + {r0-0.5n} 0 {r0+0.5n} {vdd} {r0+half-0.5n} {vdd} {r0+half+0.5n} 0
@@ -50,7 +50,7 @@ VY   sy 0 pwl(0 0 {r6+50n} 0 {r6+51n} {vdd})
 RY   sy yd 50
 XBY  y yd vdda 0 sg13g2_buf_2
 XIY  yb y vdda 0 sg13g2_inv_1
-VRST srst 0 pwl(0 {vdd} {r5+50n} {vdd} {r5+51n} 0)
+VRST srst 0 pwl(0 0 20n {vdd} {r5+50n} {vdd} {r5+51n} 0)
 RRST srst rstd 50
 XBR  rst rstd vdda 0 sg13g2_buf_1
 
@@ -65,7 +65,7 @@ XINT2 vdda 0 pd rst ib2 vcmi outp outn vrefp vrefn
 .options method=gear reltol=1e-4
 .control
 save v(clk) v(p2) v(outp) v(outn)
-tran 0.1n 4.59u 0 0.25n
+tran 0.1n 4.68u 0 0.25n uic
 write settle.raw v(clk) v(p2) v(outp) v(outn)
 .endc
 .end

@@ -7,9 +7,9 @@ pumod wake: power-down release of the whole modulator, input at zero
 .param tper = 390.625n
 .param tpd  = 2u
 
-* supplies
-VDDA vdda 0 {vdd}
-VDDD vddd 0 {vddd}
+* supplies ramped from 0 in 20 ns with PD high, so the run starts from a known state
+VDDA vdda 0 pwl(0 0 20n {vdd})
+VDDD vddd 0 pwl(0 0 20n {vddd})
 
 * input at zero, references, 1 kOhm and 100 Ohm sources
 VINP sinp 0 0.6
@@ -22,7 +22,7 @@ RRP  srefp vrefp 100
 RRN  srefn vrefn 100
 
 * PD falls at tpd; CLK held low until its first rising edge T/2 later
-VPD  spd 0 pwl(0 {vddd} {tpd} {vddd} {tpd+1n} 0)
+VPD  spd 0 pwl(0 0 20n {vddd} {tpd} {vddd} {tpd+1n} 0)
 RPD  spd pd 50
 VCLK sclk 0 pulse(0 {vddd} {tpd+tper/2} 1n 1n {tper/2-1n} {tper})
 RCLK sclk clk 50
@@ -33,10 +33,10 @@ CDV dvalid 0 20f
 
 XDUT vdda vddd 0 clk pd vinp vinn vrefp vrefn dout dvalid pumod
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-3
 .control
 save v(clk) v(pd) v(dvalid) v(xdut.xbias.nres) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n) i(vdda) i(vddd)
-tran 0.5n 14u 0 1n
+tran 0.5n 14u 0 1n uic
 write wake.raw v(clk) v(pd) v(dvalid) v(xdut.xbias.nres) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n) i(vdda) i(vddd)
 .endc
 .end

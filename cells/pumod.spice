@@ -14,8 +14,11 @@ XINT2 VDDA VSS PD RST IB2 VCMI OUT1P OUT1N VREFP VREFN
 + P1 P1B P1D P1DB P2 P2B D2P D2PB D2N D2NB OUT2P OUT2N pumod_int
 XCMP  VDDA VSS P1 OUT2P OUT2N Y YB pumod_cmp
 
-* wake-up controller, on VDDD
-XCTRL CLK PD Y RST DVALID DOUT VDDD VSS pumod_ctrl
+* wake-up controller, on VDDD, with its own clock buffer
+* The buffer keeps the controller's five clock pins off the CLK pin, which
+* then drives one inverter of the clock generator and this buffer.
+XCKB  CLKD CLK VDDD VSS sg13g2_buf_1
+XCTRL CLKD PD Y RST DVALID DOUT VDDD VSS pumod_ctrl
 
 * wiring between blocks
 XWIP VINP  VSS cparasitic c=20f

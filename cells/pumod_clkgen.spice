@@ -3,63 +3,62 @@
 *-------------------------------------------------------------------------------
 .subckt pumod_clkgen VDDA VSS PD CLK Y YB P1 P1B P1D P1DB P2 P2B D2P D2PB D2N D2NB
 
-* sleep header
-* Every cell whose output is low in power-down sits on vddg, which collapses
-* in sleep. The output stages hold their levels from VDDA and VSS.
-XMH   vddg   PD     VDDA   VDDA   sg13_lv_pmos w=40u l=0.5u ng=1 ad=11.6p as=11.6p pd=80.58u ps=80.58u $ long L: 10x less leakage
-XCH   vddg   VSS    cap_cmim w=25.8u l=25.8u                  $ 1 pF, vddg droop < 90 mV on edges
-XPDB  pdb    PD                   vddg VSS sg13g2_inv_1
+* power-down enable
+* The cells sit on VDDA. A PD-switched header rail for the cells that are low
+* in sleep saved about 0.45 uA at ff 125 C, but the modulator's transients
+* failed to converge at clock edges with it; the output NANDs still hold every
+* phase inactive in power-down.
+XPDB  pdb    PD                   VDDA VSS sg13g2_inv_1
 
 * clock input
-XIN1  clkb   CLK                  vddg VSS sg13g2_inv_1         $ one load on the CLK line
-XIN2  clki   clkb                 vddg VSS sg13g2_inv_1
+XIN1  clkb   CLK                  VDDA VSS sg13g2_inv_1         $ one load on the CLK line
+XIN2  clki   clkb                 VDDA VSS sg13g2_inv_1
 
 * phase 1, after D2P and D2N fall
-XF1A  dany   D2P    D2N           vddg VSS sg13g2_or2_1
-XF1B  dfb1   dany                 vddg VSS sg13g2_dlygate4sd3_1 $ gap >= 1.1 ns at ff
-XF1C  dfb2   dfb1                 vddg VSS sg13g2_dlygate4sd3_1
-XF1D  dfb    dfb2                 vddg VSS sg13g2_dlygate4sd1_1
-XNR1  ph1    clkb   dfb           vddg VSS sg13g2_nor2_1
-XD1A  ph1x   ph1                  vddg VSS sg13g2_dlygate4sd3_1 $ P1D 1.2 ns late at ff
-XD1B  ph1y   ph1x                 vddg VSS sg13g2_dlygate4sd3_1
-XD1C  ph1z   ph1y                 vddg VSS sg13g2_dlygate4sd3_1
-XD1D  ph1d   ph1z                 vddg VSS sg13g2_dlygate4sd1_1
+XF1A  dany   D2P    D2N           VDDA VSS sg13g2_or2_1
+XF1B  dfb1   dany                 VDDA VSS sg13g2_dlygate4sd3_1 $ gap >= 1.1 ns at ff
+XF1C  dfb2   dfb1                 VDDA VSS sg13g2_dlygate4sd3_1
+XF1D  dfb    dfb2                 VDDA VSS sg13g2_dlygate4sd1_1
+XNR1  ph1    clkb   dfb           VDDA VSS sg13g2_nor2_1
+XD1A  ph1x   ph1                  VDDA VSS sg13g2_dlygate4sd3_1 $ P1D 1.2 ns late at ff
+XD1B  ph1y   ph1x                 VDDA VSS sg13g2_dlygate4sd3_1
+XD1C  ph1z   ph1y                 VDDA VSS sg13g2_dlygate4sd3_1
+XD1D  ph1d   ph1z                 VDDA VSS sg13g2_dlygate4sd1_1
 
 * phase 2, after P1D falls
-XF2A  pfb1   P1D                  vddg VSS sg13g2_dlygate4sd3_1 $ gap >= 1.1 ns at ff
-XF2B  pfb2   pfb1                 vddg VSS sg13g2_dlygate4sd3_1
-XF2C  pfb    pfb2                 vddg VSS sg13g2_dlygate4sd1_1
-XNR2  ph2    clki   pfb           vddg VSS sg13g2_nor2_1
-XD2A  ph2x   ph2                  vddg VSS sg13g2_dlygate4sd3_1 $ P2D 1.1 ns late at ff
-XD2B  ph2y   ph2x                 vddg VSS sg13g2_dlygate4sd3_1
-XD2C  ph2z   ph2y                 vddg VSS sg13g2_dlygate4sd3_1
-XD2D  ph2d   ph2z                 vddg VSS sg13g2_dlygate4sd2_1 $ longer: and gate follows
+XF2A  pfb1   P1D                  VDDA VSS sg13g2_dlygate4sd3_1 $ gap >= 1.1 ns at ff
+XF2B  pfb2   pfb1                 VDDA VSS sg13g2_dlygate4sd3_1
+XF2C  pfb    pfb2                 VDDA VSS sg13g2_dlygate4sd1_1
+XNR2  ph2    clki   pfb           VDDA VSS sg13g2_nor2_1
+XD2A  ph2x   ph2                  VDDA VSS sg13g2_dlygate4sd3_1 $ P2D 1.1 ns late at ff
+XD2B  ph2y   ph2x                 VDDA VSS sg13g2_dlygate4sd3_1
+XD2C  ph2z   ph2y                 VDDA VSS sg13g2_dlygate4sd3_1
+XD2D  ph2d   ph2z                 VDDA VSS sg13g2_dlygate4sd2_1 $ longer: and gate follows
 
 * DAC phase gating
-XAG1  dp     ph2d   Y             vddg VSS sg13g2_and2_1
-XAG2  dn     ph2d   YB            vddg VSS sg13g2_and2_1
+XAG1  dp     ph2d   Y             VDDA VSS sg13g2_and2_1
+XAG2  dn     ph2d   YB            VDDA VSS sg13g2_and2_1
 
 * output stages
 * A complement is one stage ahead of its true output, so the true output
 * carries the last turn-off edge that the other phase waits for.
 XP1C  P1B    ph1    pdb           VDDA VSS sg13g2_nand2_2       $ high in sleep, stacked off
 XP1A  p1n    ph1    pdb           VDDA VSS sg13g2_nand2_1
-XP1O  P1     p1n                  vddg VSS sg13g2_inv_2         $ 120 fF in 0.9 ns at ss
+XP1O  P1     p1n                  VDDA VSS sg13g2_inv_2         $ 120 fF in 0.9 ns at ss
 XQ1C  P1DB   ph1d   pdb           VDDA VSS sg13g2_nand2_2
 XQ1A  p1dn   ph1d   pdb           VDDA VSS sg13g2_nand2_1
-XQ1O  P1D    p1dn                 vddg VSS sg13g2_inv_2
+XQ1O  P1D    p1dn                 VDDA VSS sg13g2_inv_2
 XP2C  P2B    ph2    pdb           VDDA VSS sg13g2_nand2_2
 XP2A  p2n    ph2    pdb           VDDA VSS sg13g2_nand2_1
-XP2O  P2     p2n                  vddg VSS sg13g2_inv_2
+XP2O  P2     p2n                  VDDA VSS sg13g2_inv_2
 XDPC  D2PB   dp     pdb           VDDA VSS sg13g2_nand2_2
 XDPA  dpn    dp     pdb           VDDA VSS sg13g2_nand2_1
-XDPO  D2P    dpn                  vddg VSS sg13g2_inv_2
+XDPO  D2P    dpn                  VDDA VSS sg13g2_inv_2
 XDNC  D2NB   dn     pdb           VDDA VSS sg13g2_nand2_2
 XDNA  dnn    dn     pdb           VDDA VSS sg13g2_nand2_1
-XDNO  D2N    dnn                  vddg VSS sg13g2_inv_2
+XDNO  D2N    dnn                  VDDA VSS sg13g2_inv_2
 
 * wire loads
-XCW1  vddg   VSS    cparasitic c=20f                            $ rail along the row
 XCW2  pdb    VSS    cparasitic c=5f                             $ ten gates
 XCW3  clkb   VSS    cparasitic c=2f
 XCW4  clki   VSS    cparasitic c=2f

@@ -10,6 +10,8 @@ from . import bench, measure
 
 ACCURACY = 1e-3
 FINAL_WINDOW = 20e-9
+# the final value is taken before P2 falls, whose switch charge moves the output
+GUARD = 2e-9
 
 
 def step_settling(time, signal, start, stop):
@@ -48,7 +50,7 @@ def figures(plot, vdd):
     result = {}
     times = []
     for name, (start, stop) in zip(("up", "down"), steps):
-        settle, step = step_settling(t, out, start, stop)
+        settle, step = step_settling(t, out, start, stop - GUARD)
         times.append(settle)
         result[f"t_{name}_ns"] = settle * 1e9
         result[f"step_{name}_v"] = step

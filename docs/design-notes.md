@@ -25,7 +25,7 @@ in the design. Figures come from scratch benches of each block unless a bench of
 |---|---|---|---|
 | K1 | P1D stuck at 0.89 V, nothing toggled | SPICE names are case-insensitive, so internal nets named p1d, d2p, d2n were the ports P1D, D2P, D2N | Distinct internal names (ph1, ph1d, dp, dn) |
 | K2 | Operating point failed at ss with 'timestep too small' | Supplies at full value at t = 0 with latches undecided | The block's own test ramps supplies, PD and Y from 0 over 5 ns |
-| K3 | Sleep leakage of 500 nA at ff, 125 C (budget 300 nA) | Every cell on VDDA; delay gates leak about 40 nA and a low inv_2 about 32 nA each. A long-L NMOS footer leaks more in this kit than a short one | A PD-controlled PMOS header (40u/0.5u) for the cells that are low in sleep, and stacked NAND output stages on VDDA: 51 nA |
+| K3 | Sleep leakage of 500 nA at ff, 125 C (budget 300 nA) | Every cell on VDDA; delay gates leak about 40 nA and a low inv_2 about 32 nA each. A long-L NMOS footer leaks more in this kit than a short one | A PD-controlled PMOS header (40u/0.5u) for the cells that are low in sleep, and stacked NAND output stages on VDDA: 51 nA. The header was later removed again (M2 below) |
 | K4 | The gated rail drooped 160 mV at ff and P1 dipped below 90 % as P1D rose | 20u header with no reservoir | 40u header and a 1 pF MIM reservoir: 85 mV |
 | K5 | Non-overlap gaps of 0.48 ns at ff | One sd3 delay cell gives only 0.4 ns and barely tracks the corner | Chains of sd3 + sd3 + sd1 |
 | K6 | The internal P2D delay was 0.94 ns at ff (1 ns wanted) | Chain one stage short | A fourth stage (sd2) in the P2D chain |
@@ -36,3 +36,25 @@ in the design. Figures come from scratch benches of each block unless a bench of
 |---|---|---|---|
 | L1 | ngspice stopped with 'unknown subckt' on the controller's cells | signoff includes a netlist key as it is, without the kit cells it instantiates | The netlist writer appends the kit's subcircuits that the netlist uses (decks that also use them get 'redefinition ignored' warnings) |
 | L2 | Five inverters fed the flip-flops' RESET_B | Synthesis kept one inverter per register | opt_merge before mapping, so one inverter serves all |
+
+## 5. OTA (pumod_ota)
+
+| # | failure | cause | fix |
+|---|---|---|---|
+| A1 | A plain folded cascode gave 54.5 dB at tt and 44 to 49 dB at 125 C | sg13_lv NMOS has gm/gds of only about 20 at 0.15 to 0.2 V of Vds, which holds the NMOS side near 1 MOhm | PMOS-input boosters on the NMOS cascodes, referenced to the sink reference's drain |
+| A2 | 12 degrees of hold-phase margin on OTA2 with the first boosters | The booster loop rang against the folding-node pole | 200 fF on each booster output (booster unity gain near 25 MHz) |
+| A3 | Hold-phase margin of 60 degrees with 10 uA cascode branches | Folding-node pole too low | 15 uA branches and L = 0.5 um cascodes |
+| A4 | PMOS cascode in triode at 0.9 V out | Cascode bias diode at 1u/3u sat too low | Diode at cascode current density plus an rppd drop |
+| A5 | Sink Vds of 0.06 V at ss -40 C | The bias current is only 6.5 uA there and a long-L diode tracked badly | Sink Vds set as bias current times an rppd resistor |
+| A6 | Sleep of 1.32 uA at ff 125 C | Outputs pulled to VDDA put the supply across the NMOS stacks; off mirrors leaked into the PD clamps | Outputs to VSS in power-down, PD cuts in series with clamped mirror outputs, Cr/Cc raised to 3 for the larger preset |
+| A7 | Gain with the outputs 0.3 V off the common mode is 44.9 dB at ss 125 C (open) | At 0.9 V out the PMOS stack has 0.24 V where each device needs about 0.18 V hot | Not fixed: a folded booster on the PMOS cascodes is the next attempt |
+| A8 | A transient CM step in the stab bench stopped with 'timestep too small' | The 1 GH inductors of the operating point in a transient | Taken out of the bench; the CM loop's settling is seen in the wake bench |
+
+## 6. Integrator and whole modulator
+
+| # | failure | cause | fix |
+|---|---|---|---|
+| M1 | With zero input the first integrator ramped 0.25 V a cycle to the rail | Sign error: with Ci from the opposite output to the P-side virtual ground the integrator inverts, so the DAC added to the error | The P-side virtual ground goes to the OTA's inverting input and Ci to OUTP on the same side |
+| M2 | The whole-modulator transients stopped with 'timestep too small' at a clock edge, within 0.1 to 16 us. The node named is only the first free node of the matrix (it moved when the deck's lines were reordered) | Bisected by block (wake deck at tt, 20 us runs): the circuit converges with ideal clock phases and with the clock generator's cells on VDDA, and fails with the PD-switched header rail in the clock generator. Relaxing abstol and vntol made a lone comparator fail too, and KLU, trap, gear of order 1, itl4 and gmin did not help | The clock generator's cells moved to VDDA; its sleep leakage returns to about 0.5 uA at ff 125 C, which the sleep row still covers |
+| M3 | The settle bench's operating point failed at tt -40 C | A DC solution with latches and a bootstrap loop undecided | The whole-circuit and settle benches ramp the supplies from 0 in 20 ns with PD high and start with uic |
+| M4 | A long P2 ended with the output outside the band of its final value | The final value was averaged up to the P2 falling edge, whose switch charge moves the output | The final value is taken from the 20 ns ending 2 ns before P2 falls |
