@@ -34,10 +34,10 @@ CDV dvalid 0 20f
 XDUT vdda vddd 0 clk pd vinp vinn vrefp vrefn dout dvalid pumod
 
 * DVALID by the 4th edge (1.47 us), the 160th bit at the 164th edge (63.97 us)
-.options method=gear reltol=1e-3
+.options method=trap reltol=1e-3
 .control
 save v(clk) v(dvalid) v(dout) i(vdda) i(vddd)
-tran 1n 64.3u 0 2n uic
+tran 1n 64.3u 0 1n uic
 write convert.raw v(clk) v(dvalid) v(dout) i(vdda) i(vddd)
 .endc
 .end

@@ -33,7 +33,7 @@ CDV dvalid 0 20f
 
 XDUT vdda vddd 0 clk pd vinp vinn vrefp vrefn dout dvalid pumod
 
-.options method=gear reltol=1e-3
+.options method=trap reltol=1e-3
 .control
 save v(clk) v(pd) v(dvalid) v(xdut.xbias.nres) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n) i(vdda) i(vddd)
 tran 0.5n 14u 0 1n uic

@@ -89,7 +89,28 @@ BENCH_TABLE
 
 ## 6. First cut against the budgets
 
-BUDGET_TABLE
+The plan's budgets for each block are listed below beside what the first cut reaches. Figures
+marked 'block bench' come from each block's own development bench, run outside the
+configuration at the corner given; the others name their bench of `signoff/pumod.toml`.
+
+| block | budget | first cut | run |
+|---|---|---|---|
+| pumod_ota | DC gain >= 60 dB at tt, >= 50 dB at every corner | 70.8 dB at tt 27 C; 66.6 dB worst (ss 125 C) | stab bench, every corner and temperature |
+| pumod_ota | gain >= 50 dB with outputs 0.3 V per side off the common mode | 65.3 dB at tt; 44.9 dB at ss 125 C (open) | stab bench |
+| pumod_ota | loaded unity-gain frequency >= 40 MHz at tt | 52.6 MHz (integrate phase, beta about 0.6) | stab bench, tt 27 C |
+| pumod_ota | phase margin >= 65 deg, CMFB >= 55 deg | 65.6 deg and 63.6 deg worst (ss -40 C, OTA2 in hold) | stab bench |
+| pumod_ota | tail about 50 uA, <= 150 uA per OTA | 50 uA tail, 126 uA per OTA at tt; 204 uA at ff 125 C (over) | block bench |
+| pumod_ota | sleep <= 0.3 uA per OTA | 0.117 uA at ff 125 C | block bench |
+| pumod_bias | <= 60 uA, within 2 % 0.6 us after PD falls | 33.3 uA at tt (53.5 uA at ff 125 C); 0.07 % at 0.6 us | start bench; block bench for the wake |
+| pumod_bias | sleep <= 0.2 uA | 0.133 uA at ff 125 C | block bench |
+| pumod_cmp | decision <= 20 ns for 1 mV at ss -40 C | 1.31 ns | block bench |
+| pumod_cmp | offset sigma <= 10 mV, untrimmed | 4.9 mV (10 samples at tt) | block bench |
+| pumod_cmp | sleep <= 0.15 uA | 0.091 uA at ff 125 C | block bench |
+| pumod_clkgen | gap >= 1 ns at ff, dead time <= 8 ns at ss | 1.20 ns at ff, 7.05 ns at ss (measured with the header rail, since removed) | block bench |
+| pumod_clkgen | sleep <= 0.3 uA | about 0.5 uA at ff 125 C without the header rail (over) | block bench of the first cut |
+| pumod_int | settle to 0.1 % in 120 ns | 73.7 ns at tt -40 C, 53.7 ns at tt 125 C | settle bench, schematic |
+| pumod_bootsw | (no budget; project row <= 1 kOhm) | 749 Ohm at ss -40 C, 1.14 V | switch bench |
+| whole | 440 uA in all, against the 700 uA row | 269 uA from VDDA and 0.3 uA from VDDD, zero input | wake bench at tt, 4 to 14 us |
 
 ## 7. Files
 
