@@ -1,4 +1,7 @@
 stab: pumod_ota loop gain in both phases of each integrator, Tian probes
+*-------------------------------------------------------------------------------
+* stab.sp  OTA and CMFB loop stability in both phases
+*-------------------------------------------------------------------------------
 
 *-------------------------------------------------------------------------------
 * Fixtures

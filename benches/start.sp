@@ -1,4 +1,7 @@
-* start.sp  pumod_bias start-up from a 10 us supply ramp, PD low
+pumod start: bias start-up from a 10 us supply ramp with PD low
+*-------------------------------------------------------------------------------
+* start.sp  bias start-up from a supply ramp
+*-------------------------------------------------------------------------------
 
 * Supply ramp from 0; PD held low through 50 Ohm
 VDDA  vdda  0     pwl(0 0 10u {vdd})
