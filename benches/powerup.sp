@@ -35,7 +35,7 @@ CDV dvalid 0 20f
 
 XDUT vdda vddd 0 clk pd vinp vinn vrefp vrefn dout dvalid pumod
 
-.options method=trap reltol=1e-3
+.options method=gear reltol=1e-3
 .control
 save v(clk) v(pd) v(dvalid) v(dout) v(xdut.rst) v(vddd)
 tran 1n 14.5u 0 5n

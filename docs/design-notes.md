@@ -55,6 +55,7 @@ in the design. Figures come from scratch benches of each block unless a bench of
 | # | failure | cause | fix |
 |---|---|---|---|
 | M1 | With zero input the first integrator ramped 0.25 V a cycle to the rail | Sign error: with Ci from the opposite output to the P-side virtual ground the integrator inverts, so the DAC added to the error | The P-side virtual ground goes to the OTA's inverting input and Ci to OUTP on the same side |
-| M2 | The whole-modulator transients stopped with 'timestep too small' at a clock edge, anywhere from 0.1 to 37 us into the run. The node that ngspice names is only the first free node of the matrix (it moved when the deck's lines were reordered) | Bisected by block on 20 us runs at tt: the integrators, bias and clock generator converge with ideal clock phases, and with the clock generator's cells on VDDA, but not with its PD-switched header rail; the whole circuit then still failed with the controller's five clock pins on the CLK pin, and failed later with gear integration. Relaxing abstol and vntol made a lone comparator fail; KLU, gear of order 1, itl4, gmin and a smaller maximum step did not help | The clock generator's cells on VDDA (its sleep leakage returns to about 0.5 uA at ff 125 C, inside the sleep row), a standard-cell clock buffer for the controller, and trapezoidal integration in the whole-circuit decks |
+| M2 | The whole-modulator transients stopped with 'timestep too small' at a clock edge, anywhere from 0.1 to 37 us into the run. The node that ngspice names is only the first free node of the matrix (it moved when the deck's lines were reordered); at the last accepted point every node is inside the rails and PSP's internal nodes are quiet | Not found. Bisected by block on 20 us runs at tt: the integrators, bias and clock generator converge with ideal clock phases, and with the clock generator's cells on VDDA, but not with its PD-switched header rail; the whole circuit then still failed with the controller's five clock pins on the CLK pin. Relaxing abstol and vntol made a lone comparator fail; KLU, gear of order 1, itl4, gmin, a smaller maximum step and induced gate noise switched off in the model card did not help | Partly fixed (the wake bench now completes at every corner): the clock generator's cells on VDDA (its sleep leakage returns to about 0.5 uA at ff 125 C, inside the sleep row) and a standard-cell clock buffer for the controller. The 64 us convert record still stops in most runs. Recorded attempts on it: (1) gear, reltol 1e-3: stopped at 0.49 to 37 us; (2) trapezoidal, reltol 1e-3, 1 ns step: stopped at 14.8 us at tt, and at ss and ff, while one mismatch sample completed with a ones density of 0.625; (3) gear, reltol 1e-4, 1 ns step: stopped at 26.9 us at tt |
+| M5 | The powerup bench stopped with 'timestep too small' at tt under trapezoidal integration | Same as M2 | Gear integration at reltol 1e-3 for that deck, which completes at tt, ss and ff |
 | M3 | The settle bench's operating point failed at tt -40 C | A DC solution with latches and a bootstrap loop undecided | The whole-circuit and settle benches ramp the supplies from 0 in 20 ns with PD high and start with uic |
 | M4 | A long P2 ended with the output outside the band of its final value | The final value was averaged up to the P2 falling edge, whose switch charge moves the output | The final value is taken from the 20 ns ending 2 ns before P2 falls |
