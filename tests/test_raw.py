@@ -2,6 +2,8 @@
 # test_raw.py  tests of the ngspice raw-file reader
 #-------------------------------------------------------------------------------
 import pathlib
+import shutil
+import subprocess
 
 import numpy as np
 import pytest
@@ -11,8 +13,20 @@ from pumod import raw
 CASES = pathlib.Path(__file__).parent / "cases"
 
 
-def test_ascii_rc_step():
-    plot = raw.read_one(CASES / "rc_step.raw")
+@pytest.fixture(scope="module")
+def rc_step(tmp_path_factory):
+    """The ASCII raw file that ngspice writes from the RC step deck."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    folder = tmp_path_factory.mktemp("rc_step")
+    shutil.copy(CASES / "rc_step.sp", folder)
+    subprocess.run(["ngspice", "-b", "rc_step.sp"], cwd=folder, check=True,
+                   stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+    return folder / "rc_step.raw"
+
+
+def test_ascii_rc_step(rc_step):
+    plot = raw.read_one(rc_step)
     assert plot.names == ["time", "v(in)", "v(out)", "i(v1)"]
     t, vin, vout = plot["time"], plot["v(in)"], plot["v(out)"]
     assert len(t) == 34
@@ -25,8 +39,8 @@ def test_ascii_rc_step():
     assert plot["i(v1)"][np.argmin(np.abs(t - 12e-9))] < 0
 
 
-def _binary_copy(tmp_path, cut=0):
-    plot = raw.read_one(CASES / "rc_step.raw")
+def _binary_copy(rc_step, tmp_path, cut=0):
+    plot = raw.read_one(rc_step)
     head = (
         "Title: rc_step\nPlotname: Transient Analysis\nFlags: real\n"
         f"No. Variables: {len(plot.names)}\nNo. Points: {len(plot.data)}\nVariables:\n"
@@ -39,25 +53,31 @@ def _binary_copy(tmp_path, cut=0):
     return path, plot
 
 
-def test_binary_equals_ascii(tmp_path):
-    path, plot = _binary_copy(tmp_path)
+def test_binary_equals_ascii(rc_step, tmp_path):
+    path, plot = _binary_copy(rc_step, tmp_path)
     copy = raw.read_one(path)
     assert np.array_equal(copy.data, plot.data)
 
 
-def test_truncated_binary_fails(tmp_path):
-    path, _ = _binary_copy(tmp_path, cut=8)
+def test_truncated_binary_fails(rc_step, tmp_path):
+    path, _ = _binary_copy(rc_step, tmp_path, cut=8)
     with pytest.raises(raw.RawError, match="truncated"):
         raw.read(path)
 
 
-def test_garbled_file_fails():
+def test_garbled_file_fails(rc_step, tmp_path):
+    # the variable line of v(out) loses its type field
+    text = rc_step.read_text()
+    garbled = text.replace("\t2\tv(out)\tvoltage", "\t2 v(out)")
+    assert garbled != text
+    path = tmp_path / "garbled.raw"
+    path.write_text(garbled)
     with pytest.raises(raw.RawError, match="garbled"):
-        raw.read(CASES / "garbled.raw")
+        raw.read(path)
 
 
-def test_text_in_values_fails(tmp_path):
-    text = (CASES / "rc_step.raw").read_text()
+def test_text_in_values_fails(rc_step, tmp_path):
+    text = rc_step.read_text()
     lines = text.splitlines(keepends=True)
     index = max(i for i, line in enumerate(lines) if line.startswith("\t"))
     lines[index] = "\tnot-a-number\n"
@@ -76,7 +96,7 @@ def test_missing_and_empty_files_fail(tmp_path):
         raw.read(empty)
 
 
-def test_unknown_vector_is_an_error():
-    plot = raw.read_one(CASES / "rc_step.raw")
+def test_unknown_vector_is_an_error(rc_step):
+    plot = raw.read_one(rc_step)
     with pytest.raises(KeyError):
         plot["v(nowhere)"]

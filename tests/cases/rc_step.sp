@@ -1,5 +1,5 @@
-rc_step: test case for the raw reader, an RC step; rc_step.raw is generated from this deck
-* regenerate with: ngspice -b rc_step.sp
+rc_step: test case for the raw reader, an RC step written as an ASCII raw file
+* run by the tests as: ngspice -b rc_step.sp
 V1 in 0 pulse(0 1 10n 1n 1n 100n 200n)
 R1 in out 1k
 C1 out 0 10p
