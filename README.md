@@ -121,6 +121,9 @@ typical corner, printing the ones density:
 
     make convert
 
+At present ngspice stops this run with 'timestep too small' at 14.8 us, before the 160
+cycles end, so it prints no ones density (section 1 and the pending list).
+
 The tests of the measurement code:
 
     make test
