@@ -12,20 +12,16 @@ simulated as its gates at transistor level.
 
 ## 1. Results
 
-PUMOD is not signed off. The last whole `signoff run` ended SIGNOFF FAIL, because the convert
-rows were not yet on the pending list and the powerup deck stopped early at tt; this commit
-lists the first and changes the second, and its own whole run was not made here. The binding
-convert rows are
-not measured because ngspice stops the 64 us whole-circuit transient early (see
+PUMOD is not signed off: the last whole `signoff run` ends SIGNOFF OPEN. The binding convert
+rows are not measured, because ngspice stops the 64 us whole-circuit transient early (see
 `signoff/pending` and the design notes, M2). Where a convert run does complete (mismatch
 sample 1 at tt), the whole modulator converts +0.25 FS to a ones density of 0.625 at
 280.6 uA. Every figure is from the schematic with estimated wire loads; no block is drawn
 yet, and the model is not built.
 
 The table is the specification table of the signoff run of 2026-12-23 on a clean clone of
-commit d7fdf47 (`.ci/run`, 8 cores, 31 minutes). The powerup rows come from `signoff sim`
-runs at tt, ss and ff of the same day with the powerup deck in gear integration, as it is now;
-in that commit the deck used trapezoidal integration and stopped early at tt.
+commit e556cd8 (`.ci/run`, 8 cores, 29 minutes, SIGNOFF OPEN). That run noted that the
+powerup bench's operating point converged only through ngspice's transient fallback.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -60,10 +56,10 @@ in that commit the deck used trapezoidal integration and stopped early at tt.
 | Controller: worst hold slack at the slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Sampling switch: worst bootstrapped on-resistance over 0.3 to 0.9 V input | at most 1000 | 748.53 | Ohm | ss | 570.48 | 748.53 | met on the schematic |
 | OTA: DC gain with the outputs 0.3 V per side off the common mode | at least 50 | 44.925 | dB | ss temp=125 | 44.925 | 70.75 | missed on the schematic |
-| Power-up: DVALID stays low through a 10 us supply ramp with PD high | at most 0 | 0 |  | tt, ss, ff | 0 | 0 | met on the schematic (gear deck, see below) |
-| Power-up: DOUT stays low through a 10 us supply ramp with PD high | at most 0 | 0 |  | tt, ss, ff | 0 | 0 | met on the schematic (gear deck, see below) |
-| Power-up: RST stays asserted from 90 % of VDDD until PD falls | at most 0 | 0 |  | tt, ss, ff | 0 | 0 | met on the schematic (gear deck, see below) |
-| Power-up: DVALID rises within 2.0 us of PD falling after the ramp | at most 2 | 1.3678 | us | ss | 1.3675 | 1.3678 | met on the schematic (gear deck, see below) |
+| Power-up: DVALID stays low through a 10 us supply ramp with PD high | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Power-up: DOUT stays low through a 10 us supply ramp with PD high | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Power-up: RST stays asserted from 90 % of VDDD until PD falls | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Power-up: DVALID rises within 2.0 us of PD falling after the ramp | at most 2 | 1.3678 | us | ss | 1.3675 | 1.3678 | met on the schematic |
 
 ## 2. Block diagram
 

@@ -27,4 +27,4 @@ The table lists the cover of each finding.
 | R14 | settle bench: pumod_bias in the bench, Y and RST from standard-cell drivers, a second integrator as the load | t_settle_ns 104.8 ns worst (ss -40 C); 40.4 ns least | met on the schematic; the extracted layout is not drawn yet |
 | S1 | powerup bench: supplies ramped with PD high, outputs held, release count (project rows powerup_*) | dvalid_early, dout_early, rst_low_early 0 and dvalid_us 1.367 us at tt, ss and ff | met; a power-on reset for a tied-low PD is not built |
 
-The figures come from the signoff run of 2026-12-23 on a clean clone of commit d7fdf47 (`.ci/run`, 8 cores), except the powerup figures, which come from `signoff sim` runs of the powerup deck with gear integration at tt, ss and ff on the same day (the deck of that commit used trapezoidal integration and stopped early at tt).
+The figures come from the signoff runs of 2026-12-23 on clean clones of commits d7fdf47 and e556cd8 (`.ci/run`, 8 cores), which gave the same figures for every bench but powerup; the powerup figures are those of e556cd8, whose powerup deck uses gear integration.
