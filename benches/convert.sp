@@ -5,11 +5,10 @@ pumod convert: whole modulator at +0.25 of full scale, DC
 .include cells/pumod.spice
 
 .param tper = 390.625n
+.param th   = {tper/2}
 .param tpd  = 100n
 
-* supplies ramped from 0 in 20 ns with PD high, so the run starts from a known state
-VDDA vdda 0 pwl(0 0 20n {vdd})
-VDDD vddd 0 pwl(0 0 20n {vddd})
+.include benches/supply_release.inc
 
 * +0.25 FS: 0.125 V differential about 0.6 V, 1 kOhm and 100 Ohm sources
 VINP sinp 0 0.6625
@@ -21,11 +20,7 @@ VRN  srefn 0 0.35
 RRP  srefp vrefp 100
 RRN  srefn vrefn 100
 
-* PD released once the supplies are up; first CLK rising edge T/2 later
-VPD  spd 0 pwl(0 0 20n {vddd} {tpd} {vddd} {tpd+1n} 0)
-RPD  spd pd 50
-VCLK sclk 0 pulse(0 {vddd} {tpd+tper/2} 1n 1n {tper/2-1n} {tper})
-RCLK sclk clk 50
+.include benches/clock.inc
 
 * outputs
 CDO dout   0 20f
@@ -37,7 +32,7 @@ XDUT vdda vddd 0 clk pd vinp vinn vrefp vrefn dout dvalid pumod
 .options method=trap reltol=1e-3
 .control
 save v(clk) v(dvalid) v(dout) i(vdda) i(vddd)
-tran 1n 64.3u 0 1n uic
+tran 1n 64.3u 0 5n uic
 write convert.raw v(clk) v(dvalid) v(dout) i(vdda) i(vddd)
 .endc
 .end

@@ -7,6 +7,7 @@ pumod powerup: supplies ramped with PD high, then power-down release
 .include cells/pumod.spice
 
 .param tper = 390.625n
+.param th   = {tper/2}
 .param tpd  = 12u
 
 * supplies ramped from 0
@@ -23,11 +24,13 @@ VRN  srefn 0 0.35
 RRP  srefp vrefp 100
 RRN  srefn vrefn 100
 
-* PD high with VDDD, falling at tpd; CLK low until T/2 later
-VPD  spd 0 pwl(0 0 10u {vddd} {tpd} {vddd} {tpd+1n} 0)
+* PD high with VDDD, falling at tpd, with step-control corners (clock.inc)
+VPD  spd 0 pwl(0 0 10u {vddd} {tpd} {vddd} {tpd+0.25n} {3*vddd/4} {tpd+0.5n} {vddd/2}
++ {tpd+0.75n} {vddd/4} {tpd+1n} 0 {tpd+2n} 0 {tpd+3n} 0 {tpd+4n} 0 {tpd+5n} 0 {tpd+6n} 0
++ {tpd+8n} 0 {tpd+10n} 0 {tpd+15n} 0 {tpd+20n} 0 {tpd+25n} 0 {tpd+30n} 0 {tpd+35n} 0 {tpd+40n} 0)
 RPD  spd pd 50
-VCLK sclk 0 pulse(0 {vddd} {tpd+tper/2} 1n 1n {tper/2-1n} {tper})
-RCLK sclk clk 50
+
+.include benches/clock.inc
 
 * outputs
 CDO dout   0 20f

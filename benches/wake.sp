@@ -5,11 +5,10 @@ pumod wake: power-down release of the whole modulator, input at zero
 .include cells/pumod.spice
 
 .param tper = 390.625n
+.param th   = {tper/2}
 .param tpd  = 2u
 
-* supplies ramped from 0 in 20 ns with PD high, so the run starts from a known state
-VDDA vdda 0 pwl(0 0 20n {vdd})
-VDDD vddd 0 pwl(0 0 20n {vddd})
+.include benches/supply_release.inc
 
 * input at zero, references, 1 kOhm and 100 Ohm sources
 VINP sinp 0 0.6
@@ -21,11 +20,7 @@ VRN  srefn 0 0.35
 RRP  srefp vrefp 100
 RRN  srefn vrefn 100
 
-* PD falls at tpd; CLK held low until its first rising edge T/2 later
-VPD  spd 0 pwl(0 0 20n {vddd} {tpd} {vddd} {tpd+1n} 0)
-RPD  spd pd 50
-VCLK sclk 0 pulse(0 {vddd} {tpd+tper/2} 1n 1n {tper/2-1n} {tper})
-RCLK sclk clk 50
+.include benches/clock.inc
 
 * outputs
 CDO dout   0 20f
@@ -36,7 +31,7 @@ XDUT vdda vddd 0 clk pd vinp vinn vrefp vrefn dout dvalid pumod
 .options method=trap reltol=1e-3
 .control
 save v(clk) v(pd) v(dvalid) v(xdut.xbias.nres) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n) i(vdda) i(vddd)
-tran 0.5n 14u 0 1n uic
+tran 1n 14u 0 5n uic
 write wake.raw v(clk) v(pd) v(dvalid) v(xdut.xbias.nres) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n) i(vdda) i(vddd)
 .endc
 .end

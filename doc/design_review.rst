@@ -8,8 +8,9 @@ PUMOD design review
 The plan was reviewed on paper before any circuit was drawn. The reviewers had the
 requirements and the plan only, and worked concrete cases through it: headroom, range,
 stability and start-up at the worst corner with real loads, the logic's sequences, and the
-CPU time of the longest run. A second review of the plan added one case (S1). Every case
-below held for the plan; each row names the test or run that covers it now, or says plainly
+CPU time of the longest run. A second review of the plan added one case (S1), and a review
+of the first cut (its netlists, decks and runs) added R15 to R18. Every case below held for
+the plan or the first cut. Each row names the test or run that covers it now, or says plainly
 that none does yet. The figures of those runs are in the review coverage table of the
 project's documents (``docs/review.md``).
 
@@ -64,4 +65,17 @@ The table gives each case in brief, its severity, the fix and its cover.
 | S1  | Supplies ramped with PD low leave the    | high     | PD must be high until both supplies are   | powerup bench (project rows); a    |
 |     | controller unreset: DVALID may be high   |          | valid (port table); a power-on reset for  | power-on reset is not built        |
 |     | before the integrators were reset        |          | a tied-low PD is listed as not built      |                                    |
++-----+------------------------------------------+----------+-------------------------------------------+------------------------------------+
+| R15 | Whole-circuit transients stop with NaN   | high     | 3 fF wire load on the bootstrapped        | convert, wake and powerup benches  |
+|     | at clock edges: a PSP Newton iterate     |          | switch's node P; step-control corners on  | complete at every corner and       |
+|     | runs away and ngspice retries from it    |          | the decks' supply, PD and CLK sources     | sample; attempts in design notes   |
++-----+------------------------------------------+----------+-------------------------------------------+------------------------------------+
+| R16 | Settle margin of 13 % on the schematic   | medium   | At most 100 ns on the schematic           | not yet: 104.8 ns at ss -40 C on   |
+|     | before any layout parasitic              |          |                                           | the settle bench                   |
++-----+------------------------------------------+----------+-------------------------------------------+------------------------------------+
+| R17 | `make test` fails on a fresh machine     | medium   | `make test` provides what it imports      | not yet: `.ci/run` installs pytest |
+|     | without pytest                           |          |                                           | and NumPy, `make test` does not    |
++-----+------------------------------------------+----------+-------------------------------------------+------------------------------------+
+| R18 | CI does not fit a 2-core machine: eight  | medium   | Wall time and CPU minutes recorded, CPU   | README, section 5 (wall time and   |
+|     | convert runs of 17 to 19 minutes each    |          | minutes under 200                         | CPU minutes of the CI run)         |
 +-----+------------------------------------------+----------+-------------------------------------------+------------------------------------+

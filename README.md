@@ -117,8 +117,8 @@ typical corner, printing the ones density:
 
     make convert
 
-At present ngspice stops this run with 'timestep too small' at 14.8 us, before the 160
-cycles end, so it prints no ones density (section 1 and the pending list).
+It takes about 15 minutes on one core and prints `ones_density` (0.625 at tt, section 1)
+with the mean supply current `idd_ua`.
 
 The tests of the measurement code:
 

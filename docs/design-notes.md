@@ -55,7 +55,32 @@ in the design. Figures come from scratch benches of each block unless a bench of
 | # | failure | cause | fix |
 |---|---|---|---|
 | M1 | With zero input the first integrator ramped 0.25 V a cycle to the rail | Sign error: with Ci from the opposite output to the P-side virtual ground the integrator inverts, so the DAC added to the error | The P-side virtual ground goes to the OTA's inverting input and Ci to OUTP on the same side |
-| M2 | The whole-modulator transients stopped with 'timestep too small' at a clock edge, anywhere from 0.1 to 37 us into the run. The node that ngspice names is only the first free node of the matrix (it moved when the deck's lines were reordered); at the last accepted point every node is inside the rails and PSP's internal nodes are quiet | Not found. Bisected by block on 20 us runs at tt: the integrators, bias and clock generator converge with ideal clock phases, and with the clock generator's cells on VDDA, but not with its PD-switched header rail; the whole circuit then still failed with the controller's five clock pins on the CLK pin. Relaxing abstol and vntol made a lone comparator fail; KLU, gear of order 1, itl4, gmin, a smaller maximum step and induced gate noise switched off in the model card did not help | Partly fixed (the wake bench now completes at every corner): the clock generator's cells on VDDA (its sleep leakage returns to about 0.5 uA at ff 125 C, inside the sleep row) and a standard-cell clock buffer for the controller. The 64 us convert record still stops in most runs. Recorded attempts on it: (1) gear, reltol 1e-3: stopped at 0.49 to 37 us; (2) trapezoidal, reltol 1e-3, 1 ns step: stopped at 14.8 us at tt, and at ss and ff, while one mismatch sample completed with a ones density of 0.625; (3) gear, reltol 1e-4, 1 ns step: stopped at 26.9 us at tt |
-| M5 | The powerup bench stopped with 'timestep too small' at tt under trapezoidal integration | Same as M2 | Gear integration at reltol 1e-3 for that deck, which completes at tt, ss and ff |
+| M2 | The whole-modulator transients stopped with 'timestep too small' at a clock edge, anywhere from 0.1 to 63 us into the run; the node that ngspice names is only the first free node of the matrix | A Newton iterate of the kit's PSP model ran away (terminals at hundreds to over 1000 V) when one time step spanned a fast regenerative transition; PSP then returned NaN, and ngspice's retries start from that iterate, so the run stops. Most runaways were in the bootstrapped switches at P1D's rise, where node P (about 2 fF, no wire load) regenerates with the boosted gate; the rest in delay cells, flip-flops and the comparator's output inverters just after CLK edges, and once in the supply ramp | Fixed: every internal net of the bootstrapped switch carries its wire load (3 fF on P), and the whole-circuit decks put step-control corners on the straight segments of their sources (`benches/clock.inc`, `benches/supply_release.inc`), so each CLK edge and the 8 ns after it are taken in steps of at most 0.1 ns, with a 5 ns maximum step elsewhere. Attempts and counts in section 7 |
+| M5 | The powerup bench stopped with 'timestep too small' at tt under trapezoidal integration | Same as M2 | Gear integration at reltol 1e-3 for that deck; it takes the step-control corners of M2 too |
 | M3 | The settle bench's operating point failed at tt -40 C | A DC solution with latches and a bootstrap loop undecided | The whole-circuit and settle benches ramp the supplies from 0 in 20 ns with PD high and start with uic |
 | M4 | A long P2 ended with the output outside the band of its final value | The final value was averaged up to the P2 falling edge, whose switch charge moves the output | The final value is taken from the 20 ns ending 2 ns before P2 falls |
+
+## 7. Convergence of the whole-circuit runs (M2)
+
+The attempts on M2 are listed below. They were run on copies of the convert deck outside
+the configuration, one ngspice thread each, with the kit's model card unchanged. The count
+is the number of time points at which some PSP instance saw an iterate beyond ±20 V,
+logged by a wrapper around the model's evaluation (a debugging aid kept outside the
+project); a NaN, and so a stop, only ever followed such a point. Run times were taken with
+four to ten runs sharing the eight cores, so they compare only within a group.
+
+| # | deck | first 4 us at tt (count, run time) | whole 64.3 us runs |
+|---|---|---|---|
+| 1 | trapezoidal, reltol 1e-3, 1 ns maximum step, CLK as a pulse (the deck of the first cut) | 27 in 64 s (ff: 22 in 60 s) | stopped in 12 of 14 runs |
+| 2 | as 1 with trtol 0.3 | 2 in 120 s (ff: 1 in 120 s) | not run here |
+| 3 | as 2 with a 5 ns maximum step | 6 in 107 s | not run |
+| 4 | CLK as a PWL with corners every 0.25 ns in each edge, 5 ns maximum step | 3 in 42 s (ff: 8 in 37 s) | not run |
+| 5 | as 4 with trtol 0.3 | 0 in 106 s | not run: 2.5 times the run time of 4 |
+| 6 | as 4 with corners every 0.5 ns for 6 ns after each edge | 0 in 43 s (ff: 1 in 40 s, in the supply ramp) | not run |
+| 7 | as 6 with corners every 1 ns in the supply ramps and every 0.5 ns for 6 ns after PD falls | not run | tt, ss, ff and mismatch samples 1, 3 and 4 completed with 6 to 32 points each; samples 2 and 5 stopped at 20.6 and 35.8 us with NaN after runaways in the bootstrapped switches (to 1259 V) |
+| 8 | as 7 with 3 fF on the bootstrapped switch's node P (first 5.5 us of sample 2) | not run | 2 points in 5.5 us, none in a switch (7 gave 9) |
+| 9 | as 8 with corners every 0.25 ns for 8 ns after each edge and every 0.5 ns for 40 ns after PD falls (the decks now) | not run | tt, ss, ff, samples 1 to 5, and -0.25 FS at tt all completed; no point in 9 of these 10 runs and one at 21 V in sample 2, at the first comparator decision; 900 to 960 s each with ten runs on eight cores |
+
+Attempt 9 is what the decks and the switch now hold. Its ones densities (tt 0.625, ss 0.625,
+ff 0.625, samples 0.631, 0.625, 0.625, see below, 0.619) match those of attempt 7 within one
+bit of the 160.
