@@ -12,30 +12,34 @@ simulated as its gates at transistor level.
 
 ## 1. Results
 
-PUMOD is not signed off: the last whole `signoff run` ends SIGNOFF OPEN. The binding convert
-rows are not measured, because ngspice stops the 64 us whole-circuit transient early (see
-`signoff/pending` and the design notes, M2). Where a convert run does complete (mismatch
-sample 1 at tt), the whole modulator converts +0.25 FS to a ones density of 0.625 at
-280.6 uA. Every figure is from the schematic with estimated wire loads; no block is drawn
-yet, and the model is not built.
+PUMOD is not signed off: the last whole `signoff run` ends SIGNOFF OPEN, because the model,
+the controller's bench and flow and the drawn integrator are not built yet and one project
+row (OTA gain at full swing, ss 125 C) is missed; each stands in `signoff/pending`. The whole
+modulator, every analog block as transistors and the controller as its gates, converts
++0.25 FS to a ones density of 0.625 at tt, ss and ff and 0.619 to 0.631 in the five mismatch
+samples, drawing 269.6 uA at tt. Every figure is from the schematic with estimated wire loads.
 
 The table is the specification table of the signoff run of 2026-12-23 on a clean clone of
-commit e556cd8 (`.ci/run`, 8 cores, 29 minutes, SIGNOFF OPEN). That run noted that the
-powerup bench's operating point converged only through ngspice's transient fallback.
+commit a30538e (`.ci/run` with an empty HOME, 8 cores, SIGNOFF OPEN). No copy of the shared
+lock stood beside that clone, so its lock check had nothing to compare; `signoff run --only
+lock` in the same clone with the copy beside it passed. The run on the commit before,
+faa33bc, gave the same table; its lock check failed, because the locked limits of the drawn
+integrator had not been copied yet (a30538e copies them). Both runs noted that the powerup bench's operating point converged
+only through ngspice's transient fallback.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Wake: bias current 2.0 us after PD falls, off its final value | at most 2 | 0.0034716 | % | ss | 0.00013211 | 0.0034716 | met on the schematic |
-| Wake: first integrator output common mode 2.0 us after PD falls, off its final value | at most 10 | 1.3625 | mV | ss | 0.15142 | 1.3625 | met on the schematic |
-| Wake: second integrator output common mode 2.0 us after PD falls, off its final value | at most 10 | 1.9897 | mV | ss | 0.4562 | 1.9897 | met on the schematic |
-| Wake: DVALID rises within 2.0 us of PD falling (converting within 2 us) | at most 2 | 1.3677 | us | ss | 1.3675 | 1.3677 | met on the schematic |
-| Wake within 1.0 us (stretch): bias current 1.0 us after PD falls, off its final value | at most 2 | 0.056044 | % | ss | 0.022502 | 0.056044 | met on the schematic (stretch) |
-| Wake within 1.0 us (stretch): first integrator output common mode 1.0 us after PD falls | at most 10 | 10.985 | mV | ss | 4.0936 | 10.985 | missed on the schematic (stretch) |
-| Wake within 1.0 us (stretch): second integrator output common mode 1.0 us after PD falls | at most 10 | 8.3361 | mV | ss | 3.7984 | 8.3361 | met on the schematic (stretch) |
-| Convert at typical: ones density at +0.25 FS over 160 cycles after DVALID | at least 0.6, at most 0.65 |  |  |  |  |  | not measured |
-| Convert at every corner: ones density at +0.25 FS over 160 cycles after DVALID | at least 0.6, at most 0.65 |  |  |  |  |  | not measured |
-| Convert under mismatch: five fixed-seed samples at typical, each within the limits | at least 0.6, at most 0.65 |  |  |  |  |  | not measured |
-| Settle: first integrator full-scale step to 0.1 %, worse of both step directions | at most 120 | 104.84 | ns | ss temp=-40 | 40.448 | 104.84 | met on the schematic |
+| Wake: bias current 2.0 us after PD falls, off its final value | at most 2 | 0.003504 | % | ss | 0.00011973 | 0.003504 | met on the schematic |
+| Wake: first integrator output common mode 2.0 us after PD falls, off its final value | at most 10 | 1.5463 | mV | ss | 0.020831 | 1.5463 | met on the schematic |
+| Wake: second integrator output common mode 2.0 us after PD falls, off its final value | at most 10 | 2.0114 | mV | ss | 0.33093 | 2.0114 | met on the schematic |
+| Wake: DVALID rises within 2.0 us of PD falling (converting within 2 us) | at most 2 | 1.3679 | us | ss | 1.3675 | 1.3679 | met on the schematic |
+| Wake within 1.0 us (stretch): bias current 1.0 us after PD falls, off its final value | at most 2 | 0.056011 | % | ss | 0.022474 | 0.056011 | met on the schematic (stretch) |
+| Wake within 1.0 us (stretch): first integrator output common mode 1.0 us after PD falls | at most 10 | 11.216 | mV | ss | 4.3234 | 11.216 | missed on the schematic (stretch) |
+| Wake within 1.0 us (stretch): second integrator output common mode 1.0 us after PD falls | at most 10 | 8.4071 | mV | ss | 3.8002 | 8.4071 | met on the schematic (stretch) |
+| Convert at typical: ones density at +0.25 FS over 160 cycles after DVALID | at least 0.6, at most 0.65 | 0.625 |  | tt | 0.625 | 0.625 | met on the schematic |
+| Convert at every corner: ones density at +0.25 FS over 160 cycles after DVALID | at least 0.6, at most 0.65 | 0.625 |  | tt | 0.625 | 0.625 | met on the schematic |
+| Convert under mismatch: five fixed-seed samples at typical, each within the limits | at least 0.6, at most 0.65 | 0.61875 |  | tt sample 1 | 0.61875 | 0.63125 | met on the schematic |
+| Settle: first integrator full-scale step to 0.1 %, worse of both step directions | at most 120 | 104.84 | ns | ss temp=-40 | 40.456 | 104.84 | met on the schematic |
 | Stability: DC gain of the first integrator's OTA | at least 50 | 66.609 | dB | ss temp=125 | 66.609 | 73.169 | met on the schematic |
 | Stability: DC gain of the second integrator's OTA | at least 50 | 66.609 | dB | ss temp=125 | 66.609 | 73.169 | met on the schematic |
 | Stability: loaded phase margin of the first integrator's OTA | at least 60 | 91.443 | deg | ff temp=-40 | 91.443 | 100.28 | met on the schematic |
@@ -44,8 +48,8 @@ powerup bench's operating point converged only through ngspice's transient fallb
 | Stability: phase margin of the second OTA's common-mode loop | at least 45 | 63.604 | deg | ss temp=-40 | 63.604 | 76.771 | met on the schematic |
 | Start-up: bias reference current 30 us after a 10 us supply ramp (a zero-current state reads near 0) | at least 1 | 6.3412 | uA | ss temp=-40 | 6.3412 | 16.145 | met on the schematic |
 | Start-up: bias reference current 10 us after the ramp, off its value at 30 us | at most 2 | 0 | % | tt temp=-40 | 0 | 0 | met on the schematic |
-| Sleep: VDDA current with PD high and the clock low, from a transient | at most 2 | 1.5001 | uA | ff | 1.5001 | 1.5001 | met on the schematic |
-| Power: active supply current, VDDA plus VDDD, averaged over the convert record | at most 700 |  | uA |  |  |  | not measured |
+| Sleep: VDDA current with PD high and the clock low, from a transient | at most 2 | 1.5 | uA | ff | 1.5 | 1.5 | met on the schematic |
+| Power: active supply current, VDDA plus VDDD, averaged over the convert record | at most 700 | 269.55 | uA | tt | 269.55 | 269.55 | met on the schematic |
 | Resolution: peak SNDR of the model in the 10 kHz band | at least 76 |  | dB |  |  |  | not measured |
 | Resolution (stretch): peak SNDR of the model in the 10 kHz band | at least 82 |  | dB |  |  |  | not measured (stretch) |
 | Model: ones density at +0.25 FS over 160 cycles after DVALID, at typical | at least 0.6, at most 0.65 |  |  |  |  |  | not measured |
@@ -54,12 +58,12 @@ powerup bench's operating point converged only through ngspice's transient fallb
 | Controller: violations after detailed routing in the stock sg13g2 flow | at most 0 |  |  |  |  |  | not measured |
 | Controller: worst setup slack at the slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Controller: worst hold slack at the slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Sampling switch: worst bootstrapped on-resistance over 0.3 to 0.9 V input | at most 1000 | 748.53 | Ohm | ss | 570.48 | 748.53 | met on the schematic |
+| Sampling switch: worst bootstrapped on-resistance over 0.3 to 0.9 V input | at most 1000 | 868.57 | Ohm | ss | 599.89 | 868.57 | met on the schematic |
 | OTA: DC gain with the outputs 0.3 V per side off the common mode | at least 50 | 44.925 | dB | ss temp=125 | 44.925 | 70.75 | missed on the schematic |
 | Power-up: DVALID stays low through a 10 us supply ramp with PD high | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Power-up: DOUT stays low through a 10 us supply ramp with PD high | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Power-up: RST stays asserted from 90 % of VDDD until PD falls | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Power-up: DVALID rises within 2.0 us of PD falling after the ramp | at most 2 | 1.3678 | us | ss | 1.3675 | 1.3678 | met on the schematic |
+| Power-up: DVALID rises within 2.0 us of PD falling after the ramp | at most 2 | 1.3677 | us | ss | 1.3674 | 1.3677 | met on the schematic |
 
 ## 2. Block diagram
 
@@ -135,27 +139,35 @@ The benches are plain ngspice decks in `benches/`; their post scripts in `pumod/
 raw files. Every input comes through a real source impedance (inputs 1 kOhm, references
 100 Ohm, CLK and PD 50 Ohm with 1 ns edges), and DOUT and DVALID are loaded with 20 fF.
 
-The benches of `signoff/pumod.toml` are listed below with what they run and their wall time
-for one run at tt on one ngspice thread on this build machine (8 cores), measured with
-`signoff sim` on 2026-12-23.
+The benches of `signoff/pumod.toml` are listed below with what they run and the wall time of
+one run at tt in the CI run on faa33bc (section 1), one ngspice thread a run, with eight runs
+sharing the 8 cores of this build machine.
 
 | bench | what it runs | figures | time at tt |
 |---|---|---|---|
-| wake | whole modulator, PD high for 2 us, then released, to 14 us; input at zero | sleep_ua, dvalid_us, bias_err_pct, cm1/cm2_err_mv at 2.0 us and 1.0 us | 5.6 min |
-| convert | whole modulator, PD released at 0.1 us, +0.25 FS DC, 160 cycles after DVALID (64.3 us) | ones_density, idd_ua | about 28 min where the run completes |
-| settle | pumod_int with pumod_bias, pumod_clkgen and a second integrator as load; Y and RST from standard cells; two full-scale steps with 1 us P2 phases | t_settle_ns (worse of both steps) | 2 min a temperature |
-| stab | pumod_ota in both phase configurations of each integrator, Tian probes, 1 GH operating-point paths | ota1/2_gain_db, ota1/2_pm_deg, cmfb1/2_pm_deg, ota_gain_swing_db | 15 s a temperature |
-| start | pumod_bias alone, VDDA ramped 0 to vdd in 10 us with PD low, to 40 us | ibias_ua, ibias_err_pct | 2 s a temperature |
-| switch | the bootstrapped switch holding 10 mV at inputs 0.3 to 0.9 V | ron_max_ohm | 4 s |
-| powerup | whole modulator, VDDA and VDDD ramped in 10 us with PD high, released at 12 us | dvalid_early, dout_early, rst_low_early, dvalid_us | 1.8 min |
+| wake | whole modulator, PD high for 2 us, then released, to 14 us; input at zero | sleep_ua, dvalid_us, bias_err_pct, cm1/cm2_err_mv at 2.0 us and 1.0 us | 2.8 min |
+| convert | whole modulator, PD released at 0.1 us, +0.25 FS DC, 160 cycles after DVALID (64.3 us) | ones_density, idd_ua | 14.7 min |
+| settle | pumod_int with pumod_bias, pumod_clkgen and a second integrator as load; Y and RST from standard cells; two full-scale steps with 1 us P2 phases | t_settle_ns (worse of both steps) | 2.4 min a temperature |
+| stab | pumod_ota in both phase configurations of each integrator, Tian probes, 1 GH operating-point paths | ota1/2_gain_db, ota1/2_pm_deg, cmfb1/2_pm_deg, ota_gain_swing_db | 15 to 18 s a temperature |
+| start | pumod_bias alone, VDDA ramped 0 to vdd in 10 us with PD low, to 40 us | ibias_ua, ibias_err_pct | 1 to 2 s a temperature |
+| switch | the bootstrapped switch holding 10 mV at inputs 0.3 to 0.9 V | ron_max_ohm | 2 s |
+| powerup | whole modulator, VDDA and VDDD ramped in 10 us with PD high, released at 12 us | dvalid_early, dout_early, rst_low_early, dvalid_us | 1.0 min |
 
 Whole-circuit decks ramp the supplies from 0 in 20 ns with PD high and start with `uic`, so
-every run starts from a known state. The wake and convert decks use trapezoidal integration
-at reltol 1e-3 with a 1 ns maximum step, the powerup deck gear at reltol 1e-3 (it stopped
-early at tt with trapezoidal integration), and settle gear at reltol 1e-4. A whole `signoff
-run` took 24 minutes on 8 cores with the convert runs stopping early (see the pending list);
-a convert run that completes takes about 28 minutes, so a 2-core machine needs well over an
-hour for the eight convert runs alone.
+every run starts from a known state. Their supply, PD and CLK sources
+(`benches/supply_release.inc`, `benches/clock.inc`) carry step-control corners on their
+straight segments. Every corner of a PWL source is a breakpoint, so each CLK edge and the
+8 ns of switching after it are taken in steps of at most 0.1 ns, while a 5 ns maximum step
+serves the rest of the period. Without them a Newton iterate of the kit's PSP model ran away
+at a clock edge and the run stopped with NaN (design notes, M2). The wake and convert decks
+use trapezoidal integration at reltol 1e-3, the powerup deck gear at reltol 1e-3, and settle
+gear at reltol 1e-4.
+
+The CI run on a30538e took 21 minutes of wall time on 8 cores and 161 CPU minutes in all (user
+and system time of `.ci/run` and everything it started, from `/usr/bin/time`); the run on
+faa33bc took 20 minutes and 148 CPU minutes. The eight convert runs take about 120 of those
+minutes, so a 2-core machine needs about 85 minutes of wall time, inside the 120 that CI
+allows.
 
 ## 6. First cut against the budgets
 
@@ -179,8 +191,8 @@ configuration at the corner given; the others name their bench of `signoff/pumod
 | pumod_clkgen | gap >= 1 ns at ff, dead time <= 8 ns at ss | 1.20 ns at ff, 7.05 ns at ss (measured with the header rail, since removed) | block bench |
 | pumod_clkgen | sleep <= 0.3 uA | about 0.5 uA at ff 125 C without the header rail (over) | block bench of the first cut |
 | pumod_int | settle to 0.1 % in 120 ns | 73.7 ns at tt -40 C, 53.7 ns at tt 125 C | settle bench, schematic |
-| pumod_bootsw | (no budget; project row <= 1 kOhm) | 749 Ohm at ss -40 C, 1.14 V | switch bench |
-| whole | 440 uA in all, against the 700 uA row | 280.6 uA, VDDA plus VDDD, at +0.25 FS | convert bench, mismatch sample 1 at tt (the only convert run that completed) |
+| pumod_bootsw | (no budget; project row <= 1 kOhm) | 869 Ohm at ss -40 C, 1.14 V | switch bench |
+| whole | 440 uA in all, against the 700 uA row | 269.6 uA, VDDA plus VDDD, at +0.25 FS (169.5 uA at ss, 436.5 uA at ff) | convert bench at tt, ss and ff |
 
 ## 7. Files
 

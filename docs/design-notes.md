@@ -71,16 +71,23 @@ four to ten runs sharing the eight cores, so they compare only within a group.
 
 | # | deck | first 4 us at tt (count, run time) | whole 64.3 us runs |
 |---|---|---|---|
-| 1 | trapezoidal, reltol 1e-3, 1 ns maximum step, CLK as a pulse (the deck of the first cut) | 27 in 64 s (ff: 22 in 60 s) | stopped in 12 of 14 runs |
-| 2 | as 1 with trtol 0.3 | 2 in 120 s (ff: 1 in 120 s) | not run here |
+| 1 | trapezoidal, reltol 1e-3, 1 ns maximum step, CLK as a pulse (the deck of the first cut) | 27 in 64 s (ff: 22 in 60 s) | stopped in 12 of 14 runs (review of the first cut) |
+| 2 | as 1 with trtol 0.3 | 2 in 120 s (ff: 1 in 120 s) | not run |
 | 3 | as 2 with a 5 ns maximum step | 6 in 107 s | not run |
 | 4 | CLK as a PWL with corners every 0.25 ns in each edge, 5 ns maximum step | 3 in 42 s (ff: 8 in 37 s) | not run |
 | 5 | as 4 with trtol 0.3 | 0 in 106 s | not run: 2.5 times the run time of 4 |
 | 6 | as 4 with corners every 0.5 ns for 6 ns after each edge | 0 in 43 s (ff: 1 in 40 s, in the supply ramp) | not run |
-| 7 | as 6 with corners every 1 ns in the supply ramps and every 0.5 ns for 6 ns after PD falls | not run | tt, ss, ff and mismatch samples 1, 3 and 4 completed with 6 to 32 points each; samples 2 and 5 stopped at 20.6 and 35.8 us with NaN after runaways in the bootstrapped switches (to 1259 V) |
-| 8 | as 7 with 3 fF on the bootstrapped switch's node P (first 5.5 us of sample 2) | not run | 2 points in 5.5 us, none in a switch (7 gave 9) |
-| 9 | as 8 with corners every 0.25 ns for 8 ns after each edge and every 0.5 ns for 40 ns after PD falls (the decks now) | not run | tt, ss, ff, samples 1 to 5, and -0.25 FS at tt all completed; no point in 9 of these 10 runs and one at 21 V in sample 2, at the first comparator decision; 900 to 960 s each with ten runs on eight cores |
+| 7 | as 6 with corners every 1 ns in the supply ramps and every 0.5 ns for 6 ns after PD falls | not run | tt, ss, ff and mismatch seeds 2, 4 and 5 completed with 11 to 44 points each; seeds 3 and 6 stopped at 20.6 and 35.8 us with NaN after runaways in the bootstrapped switches (to 1259 V) |
+| 8 | as 7 with 3 fF on the bootstrapped switch's node P (first 5.5 us, mismatch seed 3) | not run | 2 points in 5.5 us, none in a switch (7 gave 10 there) |
+| 9 | as 8 with corners every 0.25 ns for 8 ns after each edge and every 0.5 ns for 40 ns after PD falls (the decks now) | not run | tt, ss, ff, mismatch seeds 1 to 6, and -0.25 FS and 0 FS at tt, eleven runs, all completed; no point in ten of them and one at 21 V in seed 3, at the first comparator decision; 850 to 960 s each with up to ten runs on eight cores |
 
-Attempt 9 is what the decks and the switch now hold. Its ones densities (tt 0.625, ss 0.625,
-ff 0.625, samples 0.631, 0.625, 0.625, see below, 0.619) match those of attempt 7 within one
-bit of the 160.
+Attempt 9 is what the decks and the switch now hold. Its ones densities at +0.25 FS are
+0.625 at tt, ss and ff and 0.619, 0.631, 0.625, 0.625, 0.631 and 0.619 for seeds 1 to 6
+(the configuration's five mismatch samples are seeds 1 to 5); -0.25 FS gives 0.375 and 0 FS
+0.500. The same densities came out of the signoff runs named in the README; in the run on
+faa33bc the convert runs took 880 to 915 s each with eight runs on eight cores.
+
+The load on P costs some boost: the switch's worst on-resistance rose from 749 to 869 Ohm
+at ss, -40 C, 1.14 V (switch bench; the project row allows 1 kOhm). The likely cause, not
+isolated by a run, is that M5 and M6 conduct together for longer while P1D rises, draining
+more of the boost capacitor's charge through M6.
