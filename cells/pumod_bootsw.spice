@@ -28,9 +28,9 @@ XM5 P CK BOT VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XM6 P G TOP TOP sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
 
 * wiring
-* P joins M5, M6 and the gate of M3. Left with only device capacitance (about
-* 2 fF) it regenerates with G at P1D's rise in a few picoseconds, and ngspice's
-* Newton iterates on that loop ran away to NaN (design notes, M2).
+* P joins M5, M6 and the gate of M3. With only device capacitance on it, the
+* loop of P and G that regenerates at P1D's rise made ngspice's Newton iterates
+* run away to NaN (design notes, M2).
 XWG G   VSS cparasitic c=3f
 XWT TOP VSS cparasitic c=3f
 XWB BOT VSS cparasitic c=3f
