@@ -7,12 +7,14 @@ pumod convert: whole modulator at +0.25 of full scale, DC
 .param tper = 390.625n
 .param th   = {tper/2}
 .param tpd  = 100n
+.param vin_fs = 0.25
 
 .include benches/supply_release.inc
 
-* +0.25 FS: 0.125 V differential about 0.6 V, 1 kOhm and 100 Ohm sources
-VINP sinp 0 0.6625
-VINN sinn 0 0.5375
+* DC input in parts of full scale (+0.25: 0.125 V differential) about 0.6 V,
+* 1 kOhm and 100 Ohm sources
+VINP sinp 0 {0.6 + vin_fs*0.25}
+VINN sinn 0 {0.6 - vin_fs*0.25}
 RINP sinp vinp 1k
 RINN sinn vinn 1k
 VRP  srefp 0 0.85

@@ -16,9 +16,10 @@ XIN2  clki   clkb                 VDDA VSS sg13g2_inv_1
 
 * phase 1, after D2P and D2N fall
 XF1A  dany   D2P    D2N           VDDA VSS sg13g2_or2_1
-XF1B  dfb1   dany                 VDDA VSS sg13g2_dlygate4sd3_1 $ gap >= 1.1 ns at ff
+XF1B  dfb1   dany                 VDDA VSS sg13g2_dlygate4sd3_1 $ gap >= 1 ns at ff, 1.26 V, -40 C
 XF1C  dfb2   dfb1                 VDDA VSS sg13g2_dlygate4sd3_1
-XF1D  dfb    dfb2                 VDDA VSS sg13g2_dlygate4sd1_1
+XF1D  dfb3   dfb2                 VDDA VSS sg13g2_dlygate4sd3_1
+XF1E  dfb    dfb3                 VDDA VSS sg13g2_dlygate4sd1_1
 XNR1  ph1    clkb   dfb           VDDA VSS sg13g2_nor2_1
 XD1A  ph1x   ph1                  VDDA VSS sg13g2_dlygate4sd3_1 $ P1D 1.2 ns late at ff
 XD1B  ph1y   ph1x                 VDDA VSS sg13g2_dlygate4sd3_1
@@ -26,9 +27,10 @@ XD1C  ph1z   ph1y                 VDDA VSS sg13g2_dlygate4sd3_1
 XD1D  ph1d   ph1z                 VDDA VSS sg13g2_dlygate4sd1_1
 
 * phase 2, after P1D falls
-XF2A  pfb1   P1D                  VDDA VSS sg13g2_dlygate4sd3_1 $ gap >= 1.1 ns at ff
+XF2A  pfb1   P1D                  VDDA VSS sg13g2_dlygate4sd3_1 $ gap >= 1 ns at ff, 1.26 V, -40 C
 XF2B  pfb2   pfb1                 VDDA VSS sg13g2_dlygate4sd3_1
-XF2C  pfb    pfb2                 VDDA VSS sg13g2_dlygate4sd1_1
+XF2C  pfb3   pfb2                 VDDA VSS sg13g2_dlygate4sd3_1
+XF2D  pfb    pfb3                 VDDA VSS sg13g2_dlygate4sd1_1
 XNR2  ph2    clki   pfb           VDDA VSS sg13g2_nor2_1
 XD2A  ph2x   ph2                  VDDA VSS sg13g2_dlygate4sd3_1 $ P2D 1.1 ns late at ff
 XD2B  ph2y   ph2x                 VDDA VSS sg13g2_dlygate4sd3_1
@@ -66,6 +68,7 @@ XCW5  dany   VSS    cparasitic c=2f
 XCW6  dfb1   VSS    cparasitic c=1f
 XCW7  dfb2   VSS    cparasitic c=1f
 XCW8  dfb    VSS    cparasitic c=1f
+XCW39 dfb3   VSS    cparasitic c=1f
 XCW9  ph1    VSS    cparasitic c=3f
 XCW10 ph1x   VSS    cparasitic c=1f
 XCW11 ph1y   VSS    cparasitic c=1f
@@ -74,6 +77,7 @@ XCW13 ph1d   VSS    cparasitic c=3f
 XCW14 pfb1   VSS    cparasitic c=1f
 XCW15 pfb2   VSS    cparasitic c=1f
 XCW16 pfb    VSS    cparasitic c=2f
+XCW40 pfb3   VSS    cparasitic c=1f
 XCW17 ph2    VSS    cparasitic c=3f
 XCW18 ph2x   VSS    cparasitic c=1f
 XCW19 ph2y   VSS    cparasitic c=1f
