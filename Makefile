@@ -4,6 +4,10 @@
 PDK_ROOT ?= /opt/pdk
 YOSYS    ?= yosys
 PYTHON   ?= python3
+# The project's Python: a virtual environment under build/ that sees the system's packages,
+# so pip finds what is already installed at the pinned version and installs the rest.
+VENV     := build/venv
+VPYTHON  := $(VENV)/bin/python
 
 STDCELL  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY  := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
@@ -30,9 +34,16 @@ CTRL_SYNTH := read_liberty -lib $(LIBERTY); \
 SIGNOFF  ?= signoff
 CONFIG   := signoff/pumod.toml
 
-.PHONY: all ctrl test convert wake settle stab start switch powerup signoff clean
+.PHONY: all ctrl venv test convert wake settle stab start switch powerup clkgap signoff clean
 
-all: ctrl
+all: ctrl venv layout
+
+venv: $(VENV)/requirements.txt
+
+$(VENV)/requirements.txt: requirements.txt
+	$(PYTHON) -m venv --system-site-packages $(VENV)
+	$(VPYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	cp requirements.txt $@
 
 ctrl: $(CTRL_DIR)/pumod_ctrl.spice
 
@@ -45,19 +56,45 @@ $(CTRL_DIR)/pumod_ctrl.spice: $(CTRL_DIR)/pumod_ctrl.json scripts/spice_netlist.
 		--ports "$(CTRL_PORTS)" --supply VDD=VDDD --supply VSS=VSS -o $@
 
 # tests of the measurement code
-test:
-	$(PYTHON) -m pytest -q tests
+test: venv
+	$(VPYTHON) -m pytest -q tests
 
 # one bench at the typical corner: the whole modulator converting +0.25 FS
-convert: ctrl
+convert: all
 	$(SIGNOFF) sim $(CONFIG) convert --corner tt --samples 0
 
-wake settle stab start switch powerup: ctrl
+wake settle stab start switch powerup clkgap: all
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt
 
-# every check, every corner
+# every check, every corner, on the whole modulator and on the drawn integrator
 signoff: all
 	$(SIGNOFF) run $(CONFIG) -j $$(nproc)
+	$(SIGNOFF) run signoff/pumod_int.toml -j $$(nproc)
 
 clean:
-	rm -rf $(CTRL_DIR)
+	rm -rf $(CTRL_DIR) $(VENV) $(LAYOUT_DIR)
+
+# drawn layout of the first integrator (with its OTA and bootstrapped switches)
+# and of the bootstrapped switch alone; KLayout's Python with IHP's PCells
+KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
+LAYOUT_DIR := build/layout
+
+.PHONY: layout
+layout: $(LAYOUT_DIR)/pumod_int.gds $(LAYOUT_DIR)/pumod_bootsw.gds
+
+$(LAYOUT_DIR)/pumod_int.gds: layout/pumod_int.py layout/pumod_bootsw.py layout/pumod_ota.py
+	PDK_ROOT=$(PDK_ROOT) $(KLAYOUT_PY) layout/pumod_int.py
+
+$(LAYOUT_DIR)/pumod_bootsw.gds: layout/pumod_bootsw.py
+	PDK_ROOT=$(PDK_ROOT) $(KLAYOUT_PY) layout/pumod_bootsw.py
+
+# block benches at the crossing corners, outside CI; the table goes to the README
+CROSSINGS_JOBS ?= 3
+.PHONY: crossings
+crossings: all
+	$(PYTHON) scripts/crossings.py -j $(CROSSINGS_JOBS)
+
+# the whole modulator at tt with -0.25 FS and 0 FS in, outside CI
+.PHONY: convert-fs
+convert-fs: all
+	$(SIGNOFF) sim benches/outside/convert_fs.toml convert --corner tt --at vin_fs=-0.25,0 -j 2

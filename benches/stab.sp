@@ -20,7 +20,12 @@ stab: pumod_ota loop gain in both phases of each integrator, Tian probes
 + XP XN OP ON FP FN CMC CMG
 XC    VDDA VSS PD PDB IB XP XN OP ON CMG VBPN pumod_ota_core
 XF    VDDA VSS PD OP ON CMC VBPN E1 E1B E2 E2B VREFP VREFN pumod_ota_cmfb
-XWC   CMC  VSS cparasitic c=5f
+* wiring inside the drawn OTA at the nodes this fixture reaches, from its
+* extraction (CMC about 55 fF, each output about 47 fF); its inner nodes carry none
+XWC   CMC  VSS cparasitic c=28f
+XWG   CMG  VSS cparasitic c=27f
+XWOP  OP   VSS cparasitic c=47f
+XWON  ON   VSS cparasitic c=47f
 * Ci, 2 pF
 XCIP  XP   FN  cap_cmim w=36.5u l=36.5u
 XCIN  XN   FP  cap_cmim w=36.5u l=36.5u
@@ -64,7 +69,12 @@ LBN   BN   VCMI 1G
 + XP XN OP ON FP FN CMC CMG
 XC    VDDA VSS PD PDB IB XP XN OP ON CMG VBPN pumod_ota_core
 XF    VDDA VSS PD OP ON CMC VBPN E1 E1B E2 E2B VREFP VREFN pumod_ota_cmfb
-XWC   CMC  VSS cparasitic c=5f
+* wiring inside the drawn OTA at the nodes this fixture reaches, from its
+* extraction (CMC about 55 fF, each output about 47 fF); its inner nodes carry none
+XWC   CMC  VSS cparasitic c=28f
+XWG   CMG  VSS cparasitic c=27f
+XWOP  OP   VSS cparasitic c=47f
+XWON  ON   VSS cparasitic c=47f
 XCIP  XP   FN  cap_cmim w=36.5u l=36.5u
 XCIN  XN   FP  cap_cmim w=36.5u l=36.5u
 XM2P  GP   E2  XP    VSS  sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
@@ -102,8 +112,9 @@ XCSP  GP   AP  cap_cmim w=25.8u l=25.8u
 XCSN  GN   AN  cap_cmim w=25.8u l=25.8u
 XM3P  AP   E2B VREFP VDDA sg13_lv_pmos w=6u l=0.13u ad=1.74p as=1.74p pd=12.58u ps=12.58u
 XM4N  AN   E2  VREFN VSS  sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
-XWFP  OP   VSS cparasitic c=65f
-XWFN  ON   VSS cparasitic c=65f
+* 50 fF to the next stage and about 47 fF inside the drawn OTA
+XWFP  OP   VSS cparasitic c=100f
+XWFN  ON   VSS cparasitic c=100f
 LXP   XP   VCMI 1G
 LXN   XN   VCMI 1G
 LCM   XO.CMC XO.VBPN 1G

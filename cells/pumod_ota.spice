@@ -1,10 +1,13 @@
 *-------------------------------------------------------------------------------
 * pumod_ota.spice  folded-cascode OTA with switched-capacitor CMFB
 *-------------------------------------------------------------------------------
+* Drawn inside the first integrator (layout/pumod_ota.py), so its wiring comes
+* from the extraction and no estimated wire load stands here. The stab bench,
+* which runs this schematic alone, loads the OTA's ports with the extracted
+* wiring.
 .subckt pumod_ota VDDA VSS PD IB INP INN OUTP OUTN P1 P1B P2 P2B VREFP VREFN
 XCORE VDDA VSS PD PDB IB INP INN OUTP OUTN CMC VBPN pumod_ota_core
 XCMFB VDDA VSS PD OUTP OUTN CMC VBPN P1 P1B P2 P2B VREFP VREFN pumod_ota_cmfb
-XWC   CMC VSS cparasitic c=5f
 .ends pumod_ota
 
 *-------------------------------------------------------------------------------
@@ -29,12 +32,12 @@ XM1   FN    INP   TAIL  TAIL  sg13_lv_pmos w=60u  l=0.3u ng=10 ad=11.4p  as=12.6
 XM2   FP    INN   TAIL  TAIL  sg13_lv_pmos w=60u  l=0.3u ng=10 ad=11.4p  as=12.6p  pd=3.8u   ps=28.2u
 
 * Folding sinks
-XM3   FN    VBN   VSS   VSS   sg13_lv_nmos w=40u  l=1u   ng=8  ad=7.6p   as=8.6p   pd=3.04u  ps=23.44u $ 40 uA, 1:4 to XMR
-XM4   FP    VBN   VSS   VSS   sg13_lv_nmos w=40u  l=1u   ng=8  ad=7.6p   as=8.6p   pd=3.04u  ps=23.44u
+XM3   FN    VBN   VSS   VSS   sg13_lv_nmos w=50u  l=1u   ng=10 ad=9.5p   as=10.5p  pd=3.8u   ps=29.2u  $ 50 uA = tail, 1:5 to XMR: slews 25 uA both ways
+XM4   FP    VBN   VSS   VSS   sg13_lv_nmos w=50u  l=1u   ng=10 ad=9.5p   as=10.5p  pd=3.8u   ps=29.2u
 
 * NMOS cascodes
-XM5   OUTN  GBN   FN    VSS   sg13_lv_nmos w=24u  l=0.5u ng=6  ad=4.56p  as=5.56p  pd=2.28u  ps=18.68u $ 15 uA, short L: fold pole
-XM6   OUTP  GBP   FP    VSS   sg13_lv_nmos w=24u  l=0.5u ng=6  ad=4.56p  as=5.56p  pd=2.28u  ps=18.68u
+XM5   OUTN  GBN   FN    VSS   sg13_lv_nmos w=40u  l=0.5u ng=10 ad=7.6p   as=8.6p   pd=3.8u   ps=23.44u $ 25 uA, short L: fold pole
+XM6   OUTP  GBP   FP    VSS   sg13_lv_nmos w=40u  l=0.5u ng=10 ad=7.6p   as=8.6p   pd=3.8u   ps=23.44u
 
 * Boosters of the NMOS cascodes
 * Each holds its fold node at NR, the drain of the sink reference.
@@ -54,12 +57,12 @@ XMKD  SB    PD    SB1   VDDA  sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.58p  as=0.58
 XCD   GBP   VSS   cap_cmim w=11.5u l=11.5u
 
 * PMOS cascodes
-XM7   OUTN  VCP   TN    VDDA  sg13_lv_pmos w=30u  l=0.5u ng=6  ad=5.7p   as=6.7p   pd=2.28u  ps=22.68u $ 0.5 uA/um
-XM8   OUTP  VCP   TP    VDDA  sg13_lv_pmos w=30u  l=0.5u ng=6  ad=5.7p   as=6.7p   pd=2.28u  ps=22.68u
+XM7   OUTN  VCP   TN    VDDA  sg13_lv_pmos w=100u l=0.5u ng=20 ad=19p    as=20p    pd=7.6u   ps=28u    $ 0.25 uA/um: deep weak inversion, least Vds
+XM8   OUTP  VCP   TP    VDDA  sg13_lv_pmos w=100u l=0.5u ng=20 ad=19p    as=20p    pd=7.6u   ps=28u
 
 * Top sources, CMFB controlled
-XM9   TN    CMC   VDDA  VDDA  sg13_lv_pmos w=30u  l=1u   ng=6  ad=5.7p   as=6.7p   pd=2.28u  ps=22.68u $ 15 uA
-XM10  TP    CMC   VDDA  VDDA  sg13_lv_pmos w=30u  l=1u   ng=6  ad=5.7p   as=6.7p   pd=2.28u  ps=22.68u
+XM9   TN    CMC   VDDA  VDDA  sg13_lv_pmos w=50u  l=1u   ng=10 ad=9.5p   as=10.5p  pd=3.8u   ps=24.2u  $ 25 uA; no wider: its gates load CMC
+XM10  TP    CMC   VDDA  VDDA  sg13_lv_pmos w=50u  l=1u   ng=10 ad=9.5p   as=10.5p  pd=3.8u   ps=24.2u
 
 * Sink reference, wide-swing
 XMRB  NB1   IB    VDDA  VDDA  sg13_lv_pmos w=5u   l=1u   ng=2  ad=0.95p  as=1.45p  pd=0.76u  ps=11.16u $ 10 uA
@@ -79,15 +82,15 @@ XRCN  NX    VSS   VSS   rppd  w=0.5u l=64u                                      
 XMN1  NP1   VBN   VSS   VSS   sg13_lv_nmos w=5u   l=1u   ng=1  ad=1.45p  as=1.45p  pd=10.58u ps=10.58u $ 5 uA
 XMN2  NP2   VCN   NP1   VSS   sg13_lv_nmos w=5u   l=1u   ng=1  ad=1.45p  as=1.45p  pd=10.58u ps=10.58u
 XMKP  VCP   PDB   NP2   VSS   sg13_lv_nmos w=2u   l=0.13u ng=1 ad=0.58p  as=0.58p  pd=4.58u  ps=4.58u  $ PD cut
-XMCP  VCP   VCP   PX    VDDA  sg13_lv_pmos w=10u  l=0.5u ng=2  ad=1.9p   as=2.9p   pd=0.76u  ps=21.16u $ XM7 density
+XMCP  VCP   VCP   PX    VDDA  sg13_lv_pmos w=20u  l=0.5u ng=2  ad=3.8p   as=5.8p   pd=0.76u  ps=41.16u $ XM7 density
 XRCP  VDDA  PX    VSS   rppd  w=0.5u l=64u                                                          $ Vsd of XM9
 
-* Replica of a top source, one third
+* Replica of a top source, one fifth
 XMQN1 NQ1   VBN   VSS   VSS   sg13_lv_nmos w=5u   l=1u   ng=1  ad=1.45p  as=1.45p  pd=10.58u ps=10.58u $ 5 uA
 XMQN2 NQ2   VCN   NQ1   VSS   sg13_lv_nmos w=5u   l=1u   ng=1  ad=1.45p  as=1.45p  pd=10.58u ps=10.58u
 XMKQ  VBPN  PDB   NQ2   VSS   sg13_lv_nmos w=2u   l=0.13u ng=1 ad=0.58p  as=0.58p  pd=4.58u  ps=4.58u
-XMQC  VBPN  VCP   TQ    VDDA  sg13_lv_pmos w=10u  l=0.5u ng=2  ad=1.9p   as=2.9p   pd=0.76u  ps=21.16u
-XMQ   TQ    VBPN  VDDA  VDDA  sg13_lv_pmos w=10u  l=1u   ng=2  ad=1.9p   as=2.9p   pd=0.76u  ps=21.16u $ 1:3 to XM9
+XMQC  VBPN  VCP   TQ    VDDA  sg13_lv_pmos w=20u  l=0.5u ng=2  ad=3.8p   as=5.8p   pd=0.76u  ps=41.16u
+XMQ   TQ    VBPN  VDDA  VDDA  sg13_lv_pmos w=10u  l=1u   ng=2  ad=1.9p   as=2.9p   pd=0.76u  ps=21.16u $ 1:5 to XM9
 
 * Power-down clamps
 * Every clamped mirror output has a PD cut in series (XMK*): otherwise the
@@ -101,16 +104,6 @@ XMP6  VCN   PD    VSS   VSS   sg13_lv_nmos w=0.5u l=0.5u ng=1  ad=0.145p as=0.14
 XMP7  GBN   PD    VSS   VSS   sg13_lv_nmos w=0.5u l=0.5u ng=1  ad=0.145p as=0.145p pd=1.58u  ps=1.58u
 XMP8  GBP   PD    VSS   VSS   sg13_lv_nmos w=0.5u l=0.5u ng=1  ad=0.145p as=0.145p pd=1.58u  ps=1.58u
 
-* Wire loads
-XWF1  FN    VSS   cparasitic c=5f
-XWF2  FP    VSS   cparasitic c=5f
-XWT   TAIL  VSS   cparasitic c=5f
-XWO1  OUTN  VSS   cparasitic c=10f
-XWO2  OUTP  VSS   cparasitic c=10f
-XWB1  VBN   VSS   cparasitic c=5f
-XWB2  VCN   VSS   cparasitic c=5f
-XWB3  VCP   VSS   cparasitic c=5f
-XWB4  IB    VSS   cparasitic c=5f
 .ends pumod_ota_core
 
 *-------------------------------------------------------------------------------
@@ -167,6 +160,4 @@ XR4   AN2   R     VREFN VSS   sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.14
 XR5N  CA    R     VBPN  VSS   sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 XR5P  CA    RB    VBPN  VDDA  sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.29p  as=0.29p  pd=2.58u ps=2.58u
 
-* Wire loads
-XWCA  CA    VSS   cparasitic c=3f
 .ends pumod_ota_bank

@@ -10,72 +10,153 @@ requirements and the plan only, and worked concrete cases through it: headroom, 
 stability and start-up at the worst corner with real loads, the logic's sequences, and the
 CPU time of the longest run. A second review of the plan added one case (S1), and a review
 of the first cut (its netlists, decks and runs) added R15 to R18. Every case below held for
-the plan or the first cut. Each row names the test or run that covers it now, or says plainly
-that none does yet. The figures of those runs are in the review coverage table of the
-project's documents (``docs/review.md``).
+the plan or the first cut.
+
+This is the one review table of the project. For each finding it gives the case in brief,
+its severity, the fix, the test or run that covers it now with its figures, and its status;
+a finding that nothing covers yet says so plainly. The figures are those of the CI run named
+in the README, section 1 (@RUN@), unless a row names another run.
 
 2. Findings
 ===========
 
-The table gives each case in brief, its severity, the fix and its cover.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 7 20 30 16
 
-+-----+------------------------------------------+----------+-------------------------------------------+------------------------------------+
-| id  | failing case                             | severity | fix                                       | covered by                         |
-+=====+==========================================+==========+===========================================+====================================+
-| R1  | Output common mode still 17 to 30 mV off | high     | Cc preset in power-down, CMFB clocked     | wake bench: cm1_err_mv, cm2_err_mv |
-|     | at the 2.0 us check after wake           |          | from the first edge, Cr/Cc = 3            | (whole-period means)               |
-+-----+------------------------------------------+----------+-------------------------------------------+------------------------------------+
-| R2  | DVALID one period from the limit when    | high     | RST on the 3rd edge, DVALID on the 4th    | wake bench: dvalid_us              |
-|     | the synchroniser resolves late           |          |                                           |                                    |
-+-----+------------------------------------------+----------+-------------------------------------------+------------------------------------+
-| R3  | No switch overdrive at mid-scale at ss,  | high     | Bootstrapped input switches; other        | switch bench: ron_max_ohm over     |
-|     | -40 C, 1.14 V                            |          | switches sized for their real overdrive   | 0.3 to 0.9 V (project row)         |
-+-----+------------------------------------------+----------+-------------------------------------------+------------------------------------+
-| R4  | OTA swing short of the integrators' need | medium   | Wide-swing cascode bias; gain judged with | stab bench: ota_gain_swing_db      |
-|     | at 1.14 V; gain collapses before clipping|          | the outputs 0.3 V off the common mode     | (project row, open at ss 125 C)    |
-+-----+------------------------------------------+----------+-------------------------------------------+------------------------------------+
-| R5  | CMFB refresh from VREFP and VREFN on     | medium   | Each side's Cr split into a VREFP half    | wake and convert benches (whole    |
-|     | opposite sides injects differential      |          | and a VREFN half                          | circuit); no figure isolates it    |
-|     | charge                                   |          |                                           |                                    |
-+-----+------------------------------------------+----------+-------------------------------------------+------------------------------------+
-| R6  | Power-down clamps fight the bias         | high     | Kick in series with a PD-off device; PD   | wake bench at ss -40 C: sleep_ua,  |
-|     | start-up, or the kick never fires        |          | holds the sense node at 'not running'     | bias_err_pct; start bench          |
-+-----+------------------------------------------+----------+-------------------------------------------+------------------------------------+
-| R7  | Wake figures sampled at different clock  | medium   | Means over whole periods ending at CLK    | wake bench post script; tests of   |
-|     | phases                                   |          | rising edges, first edge T/2 after PD     | period means                       |
-+-----+------------------------------------------+----------+-------------------------------------------+------------------------------------+
-| R8  | Stability bench without a DC operating   | medium   | 1 GH paths to the floating nodes, Tian    | stab bench                         |
-|     | point                                    |          | probes                                    |                                    |
-+-----+------------------------------------------+----------+-------------------------------------------+------------------------------------+
-| R9  | Hold-phase loop of OTA2 not analysed     | high     | Both phase configurations, worse margin   | stab bench: ota2_pm_deg (hold)     |
-+-----+------------------------------------------+----------+-------------------------------------------+------------------------------------+
-| R10 | Non-overlap taken between the wrong      | medium   | Gaps from the last delayed and gated      | clock generator's own bench at ff; |
-|     | edges                                    |          | edges                                     | no bench in the configuration yet  |
-+-----+------------------------------------------+----------+-------------------------------------------+------------------------------------+
-| R11 | Sleep budget mis-added and thin          | medium   | Each block's leakage measured at ff 125 C | wake bench at ff: sleep_ua, and    |
-|     |                                          |          |                                           | each block's own bench             |
-+-----+------------------------------------------+----------+-------------------------------------------+------------------------------------+
-| R12 | CI run time over budget                  | medium   | Bench times measured and recorded         | README, bench table                |
-+-----+------------------------------------------+----------+-------------------------------------------+------------------------------------+
-| R13 | 82 dB stretch out of reach with 1 pF     | low      | The model decides on Cs = 1.5 pF          | not yet: the model is not built    |
-+-----+------------------------------------------+----------+-------------------------------------------+------------------------------------+
-| R14 | Settle bench needing ideal bias and Y    | medium   | pumod_bias in the bench, Y from a         | settle bench                       |
-|     |                                          |          | standard-cell driver                      |                                    |
-+-----+------------------------------------------+----------+-------------------------------------------+------------------------------------+
-| S1  | Supplies ramped with PD low leave the    | high     | PD must be high until both supplies are   | powerup bench (project rows); a    |
-|     | controller unreset: DVALID may be high   |          | valid (port table); a power-on reset for  | power-on reset is not built        |
-|     | before the integrators were reset        |          | a tied-low PD is listed as not built      |                                    |
-+-----+------------------------------------------+----------+-------------------------------------------+------------------------------------+
-| R15 | Whole-circuit transients stop with NaN   | high     | 3 fF wire load on the bootstrapped        | convert, wake and powerup benches  |
-|     | at clock edges: a PSP Newton iterate     |          | switch's node P; step-control corners on  | complete at every corner and       |
-|     | runs away and ngspice retries from it    |          | the decks' supply, PD and CLK sources     | sample; attempts in design notes   |
-+-----+------------------------------------------+----------+-------------------------------------------+------------------------------------+
-| R16 | Settle margin of 13 % on the schematic   | medium   | At most 100 ns on the schematic           | not yet: 104.8 ns at ss -40 C on   |
-|     | before any layout parasitic              |          |                                           | the settle bench                   |
-+-----+------------------------------------------+----------+-------------------------------------------+------------------------------------+
-| R17 | `make test` fails on a fresh machine     | medium   | `make test` provides what it imports      | not yet: `.ci/run` installs pytest |
-|     | without pytest                           |          |                                           | and NumPy, `make test` does not    |
-+-----+------------------------------------------+----------+-------------------------------------------+------------------------------------+
-| R18 | CI does not fit a 2-core machine: eight  | medium   | Wall time and CPU minutes recorded, CPU   | README, section 5 (wall time and   |
-|     | convert runs of 17 to 19 minutes each    |          | minutes under 200                         | CPU minutes of the CI run)         |
-+-----+------------------------------------------+----------+-------------------------------------------+------------------------------------+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, with figures
+     - status
+   * - R1
+     - Output common mode still 17 to 30 mV off at the 2.0 us check after wake
+     - high
+     - Cc preset in power-down, CMFB clocked from the first edge, Cr/Cc = 3
+     - wake bench, common-mode errors as whole-period means at 2.0 us and 1.0 us after PD
+       falls: @R1@
+     - met; the 1.0 us stretch is missed at ss and ff
+   * - R2
+     - DVALID one period from the limit when the synchroniser resolves late
+     - high
+     - RST on the 3rd edge, DVALID on the 4th
+     - wake bench, DVALID delay from PD falling: @R2@
+     - met
+   * - R3
+     - No switch overdrive at mid-scale at ss, -40 C, 1.14 V
+     - high
+     - Bootstrapped input switches; other switches sized for their real overdrive
+     - switch bench on the drawn, extracted switch (project row switch_ron), worst
+       on-resistance over 0.3 to 0.9 V: @R3@
+     - met
+   * - R4
+     - OTA swing short of the integrators' need at 1.14 V; gain collapses before clipping
+     - medium
+     - Wide-swing cascode bias; gain judged with the outputs 0.3 V off the common mode
+     - stab bench (project row ota_swing_gain): @R4@; five attempts in the design notes (A7)
+     - open, listed in the pending list
+   * - R5
+     - CMFB refresh from VREFP and VREFN on opposite sides injects differential charge
+     - medium
+     - Each side's Cr split into a VREFP half and a VREFN half
+     - the halves are in the circuit and the wake and convert benches run them; no figure
+       isolates the differential charge of a refresh
+     - not yet: no bench isolates it
+   * - R6
+     - Power-down clamps fight the bias start-up, or the kick never fires
+     - high
+     - Kick in series with a PD-off device; PD holds the sense node at 'not running'
+     - wake bench at ss -40 C (release with the kick, sleep current) and start bench: @R6@
+     - met
+   * - R7
+     - Wake figures sampled at different clock phases
+     - medium
+     - Means over whole clock periods ending at CLK rising edges, first edge T/2 after PD
+     - the wake bench's post script and the tests of period means, which pass in every CI run
+     - met
+   * - R8
+     - Stability bench without a DC operating point
+     - medium
+     - 1 GH paths to the floating nodes, Tian probes
+     - stab bench: operating points valid at every corner and temperature (@R8@)
+     - met
+   * - R9
+     - Hold-phase loop of OTA2 not analysed
+     - high
+     - Both phase configurations, worse margin
+     - stab bench, each OTA in its hold and integrate configurations: @R9@
+     - met
+   * - R10
+     - Non-overlap taken between the wrong edges
+     - medium
+     - Gaps from the last delayed and gated edges
+     - clkgap bench, the clock generator with its real loads in the whole modulator
+       (project rows clk_gap and clk_dead, both temperature ends): @R10@
+     - met; a fourth delay stage in each non-overlap chain was needed at ff -40 C (design
+       notes, K7)
+   * - R11
+     - Sleep budget mis-added and thin
+     - medium
+     - Each block's leakage measured at ff 125 C
+     - wake bench at ff, 1.26 V, 125 C: @R11@
+     - met
+   * - R12
+     - CI run time over budget
+     - medium
+     - Bench times measured and recorded
+     - README, section 5: each bench's wall time in the CI run
+     - recorded
+   * - R13
+     - 82 dB stretch out of reach with Cs = 1 pF
+     - low
+     - The model decides on Cs = 1.5 pF
+     - none
+     - not yet: the model is not built
+   * - R14
+     - Settle bench needing ideal bias and Y sources
+     - medium
+     - pumod_bias in the bench, Y from a standard-cell driver
+     - settle bench: pumod_bias, Y and RST from standard-cell drivers, a second integrator
+       as the load
+     - met
+   * - S1
+     - Supplies ramped with PD low leave the controller unreset: DVALID may be high before
+       the integrators were reset
+     - high
+     - PD must be high until both supplies are valid (port table); a power-on reset for a
+       tied-low PD is listed as not built
+     - powerup bench (project rows powerup_*): @S1@
+     - met; a power-on reset for a tied-low PD is not built (pending list)
+   * - R15
+     - Whole-circuit transients stop with NaN at clock edges: a PSP Newton iterate runs away
+       and ngspice retries from it
+     - high
+     - Wire load on the bootstrapped switch's node P (now its drawn wiring, about 6 fF);
+       step-control corners on the decks' supply, PD and CLK sources
+     - convert, wake and powerup benches at every corner, convert in the five mismatch
+       samples: @R15@; attempts and counts in the design notes (section 7)
+     - met
+   * - R16
+     - Settle margin of 13 % on the schematic before any layout parasitic
+     - medium
+     - At most 100 ns on the schematic: sinks equal to the tail so the output slews 25 uA
+       both ways (design notes, A9); the drawn integrator judged on its extraction
+     - settle bench on the schematic and, in the drawn integrator's configuration, on the
+       extracted integrator: @R16@
+     - met; signoff counts the extracted row as met on the schematic while pumod_bias and
+       pumod_clkgen are not drawn (pending list)
+   * - R17
+     - ``make test`` fails on a fresh machine without pytest
+     - medium
+     - ``make test`` provides what it imports
+     - ``make test`` makes build/venv and installs or finds the pinned NumPy and pytest;
+       ``.ci/run`` installs no Python package itself, and runs on a clean clone with an
+       empty HOME
+     - met
+   * - R18
+     - CI does not fit a 2-core machine: eight convert runs of 17 to 19 minutes each
+     - medium
+     - Wall time and CPU minutes recorded, CPU minutes under 200
+     - README, section 5: @R18@
+     - @R18S@

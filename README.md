@@ -116,22 +116,29 @@ build machines with ngspice, Yosys and the IHP SG13G2 kit. Only a last line of S
 from `signoff run` is signed off; SIGNOFF OPEN means that every failing item stands in
 `signoff/pending` with its reason.
 
-The main job, the whole modulator at transistor level converting +0.25 of full scale at the
-typical corner, printing the ones density:
-
-    make convert
-
-It takes about 15 minutes on one core and prints `ones_density` (0.625 at tt, section 1)
-with the mean supply current `idd_ua`.
-
-The tests of the measurement code:
+On a machine with those tools and nothing else set up, a clean clone needs two commands. The
+tests of the measurement code:
 
     make test
 
-Other targets: `make all` (the controller's gate netlist under `build/`), `make wake`,
-`make settle`, `make stab`, `make start`, `make switch`, `make powerup` (one bench at tt),
-and `make signoff` (every check at every corner). `.ci/run` installs what it uses, builds
-from source, runs the tests and `signoff run` on each configuration in `signoff/`.
+and the main job, the whole modulator at transistor level converting +0.25 of full scale at
+the typical corner, printing the ones density:
+
+    make convert
+
+Both first make what they use: `build/venv`, a Python virtual environment that sees the
+system's packages, where pip finds or installs the pinned packages of `requirements.txt`
+(NumPy for the measurement code in `pumod/`, pytest for its tests); the controller's gate
+netlist under `build/ctrl`; and the drawn integrator under `build/layout` (KLayout's Python,
+`$PYTHON_EXE`, with IHP's PCells). The convert run takes about CONVERT_MIN minutes on one
+core and prints `ones_density` (0.625 at tt, section 1) with the mean supply current `idd_ua`.
+
+Other targets: `make all` (everything above), `make layout`, `make wake`, `make settle`,
+`make stab`, `make start`, `make switch`, `make powerup`, `make clkgap` (one bench at tt),
+`make signoff` (every check at every corner), and, outside CI, `make crossings` (section 8)
+and `make convert-fs` (the convert bench at -0.25 FS and 0 FS at tt). `.ci/run` installs what
+it uses, builds from source, runs `make test` and `signoff run` on each configuration in
+`signoff/`.
 
 ## 5. Benches
 
@@ -200,9 +207,70 @@ configuration at the corner given; the others name their bench of `signoff/pumod
 |---|---|
 | cells/ | one subcircuit a file, and the top level `pumod.spice` |
 | rtl/ | the wake-up controller |
-| scripts/ | the writer of the controller's SPICE gate netlist |
-| benches/ | ngspice decks |
-| pumod/ | measurement code: raw-file reader, edges, ones density, settling |
+| layout/ | the drawn first integrator: one klayout.db script a cell (`pumod_int.py`, `pumod_ota.py`, `pumod_bootsw.py`), and `plot.py`, which draws `doc/img/pumod_int_layout.png` from the GDS |
+| scripts/ | the writer of the controller's SPICE gate netlist; `crossings.py`, the crossings run of section 8 |
+| benches/ | ngspice decks; `benches/outside/` holds the configurations of the runs outside CI (crossings, convert at -0.25 and 0 FS) |
+| pumod/ | measurement code: raw-file reader, edges, ones density, settling, clock gaps |
 | tests/ | tests of the measurement code; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| docs/ | design notes and the review table |
+| signoff/ | the sign-off configurations (`pumod.toml`, the whole modulator; `pumod_int.toml`, the drawn integrator), the locked limits and the pending list |
+| doc/ | design notes, the design review with its coverage, and the plots |
+| requirements.txt | the Python packages that `make venv` installs |
+
+## 8. Crossings
+
+Each block's shortest bench was run once, outside CI, at the corners that the specification's
+ranges allow beyond the three of `signoff/pumod.toml`. They are defined in
+`benches/outside/crossings.toml`, which has no rows and stays out of `signoff/`, and are listed
+below.
+
+| crossing | MOS | supply | temperature | rppd and cap_cmim |
+|---|---|---|---|---|
+| ss_cold_high | ss | 1.26 V | -40 C | wcs |
+| ff_hot_low | ff | 1.14 V | 125 C | bcs |
+| ff_passives_wcs | ff | 1.26 V | 125 C | wcs |
+| ss_passives_bcs | ss | 1.14 V | -40 C | bcs |
+
+The benches are start (pumod_bias), switch (pumod_bootsw), stab (pumod_ota), settle
+(pumod_int), clkgap (pumod_clkgen) and powerup (pumod_cmp and pumod_ctrl, in the whole
+modulator). The command is
+
+    make crossings
+
+which runs `scripts/crossings.py`, three runs at a time, and prints the table below. Each
+figure is held to its row of `signoff/pumod.toml`. The run was made on 2026-12-23 at 17:22 UTC
+on commit 1361bd0 with uncommitted changes in the work tree, among them the clkgap bench, the
+fourth delay stage of the clock generator (design notes, K7), an OTA under revision and a
+pumod_int schematic whose estimated wire loads had been taken out for its layout. Every figure
+is from the schematic.
+
+| bench | figure | ss_cold_high | ff_hot_low | ff_passives_wcs | ss_passives_bcs | row's limit |
+|---|---|---|---|---|---|---|
+| start | ibias_ua | 7.005 | 15.35 | 12.88 | 7.891 | at least 1 uA |
+| start | ibias_err_pct | 0 | 0 | 0 | 0 | at most 2 % |
+| switch | ron_max_ohm | 588 | 744.4 | 570.6 | 964 | at most 1000 Ohm |
+| stab | ota1_gain_db | 71.92 | 63.79 | 65.78 | 68.3 | at least 50 dB |
+| stab | ota2_gain_db | 71.92 | 63.79 | 65.78 | 68.3 | at least 50 dB |
+| stab | ota1_pm_deg | 96.41 | 95.64 | 93.95 | 100.1 | at least 60 deg |
+| stab | ota2_pm_deg | 78.63 | 76.59 | 77.79 | 71.7 | at least 60 deg |
+| stab | cmfb1_pm_deg | 80.09 | 87.32 | 87.45 | 68.81 | at least 45 deg |
+| stab | cmfb2_pm_deg | 67.6 | 80.29 | 79.23 | 64.81 | at least 45 deg |
+| stab | ota_gain_swing_db | 69.82 | 42.45 (missed) | 57.32 | 63.19 | at least 50 dB |
+| settle | t_settle_ns | 50.73 | 35.27 | 47.49 | 42.24 | at most 120 ns |
+| clkgap | gap_min_ns | 1.598 | 1.626 | 1.415 | 1.932 | at least 1 ns |
+| clkgap | dead_max_ns | 4.362 | 4.574 | 4.099 | 5.288 | at most 8 ns |
+| powerup | dvalid_early | 0 | 0 | 0 | 0 | at most 0 |
+| powerup | dout_early | 0 | 0 | 0 | 0 | at most 0 |
+| powerup | rst_low_early | 0 | 0 | 0 | 0 | at most 0 |
+| powerup | dvalid_us | 1.368 | 1.368 | 1.367 | 1.368 | at most 2 us |
+
+Every block works at every crossing. One row is missed: the OTA's gain with the outputs 0.3 V
+per side off the common mode is 42.45 dB at ff_hot_low, against 50 dB. It is the case that
+stands in `signoff/pending` for ss at 125 C (design notes, A7), where an output at 0.9 V leaves
+the PMOS stack too little voltage when hot, made worse by the 1.14 V supply. The crossing is
+listed here and is not mended. No figure of the powerup bench judges the comparator's
+decisions, so the comparator is only exercised at the crossings, through the few clock periods
+after the release.
+
+The runs took 2 to 3 s each for start and switch, 12 to 16 s for stab, 157 to 174 s for settle,
+53 to 64 s for clkgap and 69 to 94 s for powerup, one ngspice thread a run, 7 minutes of wall
+time in all.

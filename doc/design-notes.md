@@ -29,6 +29,7 @@ in the design. Figures come from scratch benches of each block unless a bench of
 | K4 | The gated rail drooped 160 mV at ff and P1 dipped below 90 % as P1D rose | 20u header with no reservoir | 40u header and a 1 pF MIM reservoir: 85 mV |
 | K5 | Non-overlap gaps of 0.48 ns at ff | One sd3 delay cell gives only 0.4 ns and barely tracks the corner | Chains of sd3 + sd3 + sd1 |
 | K6 | The internal P2D delay was 0.94 ns at ff (1 ns wanted) | Chain one stage short | A fourth stage (sd2) in the P2D chain |
+| K7 | Non-overlap gap of 0.88 ns at ff, 1.26 V, -40 C, against 1.0 ns (clkgap bench in the whole modulator); 1.08 ns at ff 125 C | The gap is least where the cells are fastest, at ff cold, and the block bench of K5 and the ff corner are hot | A fourth stage (sd1) after the three sd3 in each non-overlap chain: 1.15 ns at ff -40 C, dead time at most 6.4 ns (ss 125 C), sleep 1.59 uA at ff 125 C (wake bench). An sd3 in place of the chains' sd1 gave only 1.04 ns; the clkgap rows now hold at both temperature ends |
 
 ## 4. Controller gate netlist
 
@@ -47,7 +48,8 @@ in the design. Figures come from scratch benches of each block unless a bench of
 | A4 | PMOS cascode in triode at 0.9 V out | Cascode bias diode at 1u/3u sat too low | Diode at cascode current density plus an rppd drop |
 | A5 | Sink Vds of 0.06 V at ss -40 C | The bias current is only 6.5 uA there and a long-L diode tracked badly | Sink Vds set as bias current times an rppd resistor |
 | A6 | Sleep of 1.32 uA at ff 125 C | Outputs pulled to VDDA put the supply across the NMOS stacks; off mirrors leaked into the PD clamps | Outputs to VSS in power-down, PD cuts in series with clamped mirror outputs, Cr/Cc raised to 3 for the larger preset |
-| A7 | Gain with the outputs 0.3 V off the common mode is 44.9 dB at ss 125 C (open) | At 0.9 V out the PMOS stack has 0.24 V where each device needs about 0.18 V hot | Not fixed: a folded booster on the PMOS cascodes is the next attempt |
+| A7 | Gain with the outputs 0.3 V off the common mode is 44.9 dB at ss 125 C (open) | At 0.9 V out the PMOS stack (top source and cascode) has 0.24 V, where two devices in weak inversion need about 4 kT/q each, 0.27 V at 125 C: at ss 125 C the cascode sat at 0.06 V and the top source at 0.18 V (operating point of the stab bench's swing fixture) | Not fixed; five recorded attempts, stab bench at ss, tt and ff, both temperature ends: (1) the cascode bias moved 60 to 90 mV towards VDDA (XRCP 40u and 32u): 40.8 and 41.2 dB, and the gain at the common mode fell to 55.5 dB; (2) no PMOS cascode, one 100u/4u top source: 43.7 dB, gain at the common mode 53.6 dB; (3) a 200u/4u top source and a sink drop cut by a quarter: 46.7 dB, gain at the common mode 52.7 dB; (4) the PMOS stack at half the current density (100u cascodes and top sources): 45.9 dB, but the top sources' gates load CMC so that the output common mode 1 us after wake-up rose from 11 to 24 mV at ss; (5) as adopted with A9, cascodes at 0.25 uA/um and top sources at 0.5 uA/um: 42.9 dB. The row stands open with its reason; a gain-boosted PMOS cascode, which needs a folded booster because its input sits 0.1 V under VDDA, or a two-stage OTA would be the next steps |
+| A9 | Settle of 104.8 ns at ss -40 C against 120 ns, too little room for the extraction | The output slewed with 15 uA upwards and 25 uA downwards: the folding sinks (40 uA) were less than the tail (50 uA), so the top sources ran out first, and the unequal slewing moved the output common mode by 0.15 V, which the switched-capacitor CMFB took another 40 ns to bring back (waveform of the settle bench at ss -40 C) | Sinks equal to the tail (50 uA), cascode branches and top sources 25 uA: 25 uA both ways and no common-mode kick; 59 ns at ss -40 C on the schematic, and the second OTA's hold-phase margin rose from 65.6 to 71.3 degrees. Cost: 20 uA more an OTA |
 | A8 | A transient CM step in the stab bench stopped with 'timestep too small' | The 1 GH inductors of the operating point in a transient | Taken out of the bench; the CM loop's settling is seen in the wake bench |
 
 ## 6. Integrator and whole modulator
@@ -91,3 +93,17 @@ The load on P costs some boost: the switch's worst on-resistance rose from 749 t
 at ss, -40 C, 1.14 V (switch bench; the project row allows 1 kOhm). The likely cause, not
 isolated by a run, is that M5 and M6 conduct together for longer while P1D rises, draining
 more of the boost capacitor's charge through M6.
+
+## 8. Drawn first integrator (layout/pumod_int.py, pumod_ota.py, pumod_bootsw.py)
+
+Failures met while drawing the integrator, each found on the extracted netlist with the
+settle bench of `signoff/pumod_int.toml` or the switch bench, and the fix now drawn.
+
+| # | failure | cause | fix |
+|---|---|---|---|
+| L1 | The extracted bootstrapped switch stayed off at ss -40 C: the first step of the settle bench was 0 V | The drawn wiring loaded G (about 8 fF) and TOP (about 6 fF) and coupled G to P by 2.6 fF, where the schematic had estimated 3 fF each; G stayed low, so M6 held P at TOP and M2 held TOP at VDDA | Boost capacitor beside the PMOS row so that TOP is short, a VDDA track between G and P (0.6 fF); the switch then worked but gave 1001 Ohm at ss -40 C (switch bench on the drawn cell), so the boost capacitor went from 150 to 200 fF: 815 Ohm |
+| L2 | The rising step of the settle bench read 196 ns at ss | The switch's IN and OUT tracks ran side by side (2.1 fF), so the input's own step kicked the output by 0.52 mV, just over the 0.5 mV band | The P track runs between them (0.69 fF): 63 ns |
+| L3 | 43 fF between XP and XN | Array tracks ran over units of the other side | Tracks in the gaps between columns: 24 fF |
+| L4 | XP and XN ran beside IB and P1 on Metal3 next to the OTA | Channel order | VSS shields between them: XP to all clocks 0.25 fF |
+| L5 | OUTP carried 8 fF more wiring than OUTN in the first OTA layout, and 6.3 against 1.7 fF to CMC | The sense capacitors' leads and the two outputs' trunks and tracks were not mirrored | Mirrored trunk columns and a track order that gives the two halves alike neighbours: 47.0 and 46.4 fF |
+| L6 | signoff's LVS refused the schematics of the OTA and the switch | They held estimated wire loads (`cparasitic`), which no layout draws | The drawn cells' schematics carry no estimate; the stab bench, which runs the OTA's schematic alone, loads its ports with the extracted wiring |
