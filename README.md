@@ -163,9 +163,10 @@ sharing the 8 cores of this build machine.
 Whole-circuit decks ramp the supplies from 0 in 20 ns with PD high and start with `uic`, so
 every run starts from a known state. Their supply, PD and CLK sources
 (`benches/supply_release.inc`, `benches/clock.inc`) carry step-control corners on their
-straight segments. Every corner of a PWL source is a breakpoint, so each CLK edge and the
-8 ns of switching after it are taken in steps of at most 0.1 ns, while a 5 ns maximum step
-serves the rest of the period. Without them a Newton iterate of the kit's PSP model ran away
+straight segments. Every corner of a PWL source is a breakpoint, after which ngspice
+restarts with a short step, so each CLK edge (corners 0.25 ns apart) and the 8 ns of
+switching after it (0.5 ns apart) are taken in short steps, while a 5 ns maximum step serves
+the rest of the period. Without them a Newton iterate of the kit's PSP model ran away
 at a clock edge and the run stopped with NaN (design notes, M2). The wake and convert decks
 use trapezoidal integration at reltol 1e-3, the powerup deck gear at reltol 1e-3, and settle
 gear at reltol 1e-4.
@@ -274,3 +275,31 @@ after the release.
 The runs took 2 to 3 s each for start and switch, 12 to 16 s for stab, 157 to 174 s for settle,
 53 to 64 s for clkgap and 69 to 94 s for powerup, one ngspice thread a run, 7 minutes of wall
 time in all.
+
+## 9. Drawn first integrator
+
+<img src="doc/img/pumod_int_layout.png" alt="layout of pumod_int" align="right" width="124">
+
+`pumod_int` is drawn by `layout/pumod_int.py` with `klayout.db` and IHP's PCells; `make
+layout` writes `build/layout/pumod_int.gds`. It is 120.22 x 456.60 um, 54,895 um² (signoff's
+figure pumod_int.area_um2), of which the OTA takes 58.64 x 218.56 um. From the top: the two
+bootstrapped switches and the reference switches; the Cs array (4 x 6 units of 250 fF, the 8
+active ones in a checkerboard inside a ring of dummies); the Ci array (6 x 6 units, 16
+active, same ring); the virtual-ground channel, XP and XN between two VSS tracks; the OTA-side
+and reset switches with the kit's inverter; the clock and supply channel; the OTA
+(`layout/pumod_ota.py`), its input pair in two rows of common-centroid fingers with end
+dummies, each half mirrored about the centre line, the CMFB banks below the capacitors. The
+MIM top plates face the OTA; every port is labelled on metal. The bootstrapped switch
+(`layout/pumod_bootsw.py`, 579.6 um² with its 200 fF boost capacitor) is drawn alone too, so
+that the switch bench of `signoff/pumod.toml` runs its extraction.
+
+`signoff/pumod_int.toml` (kind analog, with the locked settle row) checks the drawn cells:
+KLayout's DRC with the kit's deck, Magic and netgen's LVS against `cells/pumod_int.spice`,
+Magic's extraction of capacitance, the settle row on the extracted integrator at every corner
+and both temperature ends, and the planted layout fault `int_ci_swapped` (one Ci unit of the
+P side wired to the N side), which LVS catches. In `signoff/pumod.toml`, `pumod_int` has its
+`layout` key, so every bench that instantiates the integrator (wake, convert, settle,
+powerup, clkgap) simulates its extraction, OTA and switches included; the drawn cells carry
+no estimated wire loads. What the layout leaves out: no antenna or density check (signoff
+runs neither), the bias, clock generator, comparator and controller are not drawn, and the
+OTA's large mirrors have no end dummies and are side by side, not interdigitated.

@@ -82,8 +82,11 @@ four to ten runs sharing the eight cores, so they compare only within a group.
 | 7 | as 6 with corners every 1 ns in the supply ramps and every 0.5 ns for 6 ns after PD falls | not run | tt, ss, ff and mismatch seeds 2, 4 and 5 completed with 11 to 44 points each; seeds 3 and 6 stopped at 20.6 and 35.8 us with NaN after runaways in the bootstrapped switches (to 1259 V) |
 | 8 | as 7 with 3 fF on the bootstrapped switch's node P (first 5.5 us, mismatch seed 3) | not run | 2 points in 5.5 us, none in a switch (7 gave 10 there) |
 | 9 | as 8 with corners every 0.25 ns for 8 ns after each edge and every 0.5 ns for 40 ns after PD falls (the decks now) | not run | tt, ss, ff, mismatch seeds 1 to 6, and -0.25 FS and 0 FS at tt, eleven runs, all completed; no point in ten of them and one at 21 V in seed 3, at the first comparator decision; 850 to 960 s each with up to ten runs on eight cores |
+| 10 | as 9 with the corners after each CLK ramp 0.5 ns apart (the decks now), on the drawn, extracted integrator | not run | tt, ss and ff completed: 0.625 at each, 312.18, 197.27 and 504.56 uA; attempt 9 on the same extracted integrator at tt gave 0.625 and 312.22 uA in 1775 s, attempt 10 took 1396 s at tt, 1627 s at ss and 1382 s at ff, with three to seven runs sharing the eight cores |
 
-Attempt 9 is what the decks and the switch now hold. Its ones densities at +0.25 FS are
+Attempt 9 held the decks until the integrator was drawn; its extraction made a convert run about 1.7 times as long (wake at ss: 6.5 against 3.75 minutes), and attempt 10, which the decks now hold, takes back about a fifth of that (review finding R18).
+
+With attempt 9, on the schematic integrator, the ones densities at +0.25 FS were
 0.625 at tt, ss and ff and 0.619, 0.631, 0.625, 0.625, 0.631 and 0.619 for seeds 1 to 6
 (the configuration's five mismatch samples are seeds 1 to 5); -0.25 FS gives 0.375 and 0 FS
 0.500. The same densities came out of the signoff runs named in the README; in the run on
@@ -92,7 +95,8 @@ faa33bc the convert runs took 880 to 915 s each with eight runs on eight cores.
 The load on P costs some boost: the switch's worst on-resistance rose from 749 to 869 Ohm
 at ss, -40 C, 1.14 V (switch bench; the project row allows 1 kOhm). The likely cause, not
 isolated by a run, is that M5 and M6 conduct together for longer while P1D rises, draining
-more of the boost capacitor's charge through M6.
+more of the boost capacitor's charge through M6. Drawn, P carries its wiring (about 6 fF)
+instead of the estimate, and the boost capacitor is 200 fF (section 8, L1).
 
 ## 8. Drawn first integrator (layout/pumod_int.py, pumod_ota.py, pumod_bootsw.py)
 
