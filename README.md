@@ -12,44 +12,45 @@ simulated as its gates at transistor level.
 
 ## 1. Results
 
-PUMOD is not signed off: the last whole `signoff run` ends SIGNOFF OPEN, because the model,
-the controller's bench and flow and the drawn integrator are not built yet and one project
-row (OTA gain at full swing, ss 125 C) is missed; each stands in `signoff/pending`. The whole
-modulator, every analog block as transistors and the controller as its gates, converts
-+0.25 FS to a ones density of 0.625 at tt, ss and ff and 0.619 to 0.631 in the five mismatch
-samples, drawing 269.6 uA at tt. Every figure is from the schematic with estimated wire loads.
+PUMOD is not signed off. The whole modulator, every analog block as transistors, the first
+integrator drawn and extracted, and the controller as its gates, converts +0.25 FS to a ones
+density of 0.625 at tt, ss and ff and 0.6188 to 0.6312 in the five mismatch samples, drawing
+312.2 uA at tt. Open items stand in `signoff/pending`: the model, the controller's bench
+and flow, the datasheet, two faults, the power-on reset, the OTA gain at full swing (ss 125 C)
+and the settle row of the drawn integrator, which signoff counts as met on the schematic
+while the bias and the clock generator that drive it in its bench are not drawn.
 
-The table is the specification table of the signoff run of 2026-12-23 on a clean clone of
-commit a30538e (`.ci/run` with an empty HOME, 8 cores, SIGNOFF OPEN). No copy of the shared
-lock stood beside that clone, so its lock check had nothing to compare; `signoff run --only
-lock` in the same clone with the copy beside it passed. The run on the commit before,
-faa33bc, gave the same table; its lock check failed, because the locked limits of the drawn
-integrator had not been copied yet (a30538e copies them). Both runs noted that the powerup bench's operating point converged
-only through ngspice's transient fallback.
+The table is the specification table of `signoff/pumod.toml` in the CI run of 2026-12-23 on
+a clean clone of commit 07b3f26 (`.ci/run` with an empty HOME, 8 cores, the shared lock
+beside the clone), which ended SIGNOFF OPEN, exit 0. 'met on the schematic' is signoff's word for a row
+whose bench holds some cell that is not drawn; in every bench that instantiates the
+integrator (wake, convert, settle, powerup, clkgap) that cell runs its extraction, and the
+switch bench runs the drawn switch. The drawn integrator's own configuration,
+`signoff/pumod_int.toml`, ended SIGNOFF OPEN in the same run (section 9).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Wake: bias current 2.0 us after PD falls, off its final value | at most 2 | 0.003504 | % | ss | 0.00011973 | 0.003504 | met on the schematic |
-| Wake: first integrator output common mode 2.0 us after PD falls, off its final value | at most 10 | 1.5463 | mV | ss | 0.020831 | 1.5463 | met on the schematic |
-| Wake: second integrator output common mode 2.0 us after PD falls, off its final value | at most 10 | 2.0114 | mV | ss | 0.33093 | 2.0114 | met on the schematic |
+| Wake: bias current 2.0 us after PD falls, off its final value | at most 2 | 0.0040577 | % | ss | 0.00017947 | 0.0040577 | met on the schematic |
+| Wake: first integrator output common mode 2.0 us after PD falls, off its final value | at most 10 | 1.7283 | mV | ss | 0.12823 | 1.7283 | met on the schematic |
+| Wake: second integrator output common mode 2.0 us after PD falls, off its final value | at most 10 | 0.75208 | mV | ss | 0.010846 | 0.75208 | met on the schematic |
 | Wake: DVALID rises within 2.0 us of PD falling (converting within 2 us) | at most 2 | 1.3679 | us | ss | 1.3675 | 1.3679 | met on the schematic |
-| Wake within 1.0 us (stretch): bias current 1.0 us after PD falls, off its final value | at most 2 | 0.056011 | % | ss | 0.022474 | 0.056011 | met on the schematic (stretch) |
-| Wake within 1.0 us (stretch): first integrator output common mode 1.0 us after PD falls | at most 10 | 11.216 | mV | ss | 4.3234 | 11.216 | missed on the schematic (stretch) |
-| Wake within 1.0 us (stretch): second integrator output common mode 1.0 us after PD falls | at most 10 | 8.4071 | mV | ss | 3.8002 | 8.4071 | met on the schematic (stretch) |
+| Wake within 1.0 us (stretch): bias current 1.0 us after PD falls, off its final value | at most 2 | 0.04993 | % | ss | 0.026478 | 0.04993 | met on the schematic (stretch) |
+| Wake within 1.0 us (stretch): first integrator output common mode 1.0 us after PD falls | at most 10 | 17.199 | mV | ss | 11.968 | 17.199 | missed on the schematic (stretch) |
+| Wake within 1.0 us (stretch): second integrator output common mode 1.0 us after PD falls | at most 10 | 17.75 | mV | ss | 12.301 | 17.75 | missed on the schematic (stretch) |
 | Convert at typical: ones density at +0.25 FS over 160 cycles after DVALID | at least 0.6, at most 0.65 | 0.625 |  | tt | 0.625 | 0.625 | met on the schematic |
 | Convert at every corner: ones density at +0.25 FS over 160 cycles after DVALID | at least 0.6, at most 0.65 | 0.625 |  | tt | 0.625 | 0.625 | met on the schematic |
-| Convert under mismatch: five fixed-seed samples at typical, each within the limits | at least 0.6, at most 0.65 | 0.61875 |  | tt sample 1 | 0.61875 | 0.63125 | met on the schematic |
-| Settle: first integrator full-scale step to 0.1 %, worse of both step directions | at most 120 | 104.84 | ns | ss temp=-40 | 40.456 | 104.84 | met on the schematic |
-| Stability: DC gain of the first integrator's OTA | at least 50 | 66.609 | dB | ss temp=125 | 66.609 | 73.169 | met on the schematic |
-| Stability: DC gain of the second integrator's OTA | at least 50 | 66.609 | dB | ss temp=125 | 66.609 | 73.169 | met on the schematic |
-| Stability: loaded phase margin of the first integrator's OTA | at least 60 | 91.443 | deg | ff temp=-40 | 91.443 | 100.28 | met on the schematic |
-| Stability: loaded phase margin of the second integrator's OTA | at least 60 | 65.626 | deg | ss temp=-40 | 65.626 | 77.05 | met on the schematic |
-| Stability: phase margin of the first OTA's common-mode loop | at least 45 | 71.543 | deg | ss temp=-40 | 71.543 | 86.585 | met on the schematic |
-| Stability: phase margin of the second OTA's common-mode loop | at least 45 | 63.604 | deg | ss temp=-40 | 63.604 | 76.771 | met on the schematic |
+| Convert under mismatch: five fixed-seed samples at typical, each within the limits | at least 0.6, at most 0.65 | 0.63125 |  | tt sample 1 | 0.61875 | 0.63125 | met on the schematic |
+| Settle: first integrator full-scale step to 0.1 %, worse of both step directions | at most 120 | 65.428 | ns | ss temp=-40 | 36.475 | 65.428 | met on the schematic |
+| Stability: DC gain of the first integrator's OTA | at least 50 | 64.793 | dB | ss temp=125 | 64.793 | 71.41 | met on the schematic |
+| Stability: DC gain of the second integrator's OTA | at least 50 | 64.793 | dB | ss temp=125 | 64.793 | 71.41 | met on the schematic |
+| Stability: loaded phase margin of the first integrator's OTA | at least 60 | 92.95 | deg | ff temp=-40 | 92.95 | 101.03 | met on the schematic |
+| Stability: loaded phase margin of the second integrator's OTA | at least 60 | 73.804 | deg | ss temp=-40 | 73.804 | 82.009 | met on the schematic |
+| Stability: phase margin of the first OTA's common-mode loop | at least 45 | 70.011 | deg | ss temp=-40 | 70.011 | 87.258 | met on the schematic |
+| Stability: phase margin of the second OTA's common-mode loop | at least 45 | 64.335 | deg | ss temp=-40 | 64.335 | 80.655 | met on the schematic |
 | Start-up: bias reference current 30 us after a 10 us supply ramp (a zero-current state reads near 0) | at least 1 | 6.3412 | uA | ss temp=-40 | 6.3412 | 16.145 | met on the schematic |
 | Start-up: bias reference current 10 us after the ramp, off its value at 30 us | at most 2 | 0 | % | tt temp=-40 | 0 | 0 | met on the schematic |
-| Sleep: VDDA current with PD high and the clock low, from a transient | at most 2 | 1.5 | uA | ff | 1.5 | 1.5 | met on the schematic |
-| Power: active supply current, VDDA plus VDDD, averaged over the convert record | at most 700 | 269.55 | uA | tt | 269.55 | 269.55 | met on the schematic |
+| Sleep: VDDA current with PD high and the clock low, from a transient | at most 2 | 1.6832 | uA | ff | 1.6832 | 1.6832 | met on the schematic |
+| Power: active supply current, VDDA plus VDDD, averaged over the convert record | at most 700 | 312.22 | uA | tt | 312.22 | 312.22 | met on the schematic |
 | Resolution: peak SNDR of the model in the 10 kHz band | at least 76 |  | dB |  |  |  | not measured |
 | Resolution (stretch): peak SNDR of the model in the 10 kHz band | at least 82 |  | dB |  |  |  | not measured (stretch) |
 | Model: ones density at +0.25 FS over 160 cycles after DVALID, at typical | at least 0.6, at most 0.65 |  |  |  |  |  | not measured |
@@ -58,12 +59,14 @@ only through ngspice's transient fallback.
 | Controller: violations after detailed routing in the stock sg13g2 flow | at most 0 |  |  |  |  |  | not measured |
 | Controller: worst setup slack at the slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Controller: worst hold slack at the slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Sampling switch: worst bootstrapped on-resistance over 0.3 to 0.9 V input | at most 1000 | 868.57 | Ohm | ss | 599.89 | 868.57 | met on the schematic |
-| OTA: DC gain with the outputs 0.3 V per side off the common mode | at least 50 | 44.925 | dB | ss temp=125 | 44.925 | 70.75 | missed on the schematic |
+| Sampling switch: worst bootstrapped on-resistance over 0.3 to 0.9 V input | at most 1000 | 814.74 | Ohm | ss | 580.9 | 814.74 | met on the schematic |
+| OTA: DC gain with the outputs 0.3 V per side off the common mode | at least 50 | 42.897 | dB | ss temp=125 | 42.897 | 69.131 | missed on the schematic |
 | Power-up: DVALID stays low through a 10 us supply ramp with PD high | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Power-up: DOUT stays low through a 10 us supply ramp with PD high | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Power-up: RST stays asserted from 90 % of VDDD until PD falls | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Power-up: DVALID rises within 2.0 us of PD falling after the ramp | at most 2 | 1.3677 | us | ss | 1.3674 | 1.3677 | met on the schematic |
+| Power-up: DVALID rises within 2.0 us of PD falling after the ramp | at most 2 | 1.3677 | us | ss | 1.3675 | 1.3677 | met on the schematic |
+| Clock: least non-overlap gap between the phase groups' last edges, at 50 % of VDDA | at least 1 | 1.2952 | ns | ff temp=-40 | 1.2952 | 2.6246 | met on the schematic |
+| Clock: longest dead time from a group's first turn-off to the other's last turn-on | at most 8 | 6.586 | ns | ss temp=125 | 3.3888 | 6.586 | met on the schematic |
 
 ## 2. Block diagram
 
@@ -147,35 +150,41 @@ raw files. Every input comes through a real source impedance (inputs 1 kOhm, ref
 100 Ohm, CLK and PD 50 Ohm with 1 ns edges), and DOUT and DVALID are loaded with 20 fF.
 
 The benches of `signoff/pumod.toml` are listed below with what they run and the wall time of
-one run at tt in the CI run on faa33bc (section 1), one ngspice thread a run, with eight runs
-sharing the 8 cores of this build machine.
+one run at tt in the CI run named in section 1, one ngspice thread a run, with eight runs
+sharing the 8 cores of this build machine. Every bench that instantiates the integrator runs
+its extraction.
 
 | bench | what it runs | figures | time at tt |
 |---|---|---|---|
-| wake | whole modulator, PD high for 2 us, then released, to 14 us; input at zero | sleep_ua, dvalid_us, bias_err_pct, cm1/cm2_err_mv at 2.0 us and 1.0 us | 2.8 min |
-| convert | whole modulator, PD released at 0.1 us, +0.25 FS DC, 160 cycles after DVALID (64.3 us) | ones_density, idd_ua | 14.7 min |
-| settle | pumod_int with pumod_bias, pumod_clkgen and a second integrator as load; Y and RST from standard cells; two full-scale steps with 1 us P2 phases | t_settle_ns (worse of both steps) | 2.4 min a temperature |
-| stab | pumod_ota in both phase configurations of each integrator, Tian probes, 1 GH operating-point paths | ota1/2_gain_db, ota1/2_pm_deg, cmfb1/2_pm_deg, ota_gain_swing_db | 15 to 18 s a temperature |
-| start | pumod_bias alone, VDDA ramped 0 to vdd in 10 us with PD low, to 40 us | ibias_ua, ibias_err_pct | 1 to 2 s a temperature |
+| wake | whole modulator, PD high for 2 us, then released, to 14 us; input at zero | sleep_ua, dvalid_us, bias_err_pct, cm1/cm2_err_mv at 2.0 us and 1.0 us | 5.4 min |
+| convert | whole modulator, PD released at 0.1 us, +0.25 FS DC, 160 cycles after DVALID (64.3 us) | ones_density, idd_ua | 28.7 min |
+| settle | pumod_int with pumod_bias, pumod_clkgen and a second integrator as load; Y and RST from standard cells; two full-scale steps with 1 us P2 phases | t_settle_ns (worse of both steps) | 5.2 and 5.0 min (-40 C and 125 C) |
+| stab | pumod_ota in both phase configurations of each integrator, Tian probes, 1 GH operating-point paths | ota1/2_gain_db, ota1/2_pm_deg, cmfb1/2_pm_deg, ota_gain_swing_db | 16 and 15 s (-40 C and 125 C) |
+| start | pumod_bias alone, VDDA ramped 0 to vdd in 10 us with PD low, to 40 us | ibias_ua, ibias_err_pct | 2 s (-40 C and 125 C) |
 | switch | the bootstrapped switch holding 10 mV at inputs 0.3 to 0.9 V | ron_max_ohm | 2 s |
-| powerup | whole modulator, VDDA and VDDD ramped in 10 us with PD high, released at 12 us | dvalid_early, dout_early, rst_low_early, dvalid_us | 1.0 min |
+| powerup | whole modulator, VDDA and VDDD ramped in 10 us with PD high, released at 12 us | dvalid_early, dout_early, rst_low_early, dvalid_us | 1.9 min |
+| clkgap | whole modulator, a few clock periods after the release: the clock generator with its real loads | gap_min_ns, dead_max_ns (both temperature ends) | 1.5 min (-40 C and 125 C) |
 
 Whole-circuit decks ramp the supplies from 0 in 20 ns with PD high and start with `uic`, so
 every run starts from a known state. Their supply, PD and CLK sources
 (`benches/supply_release.inc`, `benches/clock.inc`) carry step-control corners on their
 straight segments. Every corner of a PWL source is a breakpoint, after which ngspice
-restarts with a short step, so each CLK edge (corners 0.25 ns apart) and the 8 ns of
-switching after it (0.5 ns apart) are taken in short steps, while a 5 ns maximum step serves
+restarts with a short step, so each CLK edge and the 8 ns of switching after it (corners
+0.25 ns apart) are taken in steps of at most about 0.1 ns, while a 5 ns maximum step serves
 the rest of the period. Without them a Newton iterate of the kit's PSP model ran away
 at a clock edge and the run stopped with NaN (design notes, M2). The wake and convert decks
 use trapezoidal integration at reltol 1e-3, the powerup deck gear at reltol 1e-3, and settle
 gear at reltol 1e-4.
 
-The CI run on a30538e took 21 minutes of wall time on 8 cores and 161 CPU minutes in all (user
-and system time of `.ci/run` and everything it started, from `/usr/bin/time`); the run on
-faa33bc took 20 minutes and 148 CPU minutes. The eight convert runs take about 120 of those
-minutes, so a 2-core machine needs about 85 minutes of wall time, inside the 120 that CI
-allows.
+The CI run named in section 1 took 45 minutes of wall time on 8 cores and 331 CPU minutes
+in all (user and system time of `.ci/run` and everything it started, from `/usr/bin/time`),
+against 161 CPU minutes on a30538e, before the integrator was drawn. The extraction makes each
+whole-circuit run about 1.7 to 2 times as long, and the eight convert runs take about 220
+of those minutes. This is over the 200 CPU minutes that review finding R18 asks for, and a
+2-core machine would need about 166 minutes of wall time, over the 120 that CI allows. The one
+speed-up tried, wider step-control corners after each clock edge, took back about a fifth of a
+convert run but let a mismatch sample stop (design notes, section 7), so it was taken back.
+R18 stays open.
 
 ## 6. First cut against the budgets
 
@@ -185,22 +194,22 @@ configuration at the corner given; the others name their bench of `signoff/pumod
 
 | block | budget | first cut | run |
 |---|---|---|---|
-| pumod_ota | DC gain >= 60 dB at tt, >= 50 dB at every corner | 70.8 dB at tt 27 C; 66.6 dB worst (ss 125 C) | stab bench, every corner and temperature |
-| pumod_ota | gain >= 50 dB with outputs 0.3 V per side off the common mode | 65.3 dB at tt; 44.9 dB at ss 125 C (open) | stab bench |
-| pumod_ota | loaded unity-gain frequency >= 40 MHz at tt | 52.6 MHz (integrate phase, beta about 0.6) | stab bench, tt 27 C |
-| pumod_ota | phase margin >= 65 deg, CMFB >= 55 deg | 65.6 deg and 63.6 deg worst (ss -40 C, OTA2 in hold) | stab bench |
-| pumod_ota | tail about 50 uA, <= 150 uA per OTA | 50 uA tail, 126 uA per OTA at tt; 204 uA at ff 125 C (over) | block bench |
+| pumod_ota | DC gain >= 60 dB at tt, >= 50 dB at every corner | 70.96 dB at tt -40 C; 64.79 (ss temp=125) worst | stab bench, every corner and both temperature ends |
+| pumod_ota | gain >= 50 dB with outputs 0.3 V per side off the common mode | 42.9 (ss temp=125) worst (open; design notes, A7) | stab bench |
+| pumod_ota | loaded unity-gain frequency >= 40 MHz at tt | 52.6 MHz (integrate phase, beta about 0.6), first cut before the sinks were raised to the tail (A9); 40.5 to 45.5 MHz at ss after it | stab bench |
+| pumod_ota | phase margin >= 65 deg, CMFB >= 55 deg | 73.8 (ss temp=-40) deg and CMFB 64.33 (ss temp=-40) deg worst (OTA2) | stab bench |
+| pumod_ota | tail about 50 uA, <= 150 uA per OTA | 50 uA tail; 126 uA per OTA at tt in the first cut, about 20 uA more since the sinks equal the tail (A9; not measured on the OTA alone) | block bench of the first cut |
 | pumod_ota | sleep <= 0.3 uA per OTA | 0.117 uA at ff 125 C | block bench |
 | pumod_bias | <= 60 uA, within 2 % 0.6 us after PD falls | 33.3 uA at tt (53.5 uA at ff 125 C); 0.07 % at 0.6 us | start bench; block bench for the wake |
 | pumod_bias | sleep <= 0.2 uA | 0.133 uA at ff 125 C | block bench |
 | pumod_cmp | decision <= 20 ns for 1 mV at ss -40 C | 1.31 ns | block bench |
 | pumod_cmp | offset sigma <= 10 mV, untrimmed | 4.9 mV (10 samples at tt) | block bench |
 | pumod_cmp | sleep <= 0.15 uA | 0.091 uA at ff 125 C | block bench |
-| pumod_clkgen | gap >= 1 ns at ff, dead time <= 8 ns at ss | 1.20 ns at ff, 7.05 ns at ss (measured with the header rail, since removed) | block bench |
+| pumod_clkgen | gap >= 1 ns at ff, dead time <= 8 ns at ss | gap 1.295 (ff temp=-40) ns least, dead time 6.586 (ss temp=125) ns most | clkgap bench, in the whole modulator |
 | pumod_clkgen | sleep <= 0.3 uA | about 0.5 uA at ff 125 C without the header rail (over) | block bench of the first cut |
-| pumod_int | settle to 0.1 % in 120 ns | 73.7 ns at tt -40 C, 53.7 ns at tt 125 C | settle bench, schematic |
-| pumod_bootsw | (no budget; project row <= 1 kOhm) | 869 Ohm at ss -40 C, 1.14 V | switch bench |
-| whole | 440 uA in all, against the 700 uA row | 269.6 uA, VDDA plus VDDD, at +0.25 FS (169.5 uA at ss, 436.5 uA at ff) | convert bench at tt, ss and ff |
+| pumod_int | settle to 0.1 % in 120 ns | 59.5 ns at ss -40 C on the schematic (design notes, A9); 36.5 to 65.4 ns on the extracted integrator, worst at ss -40 C | settle bench, schematic and extracted |
+| pumod_bootsw | (no budget; project row <= 1 kOhm) | 601.9 (tt), 814.7 (ss), 580.9 (ff) Ohm | switch bench, drawn and extracted |
+| whole | 440 uA in all, against the 700 uA row | 312.2 (tt) uA, VDDA plus VDDD, at +0.25 FS | convert bench at tt, ss and ff |
 
 ## 7. Files
 
@@ -242,7 +251,9 @@ figure is held to its row of `signoff/pumod.toml`. The run was made on 2026-12-2
 on commit 1361bd0 with uncommitted changes in the work tree, among them the clkgap bench, the
 fourth delay stage of the clock generator (design notes, K7), an OTA under revision and a
 pumod_int schematic whose estimated wire loads had been taken out for its layout. Every figure
-is from the schematic.
+is from the schematic. The crossings have not been run again on the commit of section 1, whose
+integrator is drawn and whose OTA schematic has the sizes of the design notes' A9 without
+wire loads; `make crossings` repeats them.
 
 | bench | figure | ss_cold_high | ff_hot_low | ff_passives_wcs | ss_passives_bcs | row's limit |
 |---|---|---|---|---|---|---|

@@ -82,9 +82,9 @@ four to ten runs sharing the eight cores, so they compare only within a group.
 | 7 | as 6 with corners every 1 ns in the supply ramps and every 0.5 ns for 6 ns after PD falls | not run | tt, ss, ff and mismatch seeds 2, 4 and 5 completed with 11 to 44 points each; seeds 3 and 6 stopped at 20.6 and 35.8 us with NaN after runaways in the bootstrapped switches (to 1259 V) |
 | 8 | as 7 with 3 fF on the bootstrapped switch's node P (first 5.5 us, mismatch seed 3) | not run | 2 points in 5.5 us, none in a switch (7 gave 10 there) |
 | 9 | as 8 with corners every 0.25 ns for 8 ns after each edge and every 0.5 ns for 40 ns after PD falls (the decks now) | not run | tt, ss, ff, mismatch seeds 1 to 6, and -0.25 FS and 0 FS at tt, eleven runs, all completed; no point in ten of them and one at 21 V in seed 3, at the first comparator decision; 850 to 960 s each with up to ten runs on eight cores |
-| 10 | as 9 with the corners after each CLK ramp 0.5 ns apart (the decks now), on the drawn, extracted integrator | not run | tt, ss and ff completed: 0.625 at each, 312.18, 197.27 and 504.56 uA; attempt 9 on the same extracted integrator at tt gave 0.625 and 312.22 uA in 1775 s, attempt 10 took 1396 s at tt, 1627 s at ss and 1382 s at ff, with three to seven runs sharing the eight cores |
+| 10 | as 9 with the corners after each CLK ramp 0.5 ns apart, on the drawn, extracted integrator | not run | tt, ss and ff completed outside CI: 0.625 at each, 312.18, 197.27 and 504.56 uA (attempt 9 on the same extracted integrator at tt: 0.625 and 312.22 uA in 1775 s; attempt 10: 1396 s at tt, with three to seven runs sharing the cores). In the CI run on 289c76a mismatch sample 3 stopped with 'timestep too small' at 12.41 us, 6 ns after a rising CLK edge, inside the loosened window, and the run took 307 CPU minutes; reverted to attempt 9 |
 
-Attempt 9 held the decks until the integrator was drawn; its extraction made a convert run about 1.7 times as long (wake at ss: 6.5 against 3.75 minutes), and attempt 10, which the decks now hold, takes back about a fifth of that (review finding R18).
+Attempt 9 is what the decks hold. On the drawn integrator its extraction makes a convert run about 1.7 to 2 times as long as on the schematic (wake at ss: 6.5 against 3.75 minutes); attempt 10 took back about a fifth of that but let a mismatch sample stop, so the CPU time of CI stands over the bound of review finding R18 (README, section 5).
 
 With attempt 9, on the schematic integrator, the ones densities at +0.25 FS were
 0.625 at tt, ss and ff and 0.619, 0.631, 0.625, 0.625, 0.631 and 0.619 for seeds 1 to 6
