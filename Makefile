@@ -74,19 +74,29 @@ signoff: all
 clean:
 	rm -rf $(CTRL_DIR) $(VENV) $(LAYOUT_DIR)
 
-# drawn layout of the first integrator (with its OTA and bootstrapped switches)
-# and of the bootstrapped switch alone; KLayout's Python with IHP's PCells
+# drawn layouts: the first integrator (with its OTA and bootstrapped switches),
+# the bootstrapped switch alone, the clock generator and the bias; KLayout's
+# Python with IHP's PCells
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 LAYOUT_DIR := build/layout
 
 .PHONY: layout
-layout: $(LAYOUT_DIR)/pumod_int.gds $(LAYOUT_DIR)/pumod_bootsw.gds
+layout: $(LAYOUT_DIR)/pumod_int.gds $(LAYOUT_DIR)/pumod_bootsw.gds $(LAYOUT_DIR)/pumod_clkgen.gds \
+        $(LAYOUT_DIR)/pumod_bias.gds
 
 $(LAYOUT_DIR)/pumod_int.gds: layout/pumod_int.py layout/pumod_bootsw.py layout/pumod_ota.py
 	PDK_ROOT=$(PDK_ROOT) $(KLAYOUT_PY) layout/pumod_int.py
 
 $(LAYOUT_DIR)/pumod_bootsw.gds: layout/pumod_bootsw.py
 	PDK_ROOT=$(PDK_ROOT) $(KLAYOUT_PY) layout/pumod_bootsw.py
+
+# the clock generator: the kit's standard cells in two rows, wired on Metal2 to Metal4
+$(LAYOUT_DIR)/pumod_clkgen.gds: layout/pumod_clkgen.py layout/pumod_bootsw.py
+	PDK_ROOT=$(PDK_ROOT) $(KLAYOUT_PY) layout/pumod_clkgen.py
+
+# the bias: mirror units in common-centroid rows, rppd segments, the 2 pF MIM
+$(LAYOUT_DIR)/pumod_bias.gds: layout/pumod_bias.py layout/pumod_bootsw.py
+	PDK_ROOT=$(PDK_ROOT) $(KLAYOUT_PY) layout/pumod_bias.py
 
 # block benches at the crossing corners, outside CI; the table goes to the README
 CROSSINGS_JOBS ?= 3

@@ -62,10 +62,31 @@ XINT1 vdda 0 pd rst ib1 vcmi vinp vinn vrefp vrefn
 XINT2 vdda 0 pd rst ib2 vcmi outp outn vrefp vrefn
 + p1 p1b p1d p1db p2 p2b d2p d2pb d2n d2nb out2p out2n pumod_int
 
+* the modulator's wiring between the blocks (as in cells/pumod.spice): the clock
+* generator is drawn and its extraction holds only its own wires
+XWP1 p1   0 cparasitic c=20f
+XWQ1 p1b  0 cparasitic c=20f
+XWD1 p1d  0 cparasitic c=20f
+XWE1 p1db 0 cparasitic c=20f
+XWP2 p2   0 cparasitic c=20f
+XWQ2 p2b  0 cparasitic c=20f
+XWDP d2p  0 cparasitic c=15f
+XWEP d2pb 0 cparasitic c=15f
+XWDN d2n  0 cparasitic c=15f
+XWEN d2nb 0 cparasitic c=15f
+XW1P outp 0 cparasitic c=10f
+XW1N outn 0 cparasitic c=10f
+XWVC vcmi 0 cparasitic c=20f
+XWB1 ib1  0 cparasitic c=10f
+XWB2 ib2  0 cparasitic c=10f
+
+* 1 ns maximum step: the rows need the settling time to a nanosecond; at 0.25 ns
+* it came out 0.4 ns longer at tt -40 C and the run took twice as long (design
+* notes, section 9)
 .options method=gear reltol=1e-4
 .control
 save v(clk) v(p2) v(outp) v(outn)
-tran 0.1n 4.68u 0 0.25n uic
+tran 0.1n 4.68u 0 1n uic
 write settle.raw v(clk) v(p2) v(outp) v(outn)
 .endc
 .end

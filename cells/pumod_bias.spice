@@ -13,8 +13,8 @@ XMI2  pdb   PD    VSS   VSS   sg13_lv_nmos w=0.3u  l=0.5u ng=1  ad=0.087p as=0.0
 * Beta-multiplier core
 XM1   n1    nbias VSS   VSS   sg13_lv_nmos w=5u    l=2u   ng=1  ad=1.45p  as=1.45p  pd=10.6u ps=10.6u  $ unit: 2.5 uA, weak inversion
 XM1C  nbias nbias n1    VSS   sg13_lv_nmos w=5u    l=0.5u ng=1  ad=1.45p  as=1.45p  pd=10.6u ps=10.6u
-XM2   n2    nbias nres  VSS   sg13_lv_nmos w=20u   l=2u   ng=4  ad=3.8p   as=4.8p   pd=21.5u ps=31.9u  $ K = 4
-XM2C  n2c   nbias n2    VSS   sg13_lv_nmos w=20u   l=0.5u ng=4  ad=3.8p   as=4.8p   pd=21.5u ps=31.9u
+XM2   n2    nbias nres  VSS   sg13_lv_nmos w=20u   l=2u   ng=4  ad=5.8p   as=5.8p   pd=42.4u ps=42.4u  $ K = 4; drawn as 4 units of XM1 round it (own diffusions)
+XM2C  n2c   nbias n2    VSS   sg13_lv_nmos w=20u   l=0.5u ng=4  ad=5.8p   as=5.8p   pd=42.4u ps=42.4u
 XSW0  pbias pdb   n2c   VSS   sg13_lv_nmos w=2u    l=0.13u ng=1  ad=0.58p  as=0.58p  pd=4.58u ps=4.58u  $ cuts the K-side leakage in PD
 XM3   p3    pbias VDDA  VDDA  sg13_lv_pmos w=2.5u  l=2u   ng=1  ad=0.725p as=0.725p pd=5.58u ps=5.58u
 XM3C  nbias pbias p3    VDDA  sg13_lv_pmos w=2.5u  l=0.5u ng=1  ad=0.725p as=0.725p pd=5.58u ps=5.58u
@@ -38,22 +38,20 @@ XMP2  pbias pdb   VDDA  VDDA  sg13_lv_pmos w=0.5u  l=0.5u ng=1  ad=0.145p as=0.1
 XMP3  nsu   pdb   VDDA  VDDA  sg13_lv_pmos w=0.5u  l=0.5u ng=1  ad=0.145p as=0.145p pd=1.58u ps=1.58u  $ sense reads 'not running'
 
 * Output sinks
-XMO1  o1    nbias VSS   VSS   sg13_lv_nmos w=20u   l=2u   ng=4  ad=3.8p   as=4.8p   pd=21.5u ps=31.9u  $ 4 x XM1: 10 uA
-XMO1C o1c   nbias o1    VSS   sg13_lv_nmos w=20u   l=0.5u ng=4  ad=3.8p   as=4.8p   pd=21.5u ps=31.9u  $ needs 0.15 V, pin >= 0.39 V
-XMO2  o2    nbias VSS   VSS   sg13_lv_nmos w=20u   l=2u   ng=4  ad=3.8p   as=4.8p   pd=21.5u ps=31.9u
-XMO2C o2c   nbias o2    VSS   sg13_lv_nmos w=20u   l=0.5u ng=4  ad=3.8p   as=4.8p   pd=21.5u ps=31.9u
+XMO1  o1    nbias VSS   VSS   sg13_lv_nmos w=20u   l=2u   ng=4  ad=5.8p   as=5.8p   pd=42.4u ps=42.4u  $ 4 x XM1: 10 uA; 4 units as XM2
+XMO1C o1c   nbias o1    VSS   sg13_lv_nmos w=20u   l=0.5u ng=4  ad=5.8p   as=5.8p   pd=42.4u ps=42.4u  $ needs 0.15 V, pin >= 0.39 V
+XMO2  o2    nbias VSS   VSS   sg13_lv_nmos w=20u   l=2u   ng=4  ad=5.8p   as=5.8p   pd=42.4u ps=42.4u
+XMO2C o2c   nbias o2    VSS   sg13_lv_nmos w=20u   l=0.5u ng=4  ad=5.8p   as=5.8p   pd=42.4u ps=42.4u
 XSW1  IB1   pdb   o1c   VSS   sg13_lv_nmos w=2u    l=0.13u ng=1  ad=0.58p  as=0.58p  pd=4.58u ps=4.58u  $ PD cut: stack leaks 1/20
 XSW2  IB2   pdb   o2c   VSS   sg13_lv_nmos w=2u    l=0.13u ng=1  ad=0.58p  as=0.58p  pd=4.58u ps=4.58u
 
 * Input common mode
-XMC   pc    pbias VDDA  VDDA  sg13_lv_pmos w=10u   l=2u   ng=2  ad=1.9p   as=2.9p   pd=10.8u ps=21.2u  $ 4 x XM4: 10 uA
-XMCC  VCMI  pbias pc    VDDA  sg13_lv_pmos w=10u   l=0.5u ng=2  ad=1.9p   as=2.9p   pd=10.8u ps=21.2u
+XMC   pc    pbias VDDA  VDDA  sg13_lv_pmos w=10u   l=2u   ng=4  ad=2.9p   as=2.9p   pd=22.3u ps=22.3u  $ 4 x XM4: 10 uA; ng 2 -> 4: drawn as 4 units of XM4 beside it
+XMCC  VCMI  pbias pc    VDDA  sg13_lv_pmos w=10u   l=0.5u ng=4  ad=2.9p   as=2.9p   pd=22.3u ps=22.3u  $ ng 4 as XMC
 XR2   VCMI  VSS   VSS   rppd  w=1u l=125u                                                              $ PTAT: 0.2 V at ss -40 C
 XMD   nd    VCMI  VSS   VSS   sg13_lv_nmos w=5u    l=2u   ng=1  ad=1.45p  as=1.45p  pd=10.6u ps=10.6u  $ = XM1: takes over when hot,
 XMDC  VCMI  VCMI  nd    VSS   sg13_lv_nmos w=5u    l=0.5u ng=1  ad=1.45p  as=1.45p  pd=10.6u ps=10.6u  $ holds VCMI under 0.3 V
 XC1   VCMI  VSS   cap_cmim w=36.5u l=36.5u                                                            $ 2 pF, absorbs the Cs bottom plates
 
-* Wire loads
-XCW1  nbias VSS   cparasitic c=10f
-XCW2  pbias VSS   cparasitic c=5f
+* Drawn (layout/pumod_bias.py): the wire loads come from the extraction.
 .ends pumod_bias

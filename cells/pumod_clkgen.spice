@@ -60,44 +60,7 @@ XDNC  D2NB   dn     pdb           VDDA VSS sg13g2_nand2_2
 XDNA  dnn    dn     pdb           VDDA VSS sg13g2_nand2_1
 XDNO  D2N    dnn                  VDDA VSS sg13g2_inv_2
 
-* wire loads
-XCW2  pdb    VSS    cparasitic c=5f                             $ ten gates
-XCW3  clkb   VSS    cparasitic c=2f
-XCW4  clki   VSS    cparasitic c=2f
-XCW5  dany   VSS    cparasitic c=2f
-XCW6  dfb1   VSS    cparasitic c=1f
-XCW7  dfb2   VSS    cparasitic c=1f
-XCW8  dfb    VSS    cparasitic c=1f
-XCW39 dfb3   VSS    cparasitic c=1f
-XCW9  ph1    VSS    cparasitic c=3f
-XCW10 ph1x   VSS    cparasitic c=1f
-XCW11 ph1y   VSS    cparasitic c=1f
-XCW12 ph1z   VSS    cparasitic c=1f
-XCW13 ph1d   VSS    cparasitic c=3f
-XCW14 pfb1   VSS    cparasitic c=1f
-XCW15 pfb2   VSS    cparasitic c=1f
-XCW16 pfb    VSS    cparasitic c=2f
-XCW40 pfb3   VSS    cparasitic c=1f
-XCW17 ph2    VSS    cparasitic c=3f
-XCW18 ph2x   VSS    cparasitic c=1f
-XCW19 ph2y   VSS    cparasitic c=1f
-XCW20 ph2z   VSS    cparasitic c=1f
-XCW21 ph2d   VSS    cparasitic c=3f
-XCW22 dp     VSS    cparasitic c=2f
-XCW23 dn     VSS    cparasitic c=2f
-XCW24 p1n    VSS    cparasitic c=1f
-XCW25 p1dn   VSS    cparasitic c=1f
-XCW26 p2n    VSS    cparasitic c=1f
-XCW27 dpn    VSS    cparasitic c=1f
-XCW28 dnn    VSS    cparasitic c=1f
-XCW29 P1     VSS    cparasitic c=20f                            $ route to both integrators
-XCW30 P1B    VSS    cparasitic c=20f
-XCW31 P1D    VSS    cparasitic c=20f
-XCW32 P1DB   VSS    cparasitic c=20f
-XCW33 P2     VSS    cparasitic c=20f
-XCW34 P2B    VSS    cparasitic c=20f
-XCW35 D2P    VSS    cparasitic c=20f
-XCW36 D2PB   VSS    cparasitic c=20f
-XCW37 D2N    VSS    cparasitic c=20f
-XCW38 D2NB   VSS    cparasitic c=20f
+* The cell is drawn (layout/pumod_clkgen.py): its wire loads come from the
+* extraction. The phase outputs' routes to both integrators (about 20 fF each)
+* are the level above's: cells/pumod.spice carries them.
 .ends pumod_clkgen

@@ -15,6 +15,12 @@ XCMFB VDDA VSS PD OUTP OUTN CMC VBPN P1 P1B P2 P2B VREFP VREFN pumod_ota_cmfb
 *-------------------------------------------------------------------------------
 * CMC is the gate of the top current sources; VBPN is their replica bias, which
 * the CMFB refresh plates return to.
+* Fingers: a mirror keeps the unit finger of its reference (XMT with XMIB,
+* XM3/XM4 with XMR). The cascodes and the top sources, whose currents no unit
+* ratio sets (CMFB sets XM9/XM10), use 10 to 12.5 um fingers: each drawn finger is
+* one simulated device of the extraction in the whole-circuit runs (design review,
+* R18), and 4 or 8 fingers instead of 10 or 20 cut the integrator's devices by a
+* fifth.
 .subckt pumod_ota_core VDDA VSS PD PDB IB INP INN OUTP OUTN CMC VBPN
 
 * PD inverter
@@ -36,8 +42,8 @@ XM3   FN    VBN   VSS   VSS   sg13_lv_nmos w=50u  l=1u   ng=10 ad=9.5p   as=10.5
 XM4   FP    VBN   VSS   VSS   sg13_lv_nmos w=50u  l=1u   ng=10 ad=9.5p   as=10.5p  pd=3.8u   ps=29.2u
 
 * NMOS cascodes
-XM5   OUTN  GBN   FN    VSS   sg13_lv_nmos w=40u  l=0.5u ng=10 ad=7.6p   as=8.6p   pd=3.8u   ps=23.44u $ 25 uA, short L: fold pole
-XM6   OUTP  GBP   FP    VSS   sg13_lv_nmos w=40u  l=0.5u ng=10 ad=7.6p   as=8.6p   pd=3.8u   ps=23.44u
+XM5   OUTN  GBN   FN    VSS   sg13_lv_nmos w=40u  l=0.5u ng=4  ad=7.6p   as=9.6p   pd=1.52u  ps=21.92u $ 25 uA, short L: fold pole; 10u fingers
+XM6   OUTP  GBP   FP    VSS   sg13_lv_nmos w=40u  l=0.5u ng=4  ad=7.6p   as=9.6p   pd=1.52u  ps=21.92u
 
 * Boosters of the NMOS cascodes
 * Each holds its fold node at NR, the drain of the sink reference.
@@ -57,12 +63,12 @@ XMKD  SB    PD    SB1   VDDA  sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.58p  as=0.58
 XCD   GBP   VSS   cap_cmim w=11.5u l=11.5u
 
 * PMOS cascodes
-XM7   OUTN  VCP   TN    VDDA  sg13_lv_pmos w=100u l=0.5u ng=20 ad=19p    as=20p    pd=7.6u   ps=28u    $ 0.25 uA/um: deep weak inversion, least Vds
-XM8   OUTP  VCP   TP    VDDA  sg13_lv_pmos w=100u l=0.5u ng=20 ad=19p    as=20p    pd=7.6u   ps=28u
+XM7   OUTN  VCP   TN    VDDA  sg13_lv_pmos w=100u l=0.5u ng=8  ad=19p    as=21.5p  pd=3.04u  ps=28.44u    $ 0.25 uA/um: deep weak inversion, least Vds; 12.5u fingers
+XM8   OUTP  VCP   TP    VDDA  sg13_lv_pmos w=100u l=0.5u ng=8  ad=19p    as=21.5p  pd=3.04u  ps=28.44u
 
 * Top sources, CMFB controlled
-XM9   TN    CMC   VDDA  VDDA  sg13_lv_pmos w=50u  l=1u   ng=10 ad=9.5p   as=10.5p  pd=3.8u   ps=24.2u  $ 25 uA; no wider: its gates load CMC
-XM10  TP    CMC   VDDA  VDDA  sg13_lv_pmos w=50u  l=1u   ng=10 ad=9.5p   as=10.5p  pd=3.8u   ps=24.2u
+XM9   TN    CMC   VDDA  VDDA  sg13_lv_pmos w=50u  l=1u   ng=4  ad=9.5p   as=12p    pd=1.52u  ps=26.92u  $ 25 uA; no wider: its gates load CMC; 12.5u fingers
+XM10  TP    CMC   VDDA  VDDA  sg13_lv_pmos w=50u  l=1u   ng=4  ad=9.5p   as=12p    pd=1.52u  ps=26.92u
 
 * Sink reference, wide-swing
 XMRB  NB1   IB    VDDA  VDDA  sg13_lv_pmos w=5u   l=1u   ng=2  ad=0.95p  as=1.45p  pd=0.76u  ps=11.16u $ 10 uA

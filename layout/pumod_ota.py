@@ -52,8 +52,8 @@ DEV = {
     # folding sinks, NMOS cascodes
     'XM3':   ('n', 50, 1, 10, 'FN', 'VBN', 'VSS'),
     'XM4':   ('n', 50, 1, 10, 'FP', 'VBN', 'VSS'),
-    'XM5':   ('n', 40, 0.5, 10, 'OUTN', 'GBN', 'FN'),
-    'XM6':   ('n', 40, 0.5, 10, 'OUTP', 'GBP', 'FP'),
+    'XM5':   ('n', 40, 0.5, 4, 'OUTN', 'GBN', 'FN'),
+    'XM6':   ('n', 40, 0.5, 4, 'OUTP', 'GBP', 'FP'),
     # boosters of the NMOS cascodes
     'XMA1':  ('p', 8, 0.5, 2, 'GBN', 'FN', 'SA'),
     'XMA2':  ('p', 8, 0.5, 2, 'DA', 'NR', 'SA'),
@@ -70,10 +70,10 @@ DEV = {
     'XMKD':  ('p', 2, 0.13, 1, 'SB', 'PD', 'SB1'),
     'XCD':   ('c', 11.5, 11.5, 'GBP', 'VSS'),
     # PMOS cascodes, top sources
-    'XM7':   ('p', 100, 0.5, 20, 'OUTN', 'VCP', 'TN'),
-    'XM8':   ('p', 100, 0.5, 20, 'OUTP', 'VCP', 'TP'),
-    'XM9':   ('p', 50, 1, 10, 'TN', 'CMC', 'VDDA'),
-    'XM10':  ('p', 50, 1, 10, 'TP', 'CMC', 'VDDA'),
+    'XM7':   ('p', 100, 0.5, 8, 'OUTN', 'VCP', 'TN'),
+    'XM8':   ('p', 100, 0.5, 8, 'OUTP', 'VCP', 'TP'),
+    'XM9':   ('p', 50, 1, 4, 'TN', 'CMC', 'VDDA'),
+    'XM10':  ('p', 50, 1, 4, 'TP', 'CMC', 'VDDA'),
     # sink reference
     'XMRB':  ('p', 5, 1, 2, 'NB1', 'IB', 'VDDA'),
     'XMKR':  ('p', 2, 0.13, 1, 'VBN', 'PD', 'NB1'),

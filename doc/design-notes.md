@@ -12,6 +12,7 @@ in the design. Figures come from scratch benches of each block unless a bench of
 | B2 | Mirror outputs ran 25 to 30 % above the core current | DIBL of plain 2u-long NMOS in weak inversion between 0.25 V and 0.6 V of Vds | Self-cascode mirror pairs (gates tied, top device 4 times the W/L of the bottom) |
 | B3 | Sleep current of 1.59 uA at ff, 1.26 V, 125 C | Weak-inversion devices at Vgs = 0 leak about 1.7 % of their on current there | PD-opened series NMOS in the outputs and the K-side branch, and the core cut to 2.5 uA with 1:4 mirrors (sleep 0.13 uA) |
 | B4 | VCMI spread from 0.15 to 0.37 V over corners | A current that rises with temperature, driven into a resistor | A diode made like the core device across the resistor: 0.20 to 0.29 V |
+| B5 | The VCMI source XMC/XMCC gave less than 4 x XM4's current: VCMI 8.5 mV (4 %) under the intended value at tt -40 C (start bench) | Two 5u fingers against XM4's 2.5u: the narrow-width effect does not scale | Four 2.5u units of XM4 (ng = 4), drawn beside it: VCMI 0.2252 V at tt -40 C, 0.2825 V at 125 C (extracted) |
 
 ## 2. Comparator (pumod_cmp)
 
@@ -98,7 +99,7 @@ isolated by a run, is that M5 and M6 conduct together for longer while P1D rises
 more of the boost capacitor's charge through M6. Drawn, P carries its wiring (about 6 fF)
 instead of the estimate, and the boost capacitor is 200 fF (section 8, L1).
 
-## 8. Drawn first integrator (layout/pumod_int.py, pumod_ota.py, pumod_bootsw.py)
+## 8. Drawn cells (layout/pumod_int.py, pumod_ota.py, pumod_bootsw.py, pumod_clkgen.py, pumod_bias.py)
 
 Failures met while drawing the integrator, each found on the extracted netlist with the
 settle bench of `signoff/pumod_int.toml` or the switch bench, and the fix now drawn.
@@ -111,3 +112,46 @@ settle bench of `signoff/pumod_int.toml` or the switch bench, and the fix now dr
 | L4 | XP and XN ran beside IB and P1 on Metal3 next to the OTA | Channel order | VSS shields between them: XP to all clocks 0.25 fF |
 | L5 | OUTP carried 8 fF more wiring than OUTN in the first OTA layout, and 6.3 against 1.7 fF to CMC | The sense capacitors' leads and the two outputs' trunks and tracks were not mirrored | Mirrored trunk columns and a track order that gives the two halves alike neighbours: 47.0 and 46.4 fF |
 | L6 | signoff's LVS refused the schematics of the OTA and the switch | They held estimated wire loads (`cparasitic`), which no layout draws | The drawn cells' schematics carry no estimate; the stab bench, which runs the OTA's schematic alone, loads its ports with the extracted wiring |
+| L7 | The first DRC of the drawn clock generator failed: off-grid shapes and Via1 spacing in the VSS straps | Via centres off the 5 nm grid; Via1s of the VSS straps closer than the spacing rule | Via centres on the grid and the straps' Via1s spaced apart in the script: DRC clean, LVS 210 devices matched |
+| L8 | LVS of the drawn bias reported the five 0.15 um wide start-up PMOS as 0.3 um | The kit's pmos PCell draws a 0.3 um active for w = 0.15u | The start-up chain drawn by the script itself (active, poly, contacts) at 0.15 um |
+| L9 | With the bias drawn, the planted fault no_startup would no longer be caught | The fault's patch changed only the schematic, while the start bench now simulates the extraction of the unchanged layout | The patch removes the kick from the layout script too; LVS still matches, and start_current reads 0.00015 uA at ss -40 C |
+| L10 | Once the clock generator was drawn, the settle bench lost the 20 fF route of each clock phase | The estimate stood inside the clock generator's schematic, which a drawn cell may not hold | The route estimates of the level above (as in `cells/pumod.spice`) stand in the settle bench |
+
+## 9. CI time (review finding R18)
+
+After the integrator was drawn the CI run took 331 CPU minutes (README, section 5), over the
+bound of 200. The attempts are listed below. The first group was run on copies of the
+convert deck cut to its first 6 us at tt, on the circuit of commit 07b3f26, one ngspice
+thread each with three to seven runs sharing the eight cores; 'iterations' is ngspice's
+count of Newton iterations, the steadier measure of cost, and 'wild' the count of time points
+with a PSP iterate beyond ±20 V (section 7). The deck as it was: 28,580 iterations, 7,321
+time points (342 rejected), 190.6 s.
+
+| # | change | first 6 us at tt | taken? |
+|---|---|---|---|
+| S1 | abstol 1e-10 | 27,912 iterations, 7,288 points | no: no gain |
+| S2 | vntol 1e-5 | 28,102 iterations, 7,309 points | no: no gain |
+| S3 | chgtol 1e-13 | 23,647 iterations (-17 %), 6,053 points, 2 rejected, 0 wild | yes |
+| S4 | chgtol 1e-12 | 23,697 iterations | no: no more than S3 |
+| S5 | 10 ns maximum step | 27,823 iterations, 6,808 points, 4 wild (the deck as it was: 0) | no |
+| S6 | S3 with S5 | 22,962 iterations, 4 wild; the whole 64.3 us run at tt, on the circuit of 07b3f26 with the clock generator drawn, gave a ones density of 0.600 against 0.625 with the deck as it was on that circuit (312.31 and 312.30 uA) | no: not the same density |
+| S7 | S6 with the corners after each CLK ramp 0.25 ns apart for 3 ns, then 0.5 ns | 20,494 iterations against S6's 22,962 | no: attempt 10 of section 7 stopped inside such a window |
+| S8 | S6 with no corners after the ramp; the step held near 0.1 ns by the truncation error of a capacitor driven by a windowed sine pair (a bench-only node) | 25,310 iterations, 1,076 points rejected, 3 wild | no: slower |
+| S9 | S3 with the KLU solver | 139.8 s against 136.3 s | no: no gain |
+| S10 | S3 with the corners 0.3 ns apart (steps up to 0.12 ns) | 22,523 iterations against 23,840 (on the circuit of S11), 0 wild | no: 5 % for a step larger than any run so far |
+
+Two more changes were made in the circuit and in the settle deck:
+
+- S11, the OTA's cascodes and top sources drawn with 4 or 8 fingers of 10 to 12.5 um
+  instead of 10 or 20 of 4 to 5 um (`cells/pumod_ota.spice`; the mirrors keep the unit
+  finger of their references). Each drawn finger is one PSP instance of the extraction: the
+  integrator went from 250 to 202 devices, and the stab rows moved by less than 0.8 dB and
+  0.1 degree at ss (gain 65.58 dB at ss 125 C, margin 73.79 degrees at ss -40 C). With the
+  bias and the clock generator now drawn too, the first 6 us at tt take 23,840 iterations
+  (S3's deck) against 28,580, and the whole convert run at tt gave 0.625 and 310.41 uA in
+  1,478 s with S3's deck, against 0.625 and 310.40 uA in 1,738 s with the deck as it was
+  (two runs sharing the machine).
+- S12, the settle deck's maximum step from 0.25 to 1 ns: 41,784 iterations against 68,853
+  and 172 s against 317 s at tt -40 C; the settle time 47.13 against 47.56 ns. chgtol 1e-13
+  there moved the falling step's final value by 0.37 mV, most of the 0.5 mV band, so the
+  settle deck keeps the default.
