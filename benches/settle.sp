@@ -80,13 +80,12 @@ XWVC vcmi 0 cparasitic c=20f
 XWB1 ib1  0 cparasitic c=10f
 XWB2 ib2  0 cparasitic c=10f
 
-* 1 ns maximum step: the rows need the settling time to a nanosecond; at 0.25 ns
-* it came out 0.4 ns longer at tt -40 C and the run took twice as long (design
-* notes, section 9)
+* 0.25 ns maximum step: with 1 ns, half the run time, the run at ff -40 C stopped
+* with NaN at a CLK edge in CI (design notes, section 9)
 .options method=gear reltol=1e-4
 .control
 save v(clk) v(p2) v(outp) v(outn)
-tran 0.1n 4.68u 0 1n uic
+tran 0.1n 4.68u 0 0.25n uic
 write settle.raw v(clk) v(p2) v(outp) v(outn)
 .endc
 .end

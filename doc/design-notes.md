@@ -153,5 +153,8 @@ Two more changes were made in the circuit and in the settle deck:
   (two runs sharing the machine).
 - S12, the settle deck's maximum step from 0.25 to 1 ns: 41,784 iterations against 68,853
   and 172 s against 317 s at tt -40 C; the settle time 47.13 against 47.56 ns. chgtol 1e-13
-  there moved the falling step's final value by 0.37 mV, most of the 0.5 mV band, so the
-  settle deck keeps the default.
+  there moved the falling step's final value by 0.37 mV, most of the 0.5 mV band, so it was
+  not used. In the CI run on eff56fc the settle run at ff -40 C stopped with 'timestep too
+  small' at 3.639 us, the CLK edge that ends the first long P2 (the runaway of section 7: the
+  settle deck has no step-control corners), while the other five corners gave 36.76 to
+  67.43 ns; the deck went back to 0.25 ns.
