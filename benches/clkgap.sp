@@ -32,11 +32,7 @@ CDV dvalid 0 20f
 XDUT vdda vddd 0 clk pd vinp vinn vrefp vrefn dout dvalid pumod
 
 * eight clock periods after the release
-* chgtol 1e-13 (ngspice's default 1e-14): the floor of the charge in the
-* truncation-error test. With the default, ngspice rejected 342 of 7663 time
-* points in the first 6 us of the convert deck at tt, with 1e-13 two, for the same
-* ones density and supply current (design notes, section 9).
-.options method=trap reltol=1e-3 chgtol=1e-13
+.options method=trap reltol=1e-3
 .control
 save v(clk) v(xdut.p1) v(xdut.p1b) v(xdut.p1d) v(xdut.p1db) v(xdut.p2) v(xdut.p2b) v(xdut.d2p) v(xdut.d2pb) v(xdut.d2n) v(xdut.d2nb)
 tran 1n 3.3u 0 5n uic

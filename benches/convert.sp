@@ -31,11 +31,7 @@ CDV dvalid 0 20f
 XDUT vdda vddd 0 clk pd vinp vinn vrefp vrefn dout dvalid pumod
 
 * DVALID by the 4th edge (1.47 us), the 160th bit at the 164th edge (63.97 us)
-* chgtol 1e-13 (ngspice's default 1e-14): the floor of the charge in the
-* truncation-error test. With the default, ngspice rejected 342 of 7663 time
-* points in the first 6 us of the convert deck at tt, with 1e-13 two, for the same
-* ones density and supply current (design notes, section 9).
-.options method=trap reltol=1e-3 chgtol=1e-13
+.options method=trap reltol=1e-3
 .control
 save v(clk) v(dvalid) v(dout) i(vdda) i(vddd)
 tran 1n 64.3u 0 5n uic

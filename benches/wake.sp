@@ -28,11 +28,7 @@ CDV dvalid 0 20f
 
 XDUT vdda vddd 0 clk pd vinp vinn vrefp vrefn dout dvalid pumod
 
-* chgtol 1e-13 (ngspice's default 1e-14): the floor of the charge in the
-* truncation-error test. With the default, ngspice rejected 342 of 7663 time
-* points in the first 6 us of the convert deck at tt, with 1e-13 two, for the same
-* ones density and supply current (design notes, section 9).
-.options method=trap reltol=1e-3 chgtol=1e-13
+.options method=trap reltol=1e-3
 .control
 save v(clk) v(pd) v(dvalid) v(xdut.xbias.nres) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n) i(vdda) i(vddd)
 tran 1n 14u 0 5n uic

@@ -131,7 +131,7 @@ time points (342 rejected), 190.6 s.
 |---|---|---|---|
 | S1 | abstol 1e-10 | 27,912 iterations, 7,288 points | no: no gain |
 | S2 | vntol 1e-5 | 28,102 iterations, 7,309 points | no: no gain |
-| S3 | chgtol 1e-13 | 23,647 iterations (-17 %), 6,053 points, 2 rejected, 0 wild | yes |
+| S3 | chgtol 1e-13 | 23,647 iterations (-17 %), 6,053 points, 2 rejected, 0 wild | taken in eff56fc, taken back: see below |
 | S4 | chgtol 1e-12 | 23,697 iterations | no: no more than S3 |
 | S5 | 10 ns maximum step | 27,823 iterations, 6,808 points, 4 wild (the deck as it was: 0) | no |
 | S6 | S3 with S5 | 22,962 iterations, 4 wild; the whole 64.3 us run at tt, on the circuit of 07b3f26 with the clock generator drawn, gave a ones density of 0.600 against 0.625 with the deck as it was on that circuit (312.31 and 312.30 uA) | no: not the same density |
@@ -151,6 +151,14 @@ Two more changes were made in the circuit and in the settle deck:
   (S3's deck) against 28,580, and the whole convert run at tt gave 0.625 and 310.41 uA in
   1,478 s with S3's deck, against 0.625 and 310.40 uA in 1,738 s with the deck as it was
   (two runs sharing the machine).
+- S3 taken back. In the CI run on 66b5db0 the powerup bench at ff (125 C, 1.26 V) gave
+  DVALID 0.586 us after PD fell, on the 2nd CLK edge with RST, where the controller's shift
+  register gives RST on the 3rd edge and DVALID on the 4th (1.368 us at tt and ss, and in
+  the wake bench at ff). The same deck without chgtol, on the same commit, gives 1.3675 us.
+  A flip-flop's internal nodes hold charges well under 1e-13 C, so with that floor the
+  truncation-error test no longer resolved the master-slave hand-over at an edge, and two
+  stages of the register moved on one edge: a wrong logic result that the row (at most
+  2 us) did not catch. The whole-circuit decks are back to ngspice's default chgtol.
 - S12, the settle deck's maximum step from 0.25 to 1 ns: 41,784 iterations against 68,853
   and 172 s against 317 s at tt -40 C; the settle time 47.13 against 47.56 ns. chgtol 1e-13
   there moved the falling step's final value by 0.37 mV, most of the 0.5 mV band, so it was
