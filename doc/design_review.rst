@@ -15,7 +15,7 @@ the plan or the first cut.
 This is the one review table of the project. For each finding it gives the case in brief,
 its severity, the fix, the test or run that covers it now with its figures, and its status;
 a finding that nothing covers yet says so plainly. The figures are those of the CI run named
-in the README, section 1 (07b3f26), unless a row names another run.
+in the README, section 1 (20d1123), unless a row names another run.
 
 2. Findings
 ===========
@@ -35,7 +35,7 @@ in the README, section 1 (07b3f26), unless a row names another run.
      - high
      - Cc preset in power-down, CMFB clocked from the first edge, Cr/Cc = 3
      - wake bench, common-mode errors as whole-period means at 2.0 us and 1.0 us after PD
-       falls: cm1_err_mv 0.2362 (tt), 1.728 (ss), 0.1282 (ff); cm2_err_mv 0.01085 (tt), 0.7521 (ss), 0.01111 (ff); at 1.0 us cm1 11.97 (tt), 17.2 (ss), 13.39 (ff)
+       falls: cm1_err_mv 0.1778 (tt), 1.791 (ss), 0.1454 (ff); cm2_err_mv 0.06982 (tt), 0.9985 (ss), 0.09365 (ff); at 1.0 us cm1 12.3 (tt), 17.56 (ss), 13.05 (ff)
      - met; the 1.0 us stretch is missed at ss and ff
    * - R2
      - DVALID one period from the limit when the synchroniser resolves late
@@ -54,7 +54,7 @@ in the README, section 1 (07b3f26), unless a row names another run.
      - OTA swing short of the integrators' need at 1.14 V; gain collapses before clipping
      - medium
      - Wide-swing cascode bias; gain judged with the outputs 0.3 V off the common mode
-     - stab bench (project row ota_swing_gain): ota_gain_swing_db 67.83 (tt temp=-40), 49.79 (tt temp=125), 65.14 (ss temp=-40), 42.9 (ss temp=125), 69.13 (ff temp=-40), 55.04 (ff temp=125); five attempts in the design notes (A7)
+     - stab bench (project row ota_swing_gain): ota_gain_swing_db 68.28 (tt temp=-40), 50.44 (tt temp=125), 65.56 (ss temp=-40), 43.37 (ss temp=125), 69.63 (ff temp=-40), 55.82 (ff temp=125); five attempts in the design notes (A7)
      - open, listed in the pending list
    * - R5
      - CMFB refresh from VREFP and VREFN on opposite sides injects differential charge
@@ -67,7 +67,7 @@ in the README, section 1 (07b3f26), unless a row names another run.
      - Power-down clamps fight the bias start-up, or the kick never fires
      - high
      - Kick in series with a PD-off device; PD holds the sense node at 'not running'
-     - wake bench at ss -40 C (release with the kick, sleep current) and start bench: bias_err_pct 0.004058 % at ss -40 C; start bench ibias_ua 6.341 to 16.15 uA
+     - wake bench at ss -40 C (release with the kick, sleep current) and start bench: bias_err_pct 0.002625 % at ss -40 C; start bench ibias_ua 6.293 to 16.01 uA
      - met
    * - R7
      - Wake figures sampled at different clock phases
@@ -79,27 +79,27 @@ in the README, section 1 (07b3f26), unless a row names another run.
      - Stability bench without a DC operating point
      - medium
      - 1 GH paths to the floating nodes, Tian probes
-     - stab bench: operating points valid at every corner and temperature (gains 64.79 to 71.41 dB)
+     - stab bench: operating points valid at every corner and temperature (gains 65.54 to 71.92 dB)
      - met
    * - R9
      - Hold-phase loop of OTA2 not analysed
      - high
      - Both phase configurations, worse margin
-     - stab bench, each OTA in its hold and integrate configurations: ota2_pm_deg 73.8 to 82.01 deg, cmfb2_pm_deg 64.33 to 80.66 deg
+     - stab bench, each OTA in its hold and integrate configurations: ota2_pm_deg 73.85 to 81.93 deg, cmfb2_pm_deg 64.22 to 80.75 deg
      - met
    * - R10
      - Non-overlap taken between the wrong edges
      - medium
      - Gaps from the last delayed and gated edges
      - clkgap bench, the clock generator with its real loads in the whole modulator
-       (project rows clk_gap and clk_dead, both temperature ends): gap_min_ns 1.295 to 2.625, dead_max_ns 3.389 to 6.586
+       (project rows clk_gap and clk_dead, both temperature ends): gap_min_ns 1.362 to 2.779, dead_max_ns 3.52 to 7.039
      - met; a fourth delay stage in each non-overlap chain was needed at ff -40 C (design
        notes, K7)
    * - R11
      - Sleep budget mis-added and thin
      - medium
      - Each block's leakage measured at ff 125 C
-     - wake bench at ff, 1.26 V, 125 C: sleep_ua 1.683 uA at ff 125 C, 1.26 V
+     - wake bench at ff, 1.26 V, 125 C: sleep_ua 1.677 uA at ff 125 C, 1.26 V
      - met
    * - R12
      - CI run time over budget
@@ -142,10 +142,10 @@ in the README, section 1 (07b3f26), unless a row names another run.
      - medium
      - At most 100 ns on the schematic: sinks equal to the tail so the output slews 25 uA
        both ways (design notes, A9); the drawn integrator judged on its extraction
-     - settle bench on the schematic and, in the drawn integrator's configuration, on the
-       extracted integrator: t_settle_ns 59.5 ns worst on the schematic (ss -40 C, a run outside CI); 36.5 to 65.4 ns on the extracted integrator in both configurations
-     - met; signoff counts the extracted row as met on the schematic while pumod_bias and
-       pumod_clkgen are not drawn (pending list)
+     - settle bench in both configurations, on the extracted integrator, bias and clock
+       generator: t_settle_ns 36 to 67.69 ns (signoff/pumod.toml) and 36 to 67.69 ns (signoff/pumod_int.toml), worst at ss -40 C; 59.5 ns worst on the schematic before the layout (ss
+       -40 C, a run outside CI)
+     - met
    * - R17
      - ``make test`` fails on a fresh machine without pytest
      - medium
@@ -157,6 +157,8 @@ in the README, section 1 (07b3f26), unless a row names another run.
    * - R18
      - CI does not fit a 2-core machine: eight convert runs of 17 to 19 minutes each
      - medium
-     - Wall time and CPU minutes recorded, CPU minutes under 200
-     - README, section 5: 45 minutes of wall time on 8 cores and 331 CPU minutes
-     - open: over 200 CPU minutes since the integrator is drawn; one speed-up tried and taken back (design notes, section 7)
+     - Wall time and CPU minutes recorded, CPU minutes under 200: fewer, wider fingers in
+       the OTA; chgtol 1e-13 in the whole-circuit decks and a 1 ns maximum step in settle
+       were tried and taken back (design notes, section 9)
+     - README, section 5: 46 minutes of wall time on 8 cores and 346 CPU minutes (331 on 07b3f26)
+     - open: over 200 CPU minutes; of the speed-ups tried only the OTA fingers stand (design notes, section 9)

@@ -13,44 +13,42 @@ simulated as its gates at transistor level.
 ## 1. Results
 
 PUMOD is not signed off. The whole modulator, every analog block as transistors, the first
-integrator drawn and extracted, and the controller as its gates, converts +0.25 FS to a ones
-density of 0.625 at tt, ss and ff and 0.6188 to 0.6312 in the five mismatch samples, drawing
-312.2 uA at tt. Open items stand in `signoff/pending`: the model, the controller's bench
-and flow, the datasheet, two faults, the power-on reset, the OTA gain at full swing (ss 125 C)
-and the settle row of the drawn integrator, which signoff counts as met on the schematic
-while the bias and the clock generator that drive it in its bench are not drawn.
+integrator, the bias and the clock generator drawn and extracted, and the controller as its
+gates, converts +0.25 FS to a ones density of 0.625 at tt, ss and ff and 0.6188 to 0.6312 in the five mismatch samples, drawing 310.4 uA at tt. Open items
+stand in `signoff/pending`: the model, the controller's bench and flow, the datasheet, two
+faults, the power-on reset and the OTA gain at full swing (ss 125 C).
 
-The table is the specification table of `signoff/pumod.toml` in the CI run of 2026-12-23 on
-a clean clone of commit 07b3f26 (`.ci/run` with an empty HOME, 8 cores, the shared lock
-beside the clone), which ended SIGNOFF OPEN, exit 0. 'met on the schematic' is signoff's word for a row
-whose bench holds some cell that is not drawn; in every bench that instantiates the
-integrator (wake, convert, settle, powerup, clkgap) that cell runs its extraction, and the
-switch bench runs the drawn switch. The drawn integrator's own configuration,
-`signoff/pumod_int.toml`, ended SIGNOFF OPEN in the same run (section 9).
+The table is the specification table of `signoff/pumod.toml` in the CI run of 2026-12-24 on
+a clean clone of commit 20d1123 (`.ci/run` with an empty HOME, 8 cores, the shared lock
+beside the clone), which ended SIGNOFF OPEN, exit 0. 'met on the schematic' is signoff's word
+for a row whose bench holds some cell that is not drawn (the comparator, the controller, or
+a kit cell that drives the bench); every bench runs the extraction of each drawn cell it
+instantiates (integrator, bootstrapped switch, bias, clock generator). The drawn cells' own
+configuration, `signoff/pumod_int.toml`, ended SIGNOFF PASS in the same run (section 9).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Wake: bias current 2.0 us after PD falls, off its final value | at most 2 | 0.0040577 | % | ss | 0.00017947 | 0.0040577 | met on the schematic |
-| Wake: first integrator output common mode 2.0 us after PD falls, off its final value | at most 10 | 1.7283 | mV | ss | 0.12823 | 1.7283 | met on the schematic |
-| Wake: second integrator output common mode 2.0 us after PD falls, off its final value | at most 10 | 0.75208 | mV | ss | 0.010846 | 0.75208 | met on the schematic |
+| Wake: bias current 2.0 us after PD falls, off its final value | at most 2 | 0.0026245 | % | ss | 0.00010378 | 0.0026245 | met on the schematic |
+| Wake: first integrator output common mode 2.0 us after PD falls, off its final value | at most 10 | 1.7911 | mV | ss | 0.14536 | 1.7911 | met on the schematic |
+| Wake: second integrator output common mode 2.0 us after PD falls, off its final value | at most 10 | 0.99855 | mV | ss | 0.069822 | 0.99855 | met on the schematic |
 | Wake: DVALID rises within 2.0 us of PD falling (converting within 2 us) | at most 2 | 1.3679 | us | ss | 1.3675 | 1.3679 | met on the schematic |
-| Wake within 1.0 us (stretch): bias current 1.0 us after PD falls, off its final value | at most 2 | 0.04993 | % | ss | 0.026478 | 0.04993 | met on the schematic (stretch) |
-| Wake within 1.0 us (stretch): first integrator output common mode 1.0 us after PD falls | at most 10 | 17.199 | mV | ss | 11.968 | 17.199 | missed on the schematic (stretch) |
-| Wake within 1.0 us (stretch): second integrator output common mode 1.0 us after PD falls | at most 10 | 17.75 | mV | ss | 12.301 | 17.75 | missed on the schematic (stretch) |
+| Wake within 1.0 us (stretch): bias current 1.0 us after PD falls, off its final value | at most 2 | 0.031372 | % | ss | 0.020281 | 0.031372 | met on the schematic (stretch) |
+| Wake within 1.0 us (stretch): first integrator output common mode 1.0 us after PD falls | at most 10 | 17.56 | mV | ss | 12.295 | 17.56 | missed on the schematic (stretch) |
+| Wake within 1.0 us (stretch): second integrator output common mode 1.0 us after PD falls | at most 10 | 18.015 | mV | ss | 12.717 | 18.015 | missed on the schematic (stretch) |
 | Convert at typical: ones density at +0.25 FS over 160 cycles after DVALID | at least 0.6, at most 0.65 | 0.625 |  | tt | 0.625 | 0.625 | met on the schematic |
 | Convert at every corner: ones density at +0.25 FS over 160 cycles after DVALID | at least 0.6, at most 0.65 | 0.625 |  | tt | 0.625 | 0.625 | met on the schematic |
 | Convert under mismatch: five fixed-seed samples at typical, each within the limits | at least 0.6, at most 0.65 | 0.63125 |  | tt sample 1 | 0.61875 | 0.63125 | met on the schematic |
-| Settle: first integrator full-scale step to 0.1 %, worse of both step directions | at most 120 | 65.428 | ns | ss temp=-40 | 36.475 | 65.428 | met on the schematic |
-| Stability: DC gain of the first integrator's OTA | at least 50 | 64.793 | dB | ss temp=125 | 64.793 | 71.41 | met on the schematic |
-| Stability: DC gain of the second integrator's OTA | at least 50 | 64.793 | dB | ss temp=125 | 64.793 | 71.41 | met on the schematic |
-| Stability: loaded phase margin of the first integrator's OTA | at least 60 | 92.95 | deg | ff temp=-40 | 92.95 | 101.03 | met on the schematic |
-| Stability: loaded phase margin of the second integrator's OTA | at least 60 | 73.804 | deg | ss temp=-40 | 73.804 | 82.009 | met on the schematic |
-| Stability: phase margin of the first OTA's common-mode loop | at least 45 | 70.011 | deg | ss temp=-40 | 70.011 | 87.258 | met on the schematic |
-| Stability: phase margin of the second OTA's common-mode loop | at least 45 | 64.335 | deg | ss temp=-40 | 64.335 | 80.655 | met on the schematic |
-| Start-up: bias reference current 30 us after a 10 us supply ramp (a zero-current state reads near 0) | at least 1 | 6.3412 | uA | ss temp=-40 | 6.3412 | 16.145 | met on the schematic |
-| Start-up: bias reference current 10 us after the ramp, off its value at 30 us | at most 2 | 0 | % | tt temp=-40 | 0 | 0 | met on the schematic |
-| Sleep: VDDA current with PD high and the clock low, from a transient | at most 2 | 1.6832 | uA | ff | 1.6832 | 1.6832 | met on the schematic |
-| Power: active supply current, VDDA plus VDDD, averaged over the convert record | at most 700 | 312.22 | uA | tt | 312.22 | 312.22 | met on the schematic |
+| Settle: first integrator full-scale step to 0.1 %, worse of both step directions | at most 120 | 67.692 | ns | ss temp=-40 | 36.003 | 67.692 | met on the schematic |
+| Stability: DC gain of the first integrator's OTA | at least 50 | 65.538 | dB | ss temp=125 | 65.538 | 71.917 | met on the schematic |
+| Stability: DC gain of the second integrator's OTA | at least 50 | 65.538 | dB | ss temp=125 | 65.538 | 71.917 | met on the schematic |
+| Stability: loaded phase margin of the first integrator's OTA | at least 60 | 92.956 | deg | ff temp=-40 | 92.956 | 101.05 | met on the schematic |
+| Stability: loaded phase margin of the second integrator's OTA | at least 60 | 73.846 | deg | ss temp=-40 | 73.846 | 81.931 | met on the schematic |
+| Stability: phase margin of the first OTA's common-mode loop | at least 45 | 70.445 | deg | ss temp=-40 | 70.445 | 87.294 | met on the schematic |
+| Stability: phase margin of the second OTA's common-mode loop | at least 45 | 64.221 | deg | ss temp=-40 | 64.221 | 80.746 | met on the schematic |
+| Start-up: bias reference current 30 us after a 10 us supply ramp (a zero-current state reads near 0) | at least 1 | 6.2927 | uA | ss temp=-40 | 6.2927 | 16.014 | met |
+| Start-up: bias reference current 10 us after the ramp, off its value at 30 us | at most 2 | 0 | % | tt temp=-40 | 0 | 0 | met |
+| Sleep: VDDA current with PD high and the clock low, from a transient | at most 2 | 1.6772 | uA | ff | 1.6772 | 1.6772 | met on the schematic |
+| Power: active supply current, VDDA plus VDDD, averaged over the convert record | at most 700 | 310.39 | uA | tt | 310.39 | 310.39 | met on the schematic |
 | Resolution: peak SNDR of the model in the 10 kHz band | at least 76 |  | dB |  |  |  | not measured |
 | Resolution (stretch): peak SNDR of the model in the 10 kHz band | at least 82 |  | dB |  |  |  | not measured (stretch) |
 | Model: ones density at +0.25 FS over 160 cycles after DVALID, at typical | at least 0.6, at most 0.65 |  |  |  |  |  | not measured |
@@ -60,13 +58,13 @@ switch bench runs the drawn switch. The drawn integrator's own configuration,
 | Controller: worst setup slack at the slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Controller: worst hold slack at the slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Sampling switch: worst bootstrapped on-resistance over 0.3 to 0.9 V input | at most 1000 | 814.74 | Ohm | ss | 580.9 | 814.74 | met on the schematic |
-| OTA: DC gain with the outputs 0.3 V per side off the common mode | at least 50 | 42.897 | dB | ss temp=125 | 42.897 | 69.131 | missed on the schematic |
+| OTA: DC gain with the outputs 0.3 V per side off the common mode | at least 50 | 43.375 | dB | ss temp=125 | 43.375 | 69.629 | missed on the schematic |
 | Power-up: DVALID stays low through a 10 us supply ramp with PD high | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Power-up: DOUT stays low through a 10 us supply ramp with PD high | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Power-up: RST stays asserted from 90 % of VDDD until PD falls | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Power-up: DVALID rises within 2.0 us of PD falling after the ramp | at most 2 | 1.3677 | us | ss | 1.3675 | 1.3677 | met on the schematic |
-| Clock: least non-overlap gap between the phase groups' last edges, at 50 % of VDDA | at least 1 | 1.2952 | ns | ff temp=-40 | 1.2952 | 2.6246 | met on the schematic |
-| Clock: longest dead time from a group's first turn-off to the other's last turn-on | at most 8 | 6.586 | ns | ss temp=125 | 3.3888 | 6.586 | met on the schematic |
+| Power-up: DVALID rises within 2.0 us of PD falling after the ramp | at most 2 | 1.3678 | us | ss | 1.3675 | 1.3678 | met on the schematic |
+| Clock: least non-overlap gap between the phase groups' last edges, at 50 % of VDDA | at least 1 | 1.3618 | ns | ff temp=-40 | 1.3618 | 2.7791 | met on the schematic |
+| Clock: longest dead time from a group's first turn-off to the other's last turn-on | at most 8 | 7.0389 | ns | ss temp=125 | 3.5203 | 7.0389 | met on the schematic |
 
 ## 2. Block diagram
 
@@ -132,8 +130,8 @@ the typical corner, printing the ones density:
 Both first make what they use: `build/venv`, a Python virtual environment that sees the
 system's packages, where pip finds or installs the pinned packages of `requirements.txt`
 (NumPy for the measurement code in `pumod/`, pytest for its tests); the controller's gate
-netlist under `build/ctrl`; and the drawn integrator under `build/layout` (KLayout's Python,
-`$PYTHON_EXE`, with IHP's PCells). The convert run takes about CONVERT_MIN minutes on one
+netlist under `build/ctrl`; and the drawn cells under `build/layout` (KLayout's Python,
+`$PYTHON_EXE`, with IHP's PCells). The convert run takes about 30 minutes on one
 core and prints `ones_density` (0.625 at tt, section 1) with the mean supply current `idd_ua`.
 
 Other targets: `make all` (everything above), `make layout`, `make wake`, `make settle`,
@@ -156,14 +154,14 @@ its extraction.
 
 | bench | what it runs | figures | time at tt |
 |---|---|---|---|
-| wake | whole modulator, PD high for 2 us, then released, to 14 us; input at zero | sleep_ua, dvalid_us, bias_err_pct, cm1/cm2_err_mv at 2.0 us and 1.0 us | 5.4 min |
-| convert | whole modulator, PD released at 0.1 us, +0.25 FS DC, 160 cycles after DVALID (64.3 us) | ones_density, idd_ua | 28.7 min |
-| settle | pumod_int with pumod_bias, pumod_clkgen and a second integrator as load; Y and RST from standard cells; two full-scale steps with 1 us P2 phases | t_settle_ns (worse of both steps) | 5.2 and 5.0 min (-40 C and 125 C) |
-| stab | pumod_ota in both phase configurations of each integrator, Tian probes, 1 GH operating-point paths | ota1/2_gain_db, ota1/2_pm_deg, cmfb1/2_pm_deg, ota_gain_swing_db | 16 and 15 s (-40 C and 125 C) |
-| start | pumod_bias alone, VDDA ramped 0 to vdd in 10 us with PD low, to 40 us | ibias_ua, ibias_err_pct | 2 s (-40 C and 125 C) |
+| wake | whole modulator, PD high for 2 us, then released, to 14 us; input at zero | sleep_ua, dvalid_us, bias_err_pct, cm1/cm2_err_mv at 2.0 us and 1.0 us | 5.1 min |
+| convert | whole modulator, PD released at 0.1 us, +0.25 FS DC, 160 cycles after DVALID (64.3 us) | ones_density, idd_ua | 29.8 min |
+| settle | pumod_int with pumod_bias, pumod_clkgen and a second integrator as load; Y and RST from standard cells; two full-scale steps with 1 us P2 phases | t_settle_ns (worse of both steps) | 5.7 and 5.3 min (-40 C and 125 C) |
+| stab | pumod_ota in both phase configurations of each integrator, Tian probes, 1 GH operating-point paths | ota1/2_gain_db, ota1/2_pm_deg, cmfb1/2_pm_deg, ota_gain_swing_db | 22 and 15 s (-40 C and 125 C) |
+| start | pumod_bias alone, VDDA ramped 0 to vdd in 10 us with PD low, to 40 us | ibias_ua, ibias_err_pct | 3 s (-40 C and 125 C) |
 | switch | the bootstrapped switch holding 10 mV at inputs 0.3 to 0.9 V | ron_max_ohm | 2 s |
-| powerup | whole modulator, VDDA and VDDD ramped in 10 us with PD high, released at 12 us | dvalid_early, dout_early, rst_low_early, dvalid_us | 1.9 min |
-| clkgap | whole modulator, a few clock periods after the release: the clock generator with its real loads | gap_min_ns, dead_max_ns (both temperature ends) | 1.5 min (-40 C and 125 C) |
+| powerup | whole modulator, VDDA and VDDD ramped in 10 us with PD high, released at 12 us | dvalid_early, dout_early, rst_low_early, dvalid_us | 2.1 min |
+| clkgap | whole modulator, a few clock periods after the release: the clock generator with its real loads | gap_min_ns, dead_max_ns (both temperature ends) | 1.7 min (-40 C and 125 C) |
 
 Whole-circuit decks ramp the supplies from 0 in 20 ns with PD high and start with `uic`, so
 every run starts from a known state. Their supply, PD and CLK sources
@@ -172,19 +170,23 @@ straight segments. Every corner of a PWL source is a breakpoint, after which ngs
 restarts with a short step, so each CLK edge and the 8 ns of switching after it (corners
 0.25 ns apart) are taken in steps of at most about 0.1 ns, while a 5 ns maximum step serves
 the rest of the period. Without them a Newton iterate of the kit's PSP model ran away
-at a clock edge and the run stopped with NaN (design notes, M2). The wake and convert decks
-use trapezoidal integration at reltol 1e-3, the powerup deck gear at reltol 1e-3, and settle
-gear at reltol 1e-4.
+at a clock edge and the run stopped with NaN (design notes, M2). The wake, convert and clkgap
+decks use trapezoidal integration at reltol 1e-3, the powerup deck gear at reltol 1e-3, and
+settle gear at reltol 1e-4 with a 0.25 ns maximum step.
 
-The CI run named in section 1 took 45 minutes of wall time on 8 cores and 331 CPU minutes
-in all (user and system time of `.ci/run` and everything it started, from `/usr/bin/time`),
-against 161 CPU minutes on a30538e, before the integrator was drawn. The extraction makes each
-whole-circuit run about 1.7 to 2 times as long, and the eight convert runs take about 220
-of those minutes. This is over the 200 CPU minutes that review finding R18 asks for, and a
-2-core machine would need about 166 minutes of wall time, over the 120 that CI allows. The one
-speed-up tried, wider step-control corners after each clock edge, took back about a fifth of a
-convert run but let a mismatch sample stop (design notes, section 7), so it was taken back.
-R18 stays open.
+The CI run named in section 1 took 46 minutes of wall time on 8 cores and 346 CPU minutes in
+all (user and system time of `.ci/run` and everything it started, from `/usr/bin/time`),
+against 331 on 07b3f26, when only the integrator was drawn, and 161 on a30538e, before any
+cell was drawn. The eight convert runs took 30 to 33 minutes each, about 247 of those
+minutes, and the twelve settle runs (six in each configuration) about 62. This is over the
+200 CPU minutes that review finding R18 asks for, and a 2-core machine would need about 175
+minutes of wall time, over the 120 that CI allows. Of the speed-ups tried (design notes,
+section 9) only the OTA's fewer, wider fingers stand, and the extractions of the newly drawn
+bias and clock generator took back more than they saved: chgtol 1e-13 saved a sixth of the
+Newton iterations but once moved the controller two stages on one clock edge, a 10 ns
+maximum step changed the ones density, and a 1 ns maximum step in settle let one run stop at
+a clock edge. The corners after each clock edge, which hold three quarters of a convert
+run's time points, are what keeps the runs from stopping (design notes, M2). R18 stays open.
 
 ## 6. First cut against the budgets
 
@@ -194,10 +196,10 @@ configuration at the corner given; the others name their bench of `signoff/pumod
 
 | block | budget | first cut | run |
 |---|---|---|---|
-| pumod_ota | DC gain >= 60 dB at tt, >= 50 dB at every corner | 70.96 dB at tt -40 C; 64.79 (ss temp=125) worst | stab bench, every corner and both temperature ends |
-| pumod_ota | gain >= 50 dB with outputs 0.3 V per side off the common mode | 42.9 (ss temp=125) worst (open; design notes, A7) | stab bench |
+| pumod_ota | DC gain >= 60 dB at tt, >= 50 dB at every corner | 71.43 dB at tt -40 C; 65.54 (ss temp=125) worst | stab bench, every corner and both temperature ends |
+| pumod_ota | gain >= 50 dB with outputs 0.3 V per side off the common mode | 43.37 (ss temp=125) worst (open; design notes, A7) | stab bench |
 | pumod_ota | loaded unity-gain frequency >= 40 MHz at tt | 52.6 MHz (integrate phase, beta about 0.6), first cut before the sinks were raised to the tail (A9); 40.5 to 45.5 MHz at ss after it | stab bench |
-| pumod_ota | phase margin >= 65 deg, CMFB >= 55 deg | 73.8 (ss temp=-40) deg and CMFB 64.33 (ss temp=-40) deg worst (OTA2) | stab bench |
+| pumod_ota | phase margin >= 65 deg, CMFB >= 55 deg | 73.85 (ss temp=-40) deg and CMFB 64.22 (ss temp=-40) deg worst (OTA2) | stab bench |
 | pumod_ota | tail about 50 uA, <= 150 uA per OTA | 50 uA tail; 126 uA per OTA at tt in the first cut, about 20 uA more since the sinks equal the tail (A9; not measured on the OTA alone) | block bench of the first cut |
 | pumod_ota | sleep <= 0.3 uA per OTA | 0.117 uA at ff 125 C | block bench |
 | pumod_bias | <= 60 uA, within 2 % 0.6 us after PD falls | 33.3 uA at tt (53.5 uA at ff 125 C); 0.07 % at 0.6 us | start bench; block bench for the wake |
@@ -205,11 +207,11 @@ configuration at the corner given; the others name their bench of `signoff/pumod
 | pumod_cmp | decision <= 20 ns for 1 mV at ss -40 C | 1.31 ns | block bench |
 | pumod_cmp | offset sigma <= 10 mV, untrimmed | 4.9 mV (10 samples at tt) | block bench |
 | pumod_cmp | sleep <= 0.15 uA | 0.091 uA at ff 125 C | block bench |
-| pumod_clkgen | gap >= 1 ns at ff, dead time <= 8 ns at ss | gap 1.295 (ff temp=-40) ns least, dead time 6.586 (ss temp=125) ns most | clkgap bench, in the whole modulator |
+| pumod_clkgen | gap >= 1 ns at ff, dead time <= 8 ns at ss | gap 1.362 (ff temp=-40) ns least, dead time 7.039 (ss temp=125) ns most | clkgap bench, in the whole modulator |
 | pumod_clkgen | sleep <= 0.3 uA | about 0.5 uA at ff 125 C without the header rail (over) | block bench of the first cut |
-| pumod_int | settle to 0.1 % in 120 ns | 59.5 ns at ss -40 C on the schematic (design notes, A9); 36.5 to 65.4 ns on the extracted integrator, worst at ss -40 C | settle bench, schematic and extracted |
+| pumod_int | settle to 0.1 % in 120 ns | 59.5 ns at ss -40 C on the schematic (design notes, A9); 36 to 67.69 ns on the extracted integrator, bias and clock generator, worst at ss -40 C | settle bench, schematic and extracted |
 | pumod_bootsw | (no budget; project row <= 1 kOhm) | 601.9 (tt), 814.7 (ss), 580.9 (ff) Ohm | switch bench, drawn and extracted |
-| whole | 440 uA in all, against the 700 uA row | 312.2 (tt) uA, VDDA plus VDDD, at +0.25 FS | convert bench at tt, ss and ff |
+| whole | 440 uA in all, against the 700 uA row | 310.4 (tt) uA, VDDA plus VDDD, at +0.25 FS | convert bench at tt, ss and ff |
 
 ## 7. Files
 
@@ -217,7 +219,7 @@ configuration at the corner given; the others name their bench of `signoff/pumod
 |---|---|
 | cells/ | one subcircuit a file, and the top level `pumod.spice` |
 | rtl/ | the wake-up controller |
-| layout/ | the drawn first integrator: one klayout.db script a cell (`pumod_int.py`, `pumod_ota.py`, `pumod_bootsw.py`), and `plot.py`, which draws `doc/img/pumod_int_layout.png` from the GDS |
+| layout/ | the drawn cells: one klayout.db script a cell (`pumod_int.py` with `pumod_ota.py` and `pumod_bootsw.py`, `pumod_bias.py`, `pumod_clkgen.py`), and `plot.py`, which draws the layout pictures in `doc/img/` from the GDS |
 | scripts/ | the writer of the controller's SPICE gate netlist; `crossings.py`, the crossings run of section 8 |
 | benches/ | ngspice decks; `benches/outside/` holds the configurations of the runs outside CI (crossings, convert at -0.25 and 0 FS) |
 | pumod/ | measurement code: raw-file reader, edges, ones density, settling, clock gaps |
@@ -251,9 +253,11 @@ figure is held to its row of `signoff/pumod.toml`. The run was made on 2026-12-2
 on commit 1361bd0 with uncommitted changes in the work tree, among them the clkgap bench, the
 fourth delay stage of the clock generator (design notes, K7), an OTA under revision and a
 pumod_int schematic whose estimated wire loads had been taken out for its layout. Every figure
-is from the schematic. The crossings have not been run again on the commit of section 1, whose
-integrator is drawn and whose OTA schematic has the sizes of the design notes' A9 without
-wire loads; `make crossings` repeats them.
+is from the schematic. The crossings have not been run again on the commit of section 1,
+whose integrator, bias and clock generator are drawn and whose OTA has the sizes of the
+design notes' A9 and S11; `benches/outside/crossings.toml` now simulates the drawn cells'
+extractions, and `make crossings` repeats the table. A run started on eff56fc was stopped
+unfinished when that commit's decks were changed, and gave no figure.
 
 | bench | figure | ss_cold_high | ff_hot_low | ff_passives_wcs | ss_passives_bcs | row's limit |
 |---|---|---|---|---|---|---|
@@ -287,30 +291,49 @@ The runs took 2 to 3 s each for start and switch, 12 to 16 s for stab, 157 to 17
 53 to 64 s for clkgap and 69 to 94 s for powerup, one ngspice thread a run, 7 minutes of wall
 time in all.
 
-## 9. Drawn first integrator
+## 9. Drawn cells
 
 <img src="doc/img/pumod_int_layout.png" alt="layout of pumod_int" align="right" width="124">
 
 `pumod_int` is drawn by `layout/pumod_int.py` with `klayout.db` and IHP's PCells; `make
-layout` writes `build/layout/pumod_int.gds`. It is 120.22 x 456.60 um, 54,895 um² (signoff's
-figure pumod_int.area_um2), of which the OTA takes 58.64 x 218.56 um. From the top: the two
-bootstrapped switches and the reference switches; the Cs array (4 x 6 units of 250 fF, the 8
-active ones in a checkerboard inside a ring of dummies); the Ci array (6 x 6 units, 16
-active, same ring); the virtual-ground channel, XP and XN between two VSS tracks; the OTA-side
-and reset switches with the kit's inverter; the clock and supply channel; the OTA
-(`layout/pumod_ota.py`), its input pair in two rows of common-centroid fingers with end
-dummies, each half mirrored about the centre line, the CMFB banks below the capacitors. The
-MIM top plates face the OTA; every port is labelled on metal. The bootstrapped switch
+layout` writes `build/layout/pumod_int.gds`. It is 120.22 x 471.60 um, 56,698 um² (signoff's
+figure pumod_int.area_um2). From the top: the two bootstrapped switches and the reference
+switches; the Cs array (4 x 6 units of 250 fF, the 8 active ones in a checkerboard inside a
+ring of dummies); the Ci array (6 x 6 units, 16 active, same ring); the virtual-ground
+channel, XP and XN between two VSS tracks; the OTA-side and reset switches with the kit's
+inverter; the clock and supply channel; the OTA (`layout/pumod_ota.py`), its input pair in
+two rows of common-centroid fingers with end dummies, each half mirrored about the centre
+line, the CMFB banks below the capacitors. The MIM top plates face the OTA; every port is
+labelled on metal. The OTA's cascodes and top sources have 4 or 8 fingers of 10 to 12.5 um,
+its mirrors the unit finger of their references (design notes, S11). The bootstrapped switch
 (`layout/pumod_bootsw.py`, 579.6 um² with its 200 fF boost capacitor) is drawn alone too, so
 that the switch bench of `signoff/pumod.toml` runs its extraction.
 
+<img src="doc/img/pumod_bias_layout.png" alt="layout of pumod_bias" width="414">
+
+`pumod_bias` (`layout/pumod_bias.py`, 134.20 x 38.41 um, 5,155 um²): the NMOS self-cascode
+mirror as 16 columns in one orientation, the core device with the four K units round it in
+common centroid and the two 10 uA sinks' units on the same centroid, a dummy near each end;
+the PMOS mirror with the VCMI source's four units round XM3 and XM4; the two rppd resistors
+as nine interleaved 28 and 25 um segments joined on Metal1; the start-up chain; the 2 pF MIM
+at the right.
+
+<img src="doc/img/pumod_clkgen_layout.png" alt="layout of pumod_clkgen" width="405">
+
+`pumod_clkgen` (`layout/pumod_clkgen.py`, 63.60 x 23.82 um, 1,515 um²): the 39 kit standard
+cells in two abutted rows that share the VDDA rail, placed along the signal loop
+(P1D, F2 chain, P2, D2 chain, D2P/D2N, F1 chain, P1, D1 chain), each pin on a Metal2 drop to
+its net's Metal3 track in the channel on its row's VSS side, the ten phase outputs on 0.5 um
+tracks to the left edge.
+
 `signoff/pumod_int.toml` (kind analog, with the locked settle row) checks the drawn cells:
-KLayout's DRC with the kit's deck, Magic and netgen's LVS against `cells/pumod_int.spice`,
-Magic's extraction of capacitance, the settle row on the extracted integrator at every corner
-and both temperature ends, and the planted layout fault `int_ci_swapped` (one Ci unit of the
-P side wired to the N side), which LVS catches. In `signoff/pumod.toml`, `pumod_int` has its
-`layout` key, so every bench that instantiates the integrator (wake, convert, settle,
-powerup, clkgap) simulates its extraction, OTA and switches included; the drawn cells carry
-no estimated wire loads. What the layout leaves out: no antenna or density check (signoff
-runs neither), the bias, clock generator, comparator and controller are not drawn, and the
-OTA's large mirrors have no end dummies and are side by side, not interdigitated.
+KLayout's DRC with the kit's deck, Magic and netgen's LVS against their schematics, Magic's
+extraction of capacitance, the settle row at every corner and both temperature ends on the
+extracted integrator, bias and clock generator, and the planted layout fault
+`int_ci_swapped` (one Ci unit of the P side wired to the N side), which LVS catches. In
+`signoff/pumod.toml` the four drawn cells have their `layout` keys, so every bench that
+instantiates them simulates their extractions; the drawn cells carry no estimated wire
+loads, and the routes between the blocks keep theirs in `cells/pumod.spice`. What the layout
+leaves out: no antenna or density check (signoff runs neither); the comparator and the
+controller are not drawn, and no top level places the blocks; the OTA's large mirrors have no
+end dummies and are side by side, not interdigitated.

@@ -120,7 +120,7 @@ settle bench of `signoff/pumod_int.toml` or the switch bench, and the fix now dr
 ## 9. CI time (review finding R18)
 
 After the integrator was drawn the CI run took 331 CPU minutes (README, section 5), over the
-bound of 200. The attempts are listed below. The first group was run on copies of the
+bound of 200. The attempts are listed below; of them only S11 (fewer fingers) stands. The first group was run on copies of the
 convert deck cut to its first 6 us at tt, on the circuit of commit 07b3f26, one ngspice
 thread each with three to seven runs sharing the eight cores; 'iterations' is ngspice's
 count of Newton iterations, the steadier measure of cost, and 'wild' the count of time points
@@ -155,10 +155,11 @@ Two more changes were made in the circuit and in the settle deck:
   DVALID 0.586 us after PD fell, on the 2nd CLK edge with RST, where the controller's shift
   register gives RST on the 3rd edge and DVALID on the 4th (1.368 us at tt and ss, and in
   the wake bench at ff). The same deck without chgtol, on the same commit, gives 1.3675 us.
-  A flip-flop's internal nodes hold charges well under 1e-13 C, so with that floor the
-  truncation-error test no longer resolved the master-slave hand-over at an edge, and two
-  stages of the register moved on one edge: a wrong logic result that the row (at most
-  2 us) did not catch. The whole-circuit decks are back to ngspice's default chgtol.
+  Two stages of the register moved on one edge: a wrong logic result that the row (at most
+  2 us) did not catch. The likely cause, not isolated by a run, is that a flip-flop's
+  internal nodes hold charges well under 1e-13 C, so that with that floor the
+  truncation-error test no longer resolves the master-slave hand-over at an edge. The
+  whole-circuit decks are back to ngspice's default chgtol.
 - S12, the settle deck's maximum step from 0.25 to 1 ns: 41,784 iterations against 68,853
   and 172 s against 317 s at tt -40 C; the settle time 47.13 against 47.56 ns. chgtol 1e-13
   there moved the falling step's final value by 0.37 mV, most of the 0.5 mV band, so it was
