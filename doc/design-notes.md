@@ -150,7 +150,8 @@ Two more changes were made in the circuit and in the settle deck:
   bias and the clock generator now drawn too, the first 6 us at tt take 23,840 iterations
   (S3's deck) against 28,580, and the whole convert run at tt gave 0.625 and 310.41 uA in
   1,478 s with S3's deck, against 0.625 and 310.40 uA in 1,738 s with the deck as it was
-  (two runs sharing the machine).
+  (two runs sharing the machine, on a copy of the work tree that was then committed as
+  eff56fc).
 - S3 taken back. In the CI run on 66b5db0 the powerup bench at ff (125 C, 1.26 V) gave
   DVALID 0.586 us after PD fell, on the 2nd CLK edge with RST, where the controller's shift
   register gives RST on the 3rd edge and DVALID on the 4th (1.368 us at tt and ss, and in
