@@ -10,7 +10,8 @@ pumod powerup: supplies ramped with PD high, then power-down release
 .param th   = {tper/2}
 .param tpd  = 12u
 
-* supplies ramped from 0
+* supplies ramped from 0; the run starts from every node at 0 (uic), as the
+* supplies and PD do
 VDDA vdda 0 pwl(0 0 10u {vdd})
 VDDD vddd 0 pwl(0 0 10u {vddd})
 
@@ -41,7 +42,7 @@ XDUT vdda vddd 0 clk pd vinp vinn vrefp vrefn dout dvalid pumod
 .options method=gear reltol=1e-3
 .control
 save v(clk) v(pd) v(dvalid) v(dout) v(xdut.rst) v(vddd)
-tran 1n 14.5u 0 5n
+tran 1n 14.5u 0 5n uic
 write powerup.raw v(clk) v(pd) v(dvalid) v(dout) v(xdut.rst) v(vddd)
 .endc
 .end

@@ -30,8 +30,8 @@ XDUT vdda vddd 0 clk pd vinp vinn vrefp vrefn dout dvalid pumod
 
 .options method=trap reltol=1e-3
 .control
-save v(clk) v(pd) v(dvalid) v(xdut.xbias.nres) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n) i(vdda) i(vddd)
+save v(clk) v(pd) v(dvalid) v(xdut.rst) v(xdut.xbias.nres) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n) i(vdda) i(vddd)
 tran 1n 14u 0 5n uic
-write wake.raw v(clk) v(pd) v(dvalid) v(xdut.xbias.nres) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n) i(vdda) i(vddd)
+write wake.raw v(clk) v(pd) v(dvalid) v(xdut.rst) v(xdut.xbias.nres) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n) i(vdda) i(vddd)
 .endc
 .end

@@ -130,3 +130,15 @@ def final_mean(time, signal, clock, threshold, periods=4):
     if edges.size < periods + 1:
         raise MeasureError(f"fewer than {periods + 1} rising clock edges in the record")
     return mean(time, signal, edges[-periods - 1], edges[-1])
+
+
+def edges_to(time, clock, threshold, start, event):
+    """Rising clock edges after start up to and including the time of event.
+
+    A flip-flop's output moves a clock-to-output delay after its edge, so an output
+    that changes on the k-th edge after start counts k.
+    """
+    if not event > start:
+        raise MeasureError("the event must come after the start of the count")
+    edges = crossings(time, clock, threshold, "rise")
+    return int(np.count_nonzero((edges > start) & (edges <= event)))

@@ -5,7 +5,8 @@
 
 Before PD falls, DVALID and DOUT must never pass half of VDDD and RST must stay
 above it once VDDD has reached 90 % of its final value; after the release,
-DVALID rises on the count.
+DVALID rises on the count: RST falls on the 3rd CLK rising edge after PD falls and
+DVALID rises on the 4th, counted by the edges before each.
 """
 
 import numpy as np
@@ -29,7 +30,11 @@ def figures(plot, vdd):
         "rst_low_early": int(np.min(plot["v(xdut.rst)"][powered]) < half),
     }
     t_valid = measure.first_crossing(t, plot["v(dvalid)"], half, "rise", after=t_pd)
-    return {**early, "dvalid_us": (t_valid - t_pd) * 1e6}
+    t_run = measure.first_crossing(t, plot["v(xdut.rst)"], half, "fall", after=t_pd)
+    clock = plot["v(clk)"]
+    return {**early, "dvalid_us": (t_valid - t_pd) * 1e6,
+            "rst_edges": measure.edges_to(t, clock, half, t_pd, t_run),
+            "dvalid_edges": measure.edges_to(t, clock, half, t_pd, t_valid)}
 
 
 def main():

@@ -19,11 +19,14 @@ def figures(plot, vdd):
     clock = plot["v(clk)"]
     t_pd = measure.first_crossing(t, plot["v(pd)"], half, "fall")
     t_valid = measure.first_crossing(t, plot["v(dvalid)"], half, "rise", after=t_pd)
+    t_run = measure.first_crossing(t, plot["v(xdut.rst)"], half, "fall", after=t_pd)
 
     # sleep current over the last microsecond before release
     idda = -plot["i(vdda)"]
     out = {"sleep_ua": measure.mean(t, idda, t_pd - 1.0e-6, t_pd - 20e-9) * 1e6,
-           "dvalid_us": (t_valid - t_pd) * 1e6}
+           "dvalid_us": (t_valid - t_pd) * 1e6,
+           "rst_edges": measure.edges_to(t, clock, half, t_pd, t_run),
+           "dvalid_edges": measure.edges_to(t, clock, half, t_pd, t_valid)}
 
     bias = plot["v(xdut.xbias.nres)"]
     cm1 = (plot["v(xdut.out1p)"] + plot["v(xdut.out1n)"]) / 2

@@ -121,3 +121,25 @@ def test_mean_window_outside_the_record_fails():
     t = np.linspace(0, 1e-6, 11)
     with pytest.raises(measure.MeasureError):
         measure.mean(t, np.ones_like(t), 0.5e-6, 2e-6)
+
+
+def test_edges_to_known_count():
+    # rising edges at 0.25, 1.25, 2.25 ... of a period-1 clock
+    t = np.linspace(0, 10, 10001)
+    clock = np.where(np.mod(t - 0.25, 1.0) < 0.5, 1.0, 0.0)
+    clock[t < 0.25] = 0.0
+    assert measure.edges_to(t, clock, 0.5, 0.0, 3.3) == 4
+    assert measure.edges_to(t, clock, 0.5, 1.0, 3.3) == 3
+    assert measure.edges_to(t, clock, 0.5, 1.0, 3.25 - 1e-3) == 2
+
+
+def test_edges_to_in_both_orders():
+    # the count does not depend on which event comes first in the record
+    t = np.linspace(0, 10, 10001)
+    clock = np.where(np.mod(t - 0.25, 1.0) < 0.5, 1.0, 0.0)
+    clock[t < 0.25] = 0.0
+    early, late = 2.4, 4.6
+    assert measure.edges_to(t, clock, 0.5, 0.0, early) == 3
+    assert measure.edges_to(t, clock, 0.5, 0.0, late) == 5
+    with pytest.raises(measure.MeasureError):
+        measure.edges_to(t, clock, 0.5, late, early)
