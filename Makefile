@@ -34,7 +34,7 @@ CTRL_SYNTH := read_liberty -lib $(LIBERTY); \
 SIGNOFF  ?= signoff
 CONFIG   := signoff/pumod.toml
 
-.PHONY: all ctrl venv test convert wake settle stab start switch powerup clkgap signoff clean
+.PHONY: all ctrl venv test convert wake settle stab start switch powerup clkgap model ctrl-bench plots signoff clean
 
 all: ctrl venv layout
 
@@ -66,13 +66,28 @@ convert: all
 wake settle stab start switch powerup clkgap: all
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt
 
+# the real-number model with its block runs, at the slow corner's two
+# temperature ends (the resolution row) and at tt (the convert input)
+model: all
+	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss -j 2
+
+# the controller's self-checking bench and reset test in Icarus
+ctrl-bench:
+	SIGNOFF_DIR=build/ctrl_bench bash scripts/ctrl_bench.sh
+
+# the datasheet's plots from the runs of one model and one wake run:
+# make plots MODEL_RUN=folder WAKE_RAW=file LABEL="run name"
+plots: venv
+	$(VPYTHON) scripts/plots.py --label "$(LABEL)" --stream $(MODEL_RUN)/peak.bits \
+		--sweep $(MODEL_RUN)/sweep.csv --wake $(WAKE_RAW) --out doc/img
+
 # every check, every corner, on the whole modulator and on the drawn integrator
 signoff: all
 	$(SIGNOFF) run $(CONFIG) -j $$(nproc)
 	$(SIGNOFF) run signoff/pumod_int.toml -j $$(nproc)
 
 clean:
-	rm -rf $(CTRL_DIR) $(VENV) $(LAYOUT_DIR)
+	rm -rf $(CTRL_DIR) $(VENV) $(LAYOUT_DIR) build/ctrl_bench build/ctrl_flow
 
 # drawn layouts: the first integrator (with its OTA and bootstrapped switches),
 # the bootstrapped switch alone, the clock generator and the bias; KLayout's
@@ -108,3 +123,9 @@ crossings: all
 .PHONY: convert-fs
 convert-fs: all
 	$(SIGNOFF) sim benches/outside/convert_fs.toml convert --corner tt --at vin_fs=-0.25,0 -j 2
+
+# the controller through the stock OpenROAD flow for sg13g2 (it synthesises
+# itself), timed at the slow and fast corners; output in build/ctrl_flow
+.PHONY: flow
+flow:
+	SIGNOFF_DIR=build/ctrl_flow bash scripts/ctrl_flow.sh

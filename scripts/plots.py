@@ -19,12 +19,14 @@ import numpy as np
 # The script runs from scripts/, so the project's root goes on the path for pumod.
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from pumod import measure, raw, spectrum  # noqa: E402
+from pumod import measure, model, raw, spectrum  # noqa: E402
 
 #-------------------------------------------------------------------------------
 # Settings
 #-------------------------------------------------------------------------------
-DECIMATION  = 32
+# the model bench's decimation and record, so the plot shows what the row judges
+DECIMATION  = model.DECIMATION
+RECORD      = model.RECORD
 BAND_HZ     = 10e3
 SNDR_ROW_DB = 76          # the specification's peak SNDR
 SIZE        = (6.4, 4.0)  # inches, 640 x 400 at DPI
@@ -55,6 +57,9 @@ def plot_spectrum(stream_path, label, out):
     bits, fs_hz = spectrum.read_bits(stream_path)
     fs_out = fs_hz / DECIMATION
     samples = spectrum.sinc3(bits, DECIMATION)
+    if samples.size < RECORD:
+        raise PlotError(f"{stream_path}: {samples.size} decimated samples, fewer than {RECORD}")
+    samples = samples[-RECORD:]
     tone = spectrum.sndr(samples, fs_out, BAND_HZ)
     frequency, level = spectrum.spectrum(samples, fs_out)
     bin_hz = frequency[1]
@@ -89,12 +94,13 @@ def read_sweep(path):
         rows = list(csv.reader(handle))
     if not rows:
         raise PlotError(f"{path}: empty file")
-    if [cell.strip() for cell in rows[0]] != SWEEP_HEAD:
-        raise PlotError(f"{path}: header should be {','.join(SWEEP_HEAD)}, found {rows[0]}")
+    head = [cell.strip() for cell in rows[0]]
+    if head[:2] != SWEEP_HEAD:
+        raise PlotError(f"{path}: header should begin {','.join(SWEEP_HEAD)}, found {rows[0]}")
     amplitudes, values = [], []
     for number, row in enumerate(rows[1:], start=2):
-        if len(row) != 2:
-            raise PlotError(f"{path}: line {number} should hold two values: {row}")
+        if len(row) != len(head):
+            raise PlotError(f"{path}: line {number} should hold {len(head)} values: {row}")
         try:
             amplitudes.append(float(row[0]))
             values.append(float(row[1]))

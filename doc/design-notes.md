@@ -168,3 +168,12 @@ Two more changes were made in the circuit and in the settle deck:
   small' at 3.639 us, the CLK edge that ends the first long P2 (the runaway of section 7: the
   settle deck has no step-control corners), while the other five corners gave 36.76 to
   67.43 ns; the deck went back to 0.25 ns.
+
+## 10. Controller in the stock OpenROAD flow (flow bench)
+
+The flow configuration was run as it stands, and with a smaller core, each in OpenROAD's
+flow scripts for sg13g2 (two threads as it stands, one for each smaller core).
+
+| # | failure | cause | fix |
+|---|---|---|---|
+| F1 | At 10 % core utilisation the flow stopped in power-grid generation (PDN-0185: 52.32 um of core width for TopMetal1 straps); at 20 % alike (36.96 um) | The platform's grid puts 40 um of TopMetal1 straps at a 13.6 um offset, so the core must be about 54 um wide; the 278 um^2 of cells at 10 % give only 52 um | 5 % utilisation: a 72.9 um square core (5,309 um^2), no violations after detailed routing, worst slack over the slow and fast corners with the 5 % derate 155.30 ns setup and 0.122 ns hold (fast corner), 67 s wall |
