@@ -1,0 +1,60 @@
+pumod model: OTA DC transfer over the integrator's output range
+*-------------------------------------------------------------------------------
+* ota_transfer.sp  differential input needed for each differential output
+*-------------------------------------------------------------------------------
+* The first integrator in P2 with its outputs held at 0.6 V +- vod/2, swept
+* outwards from the common mode. A nulling loop sets the virtual grounds
+* (VCMI +- vid/2) so that the OTA delivers no differential current into the
+* held outputs: vid is then the input that the OTA needs for that output, the
+* classic servo measurement of an amplifier's open-loop DC transfer. The loop
+* is limited to +-150 mV a side, where the input pair is fully steered, so an
+* output that the OTA cannot reach shows as vid at that limit. The common-mode
+* current into the held outputs, which the CMFB would null, is left to the
+* sources.
+
+.include @HEADER@
+.include @NETLIST@
+.include int_fixture.inc
+
+*-------------------------------------------------------------------------------
+* Supplies, references, bias
+*-------------------------------------------------------------------------------
+VDD   vdda  0     {vdd}
+VPD   pds   0     0
+RPD   pds   pd    50
+VRP   rps   0     0.85
+VRN   rns   0     0.35
+RRP   rps   vrefp 100
+RRN   rns   vrefn 100
+VCM   cm06  0     0.6
+XB    vdda  0     pd    ib1   ib2   vcmi  pumod_bias
+
+*-------------------------------------------------------------------------------
+* Integrator, outputs held
+*-------------------------------------------------------------------------------
+XM3P  ap    0     vrefp vdda  sg13_lv_pmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u
+XM4N  an    vdda  vrefn 0     sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XI    vdda  0     pd    ib1   vcmi  vrefp vrefn cm06  ap    an    xp    xn
++     op    on    op    on    cmc   vbpn  int1_p2
+
+* CMFB control node for the operating point
+LCM   cmc   vbpn  1G
+
+* outputs: OP swept, ON its mirror about 0.6 V
+VOP   op    cm06  dc 0
+EON   on    cm06  op    cm06  -1
+
+* nulling loop, 1 GOhm: 1 nA of differential current moves vid by 1 V
+BXN   xn    vcmi  V = 0.15*tanh(-1e9*(i(vop) - i(eon))/0.3)
+BXP   xp    vcmi  V = -0.15*tanh(-1e9*(i(vop) - i(eon))/0.3)
+
+.options method=gear reltol=1e-5
+
+.control
+set num_threads=1
+dc vop 0 @VOD_HALF_MAX@ @VOD_HALF_STEP@
+write ota_transfer_up.raw v(op) v(on) v(xp) v(xn)
+dc vop 0 -@VOD_HALF_MAX@ -@VOD_HALF_STEP@
+write ota_transfer_down.raw v(op) v(on) v(xp) v(xn)
+.endc
+.end

@@ -177,3 +177,17 @@ flow scripts for sg13g2 (two threads as it stands, one for each smaller core).
 | # | failure | cause | fix |
 |---|---|---|---|
 | F1 | At 10 % core utilisation the flow stopped in power-grid generation (PDN-0185: 52.32 um of core width for TopMetal1 straps); at 20 % alike (36.96 um) | The platform's grid puts 40 um of TopMetal1 straps at a 13.6 um offset, so the core must be about 54 um wide; the 278 um^2 of cells at 10 % give only 52 um | 5 % utilisation: a 72.9 um square core (5,309 um^2), no violations after detailed routing, worst slack over the slow and fast corners with the 5 % derate 155.30 ns setup and 0.122 ns hold (fast corner), 67 s wall |
+
+## 11. Model and its block runs (model bench)
+
+The block runs (`pumod/blocks.py`, decks in `benches/model/`) were first run on the
+schematic through a scratch configuration at tt, ss (-40, 27 and 125 C) and ff, then through
+`signoff/pumod.toml` with the drawn cells' extractions.
+
+| # | failure | cause | fix |
+|---|---|---|---|
+| D1 | The step deck's output jumped to about 337 V at the first time point | The 1 GH inductors that hold the operating point of the open nodes in the AC decks act in a transient too | The step deck holds its operating point with MOS switches of the kit that open at 2 ns, as the integrator's reset does |
+| D2 | The OTA's in-band noise from a static `.noise` of the closed loop read 0.8 mV rms, the flicker about 11 times what the devices give | The gate and junction current noise flows into the floating virtual ground, which a static loop integrates on Ci; the switched integrator turns it into a small charge per sample | The noise is summed device by device without the gate and junction current sources, and referred to the input by charge conservation over one cycle |
+| D3 | The comparator's mismatch deck stopped with 'timestep too small' at ff | The operating point left the SR latch half-way | `.nodeset` on the latch outputs |
+| D4 | With the extracted bias, the step deck stopped at its first time points (tt 125 C, 'timestep too small', node pd named) and the transfer and step decks were refused at tt -40 and 125 C on warnings of a gmin stepping that ngspice then replaced by source stepping | A PSP iterate running away on the first step of 0.05 ns (the mechanism of M2); the refusal took a failed stepping method for a failed operating point | A first step of 0.01 ns in the step deck (9 s a run); the block runs fail on 'no convergence', aborted or transient-op runs, and errors, not on a stepping method that the next one replaces |
+| D5 | A sinc3 decimation by 128 (to 20 kS/s, band edge at its Nyquist frequency) read 88.1 dB where the same stream by 32 reads 83.9 dB (the ideal loop at -3 dBFS) | At 10 kHz sinc3 by 128 is down 11.8 dB, and it lowers the shaped noise where most of it lies: the figure is the filter's, not the modulator's | Decimation by 32 to 80 kS/s, in-band droop under 0.2 dB; the band is taken in the FFT |
