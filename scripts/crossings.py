@@ -17,7 +17,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 CONFIG = "benches/outside/crossings.toml"
-ROWS = ["signoff/pumod.limits.toml", "signoff/pumod.toml"]
+ROWS = ["signoff/pumod.limits.toml", "signoff/pumod.toml", "signoff/pumod_int.limits.toml"]
 LINE = re.compile(r"^(\S+) (\S+): (.*)$")
 
 

@@ -48,7 +48,10 @@ EON   on    cm06  op    cm06  -1
 BXN   xn    vcmi  V = 0.15*tanh(-1e9*(i(vop) - i(eon))/0.3)
 BXP   xp    vcmi  V = -0.15*tanh(-1e9*(i(vop) - i(eon))/0.3)
 
-.options method=gear reltol=1e-5
+* 1 TOhm from every node to ground: without it the operating point of the
+* extracted bias failed at ss -40 C through every method ngspice has. It adds
+* 0.6 pA at a held output, against the nA that the nulling loop works with.
+.options method=gear reltol=1e-5 rshunt=1e12
 
 .control
 set num_threads=1
