@@ -74,7 +74,7 @@ XM10  TP    CMC   VDDA  VDDA  sg13_lv_pmos w=50u  l=1u   ng=4  ad=9.5p   as=12p 
 XMRB  NB1   IB    VDDA  VDDA  sg13_lv_pmos w=5u   l=1u   ng=2  ad=0.95p  as=1.45p  pd=0.76u  ps=11.16u $ 10 uA
 XMKR  VBN   PD    NB1   VDDA  sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.58p  as=0.58p  pd=4.58u  ps=4.58u  $ PD cut
 XMRC  VBN   VCN   NR    VSS   sg13_lv_nmos w=10u  l=0.5u ng=2  ad=1.9p   as=2.9p   pd=0.76u  ps=21.16u $ XM5 density
-XMR   NR    VBN   VSS   VSS   sg13_lv_nmos w=10u  l=1u   ng=2  ad=1.9p   as=2.9p   pd=0.76u  ps=21.16u $ 1:4 to XM3
+XMR   NR    VBN   VSS   VSS   sg13_lv_nmos w=10u  l=1u   ng=2  ad=1.9p   as=2.9p   pd=0.76u  ps=21.16u $ 1:5 to XM3
 
 * NMOS cascode bias
 * NR = 5 uA x XRCN follows the PTAT bias current, as the saturation voltage

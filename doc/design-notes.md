@@ -191,3 +191,44 @@ schematic through a scratch configuration at tt, ss (-40, 27 and 125 C) and ff, 
 | D3 | The comparator's mismatch deck stopped with 'timestep too small' at ff | The operating point left the SR latch half-way | `.nodeset` on the latch outputs |
 | D4 | With the extracted bias, the step deck stopped at its first time points (tt 125 C, 'timestep too small', node pd named) and the transfer and step decks were refused at tt -40 and 125 C on warnings of a gmin stepping that ngspice then replaced by source stepping | A PSP iterate running away on the first step of 0.05 ns (the mechanism of M2); the refusal took a failed stepping method for a failed operating point | A first step of 0.01 ns in the step deck (9 s a run); the block runs fail on 'no convergence', aborted or transient-op runs, and errors, not on a stepping method that the next one replaces |
 | D5 | A sinc3 decimation by 128 (to 20 kS/s, band edge at its Nyquist frequency) read 88.1 dB where the same stream by 32 reads 83.9 dB (the ideal loop at -3 dBFS) | At 10 kHz sinc3 by 128 is down 11.8 dB, and it lowers the shaped noise where most of it lies: the figure is the filter's, not the modulator's | Decimation by 32 to 80 kS/s, in-band droop under 0.2 dB; the band is taken in the FFT |
+
+## 12. Resolution: the OTA's noise (pending)
+
+The model bench gave 72.2 dB of peak SNDR at ss 125 C and 74.0 dB at ss -40 C against the
+76 dB row (runs outside CI on 1498685 with the transfer deck's shunts; the CI run of the
+README has the figures that stand). The block runs put the cause in the OTA: its white noise,
+sampled over the closed loop's bandwidth and referred to the input with the integrator's
+coefficient of 1/2, is 5.5e-7 V^2 per sample at ss 125 C, about 28 times kT/C of Cs = 1 pF
+(2.0e-8 V^2). The input pair makes only a quarter of the white part; the folding sinks, the
+top sources and the PMOS cascodes make the rest, and the first OTA's load in its integrate
+phase is small, since the second integrator samples in the other phase, so its loop crosses
+over at 40 to 50 MHz and settles in 44 to 63 ns of the 187 ns that it has. The in-band
+flicker, mostly the input pair's (L = 0.3 um), is a fifth of the OTA's figure.
+
+Four attempts were run on copies of the cells, with the model bench on the schematic at ss
+(-40 and 125 C), one ngspice thread a run. None is in the design; the row stays in the
+pending list.
+
+| # | change | SNDR peak at -40 C / 125 C | settle at ss -40 C | supply (estimate) |
+|---|---|---|---|---|
+| N0 | none (the schematic as it stands) | 73.93 / 72.06 dB | 63.0 ns | 310 uA |
+| N1 | a MIM across each integrator's OTA outputs, 0.5 pF; 1 pF | 76.61 / 74.81 dB; 77.20 / 75.81 dB | 95.6 ns; 129.4 ns | 310 uA |
+| N2 | Cs 1.5 pF, Ci 3 pF, the OTA's tail, fold and output currents x1.5 (the plan's answer to R13) | 74.55 / 72.97 dB | 62.9 ns | about 410 uA |
+| N3 | Cs 2 pF, Ci 4 pF, OTA currents x2 | 75.27 / 73.45 dB | 65.9 ns | about 510 uA |
+| N4 | N3 with a 1 pF output load; N2 with 0.75 pF | 78.24 / 76.78 dB; 77.84 / 75.95 dB | 95.2 ns; 93.8 ns | about 510 uA; about 410 uA |
+
+More current alone buys little: the output's wiring and common-mode feedback capacitance do
+not scale, so the extra gm widens the bandwidth (40, 52 and 78 MHz at 125 C) and the noise
+falls only 1.2 and 1.4 times. A load alone stops at the settling bound, with the flicker and
+kT/C left. Both together reach the row: N4 at x2 with 0.8 dB of margin. Building it means an
+OTA with twice the devices (its wider top sources load the common-mode feedback node), twice
+the capacitor arrays and a 1 pF plate in the drawn integrator, and new stab, reset, wake and
+settle figures, so it is the next step and not part of this change. A longer input pair
+would take the flicker, the next share, at the N2 current; it was not run. The 82 dB stretch
+needs under about 1.5e-8 V^2 per sample, below kT/C of 1 pF, and a lower quantisation floor.
+
+Two failures that the attempts met in the block runs are now mended in the decks: the
+transfer deck's operating point and the step deck's first time points (D4). A third, the
+transfer deck's operating point with a MIM across the outputs, failed through every method
+with the plate split in units and passed with one plate; it only matters once such a load is
+in the design.
