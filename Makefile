@@ -63,8 +63,12 @@ test: venv
 convert: all
 	$(SIGNOFF) sim $(CONFIG) convert --corner tt --samples 0
 
-wake settle stab start switch powerup clkgap: all
+wake stab start switch powerup clkgap: all
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt
+
+# the settle row stands on the drawn integrator alone
+settle: all
+	$(SIGNOFF) sim signoff/pumod_int.toml settle --corner tt
 
 # the real-number model with its block runs, at the slow corner's two
 # temperature ends (the resolution row) and at tt (the convert input)

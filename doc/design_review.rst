@@ -9,13 +9,14 @@ The plan was reviewed on paper before any circuit was drawn. The reviewers had t
 requirements and the plan only, and worked concrete cases through it: headroom, range,
 stability and start-up at the worst corner with real loads, the logic's sequences, and the
 CPU time of the longest run. A second review of the plan added one case (S1), and a review
-of the first cut (its netlists, decks and runs) added R15 to R18. Every case below held for
-the plan or the first cut.
+of the first cut (its netlists, decks and runs) added R15 to R18, and a review of the drawn
+core R19 to R22. N1 and N2 were found while the model was built. Every case below held for
+the plan, the first cut or the drawn core, except where its status says otherwise.
 
 This is the one review table of the project. For each finding it gives the case in brief,
 its severity, the fix, the test or run that covers it now with its figures, and its status;
 a finding that nothing covers yet says so plainly. The figures are those of the CI run named
-in the README, section 1 (20d1123), unless a row names another run.
+in the README, section 1 (f5eb147), unless a row names another run.
 
 2. Findings
 ===========
@@ -111,8 +112,11 @@ in the README, section 1 (20d1123), unless a row names another run.
      - 82 dB stretch out of reach with Cs = 1 pF
      - low
      - The model decides on Cs = 1.5 pF
-     - none
-     - not yet: the model is not built
+     - model bench (resolution and its stretch row): peak SNDR 74.03 dB at ss -40 C and 72.27 dB at ss 125 C against 76 (82 for the stretch); the OTA's sampled noise,
+       not kT/C, sets the floor (ota_noise_v2 5.52e-7 against ktc_v2 2.00e-8 V^2 per sample at ss 125 C); Cs = 1.5 pF with the
+       OTA's currents x1.5 gives 73.0 dB at ss 125 C on the schematic (design notes, N2)
+     - decided: Cs = 1.5 pF does not reach 82 dB, nor 76; the 76 dB row is missed and
+       pending (see N1 below), the stretch is out of reach below kT/C of 1 pF
    * - R14
      - Settle bench needing ideal bias and Y sources
      - medium
@@ -142,9 +146,9 @@ in the README, section 1 (20d1123), unless a row names another run.
      - medium
      - At most 100 ns on the schematic: sinks equal to the tail so the output slews 25 uA
        both ways (design notes, A9); the drawn integrator judged on its extraction
-     - settle bench in both configurations, on the extracted integrator, bias and clock
-       generator: t_settle_ns 36 to 67.69 ns (signoff/pumod.toml) and 36 to 67.69 ns (signoff/pumod_int.toml), worst at ss -40 C; 59.5 ns worst on the schematic before the layout (ss
-       -40 C, a run outside CI)
+     - settle bench of signoff/pumod_int.toml, on the extracted integrator, bias and clock
+       generator: t_settle_ns 36.00 to 67.69 ns, worst at ss -40 C; 59.5 ns worst on the
+       schematic before the layout (ss -40 C, a run outside CI)
      - met
    * - R17
      - ``make test`` fails on a fresh machine without pytest
@@ -160,5 +164,57 @@ in the README, section 1 (20d1123), unless a row names another run.
      - Wall time and CPU minutes recorded, CPU minutes under 200: fewer, wider fingers in
        the OTA; chgtol 1e-13 in the whole-circuit decks and a 1 ns maximum step in settle
        were tried and taken back (design notes, section 9)
-     - README, section 5: 46 minutes of wall time on 8 cores and 346 CPU minutes (331 on 07b3f26)
+     - README, section 5: 78.6 minutes of wall time on 8 cores and 550 CPU minutes on a slower
+       build machine (convert runs of 49 to 59 minutes against 30 to 33 in the CI run on
+       20d1123, 346 CPU minutes); the settle bench runs once (R19)
      - open: over 200 CPU minutes; of the speed-ups tried only the OTA fingers stand (design notes, section 9)
+   * - R19
+     - The settle bench runs twice, on the same extraction in both configurations
+     - low
+     - The settle row stands only on the drawn integrator; ``signoff/pumod.toml`` drops the
+       bench
+     - ``signoff/pumod_int.toml``, settle at every corner and both temperature ends on the
+       extracted integrator, bias and clock generator: t_settle_ns 36.00 to 67.69 ns, worst at ss -40 C; ``signoff/pumod.toml`` has no settle bench
+     - met
+   * - R20
+     - RST and DVALID bounded only from above: DVALID on the 2nd CLK edge passed every row
+     - high
+     - Rows counting the CLK rising edges from PD's fall to RST's fall (exactly 3) and to
+       DVALID's rise (exactly 4), in the wake and powerup benches at every corner
+     - wake and powerup benches (rows wake_rst_edge, wake_dvalid_edge, powerup_rst_edge,
+       powerup_dvalid_edge): RST on the 3rd and DVALID on the 4th edge at tt, ss and ff in both benches (DVALID 1.3675 to 1.3679 us); the count's code has tests with a known count, edges
+       in both orders and a record where RST never falls
+     - met
+   * - R21
+     - The model's integrators keep one gain while the OTA's falls with the swing
+     - medium
+     - The model's integrators take their error from the OTA's DC transfer measured at the
+       corner over the outputs' range, and the bench prints their largest outputs at the peak
+     - model bench: ota_gain_db 65.54 dB at the common mode at ss 125 C; at the peak amplitude
+       the first integrator reaches 0.781 V and the second 0.820 V differential against the
+       measured swing of 0.82 V (README, section 10)
+     - met; the second integrator reaches the measured swing at ss 125 C
+   * - R22
+     - The crossings table describes an older circuit
+     - low
+     - Crossings run again on the commit that the README names
+     - README, section 8: ``make crossings`` on a clean clone of f5eb147: every row holds at the four crossings but the OTA's gain at swing, 42.95 dB at ff_hot_low (listed with R4); the switch's on-resistance is 962.8 Ohm at ss_passives_bcs; settle 38.45 to 58.74 ns, RST and DVALID on the 3rd and 4th edges
+     - met; the swing gain at ff_hot_low is listed, not mended
+   * - N1
+     - The model's peak SNDR is under the 76 dB row: the OTA's white noise, sampled over the
+       closed loop's bandwidth and referred with the coefficient of 1/2, is about 28 times
+       kT/C per sample
+     - high
+     - None in the design yet: four attempts (design notes, section 12); an OTA with twice
+       the current, Cs = 2 pF, Ci = 4 pF and a 1 pF output load give 76.8 dB at ss 125 C on
+       the schematic, for about 510 uA
+     - model bench (resolution row): 72.27 dB at ss 125 C and 74.03 dB at ss -40 C; ota_noise_v2 5.52e-7 and 2.99e-7 V^2 against ktc_v2 2.00e-8 and 1.17e-8 V^2 per sample
+     - open, listed in the pending list
+   * - N2
+     - A sinc3 decimation by 128 overstates the SNDR by 4.2 dB (88.1 against 83.9 dB on the
+       ideal loop at -3 dBFS): its 11.8 dB of droop at 10 kHz lowers the shaped noise
+     - medium
+     - Decimation by 32 to 80 kS/s; the 10 kHz band taken in the FFT
+     - ``pumod/spectrum.py`` and its tests with known answers (a synthetic tone of known SNR,
+       a halved amplitude, sinc3 of a known stream, a garbled or short stream); design notes, D5
+     - met

@@ -600,15 +600,21 @@ def measure(folder, header, netlist, vdd, temp):
 #-------------------------------------------------------------------------------
 # Bench
 #-------------------------------------------------------------------------------
-def main():
+def bench_environment():
+    """The run folder, header, netlist, supply and temperature that signoff gives a
+    command bench."""
     folder = os.environ.get("SIGNOFF_DIR")
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not (folder and header and netlist):
         sys.exit("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set: "
                  "run this as a signoff command bench")
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    temp = float(os.environ["SIGNOFF_TEMP"])
+    return folder, header, netlist, float(os.environ["SIGNOFF_VDD"]), \
+        float(os.environ["SIGNOFF_TEMP"])
+
+
+def main():
+    folder, header, netlist, vdd, temp = bench_environment()
     try:
         figures = measure(os.path.join(folder, "blocks"), header, netlist, vdd, temp)
     except (BlockError, wave.MeasureError, raw.RawError) as error:

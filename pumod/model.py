@@ -13,7 +13,6 @@ SNDR in the 10 kHz band is the figure of the resolution row.
 import os
 import shutil
 import subprocess
-import sys
 
 import numpy as np
 
@@ -142,14 +141,7 @@ def sweep(binary, params, folder):
 # Bench
 #-------------------------------------------------------------------------------
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not (folder and header and netlist):
-        sys.exit("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set: "
-                 "run this as signoff's model bench")
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    temp = float(os.environ["SIGNOFF_TEMP"])
+    folder, header, netlist, vdd, temp = blocks.bench_environment()
 
     figures = blocks.measure(os.path.join(folder, "blocks"), header, netlist, vdd, temp)
     params = os.path.join(folder, "model.params")

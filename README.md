@@ -14,17 +14,25 @@ simulated as its gates at transistor level.
 
 PUMOD is not signed off. The whole modulator, every analog block as transistors, the first
 integrator, the bias and the clock generator drawn and extracted, and the controller as its
-gates, converts +0.25 FS to a ones density of 0.625 at tt, ss and ff and 0.6188 to 0.6312 in the five mismatch samples, drawing 310.4 uA at tt. Open items
-stand in `signoff/pending`: the model, the controller's bench and flow, the datasheet, two
-faults, the power-on reset and the OTA gain at full swing (ss 125 C).
+gates, converts +0.25 FS to a ones density of 0.625 at tt, ss and ff and 0.6188 to 0.6312 in
+the five mismatch samples, drawing 310.4 uA at tt, and wakes with RST on the 3rd and DVALID on
+the 4th CLK edge at every corner. The real-number model, with its parameters from block runs
+at the corner, agrees with the transistors on the convert input (0.625 at tt) but gives a
+peak SNDR of 72.3 dB at ss 125 C against the 76 dB resolution row: the OTA's sampled noise sets
+the floor (section 10). The resolution row, the OTA's gain at full swing (ss 125 C) and the
+power-on reset stand in `signoff/pending`. The datasheet is `doc/datasheet.md`.
 
 The table is the specification table of `signoff/pumod.toml` in the CI run of 2026-12-24 on
-a clean clone of commit 20d1123 (`.ci/run` with an empty HOME, 8 cores, the shared lock
-beside the clone), which ended SIGNOFF OPEN, exit 0. 'met on the schematic' is signoff's word
-for a row whose bench holds some cell that is not drawn (the comparator, the controller, or
-a kit cell that drives the bench); every bench runs the extraction of each drawn cell it
-instantiates (integrator, bootstrapped switch, bias, clock generator). The drawn cells' own
-configuration, `signoff/pumod_int.toml`, ended SIGNOFF PASS in the same run (section 9).
+a clean clone of commit f5eb147 (`.ci/run` with an empty HOME, 8 cores, the shared lock
+beside the clone), which ended SIGNOFF OPEN for `signoff/pumod.toml` and SIGNOFF PASS for
+`signoff/pumod_int.toml`, exit 0; its three planted faults and the drawn cells' one were each
+caught. Later commits change only documents, the plots, the pending list's reasons, the Makefile's
+`settle` target (now on `signoff/pumod_int.toml`) and one refactor of `pumod/model.py`
+that reads the bench's environment through `pumod/blocks.py` (the model bench at tt gave the
+same figures after it). 'met on the schematic' is signoff's word for a row whose bench holds
+some cell that is not drawn (the comparator, the OTA in the stab and model benches, the
+controller, or a kit cell that drives the bench); every bench runs the extraction of each
+drawn cell it instantiates (integrator, bootstrapped switch, bias, clock generator).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -38,7 +46,6 @@ configuration, `signoff/pumod_int.toml`, ended SIGNOFF PASS in the same run (sec
 | Convert at typical: ones density at +0.25 FS over 160 cycles after DVALID | at least 0.6, at most 0.65 | 0.625 |  | tt | 0.625 | 0.625 | met on the schematic |
 | Convert at every corner: ones density at +0.25 FS over 160 cycles after DVALID | at least 0.6, at most 0.65 | 0.625 |  | tt | 0.625 | 0.625 | met on the schematic |
 | Convert under mismatch: five fixed-seed samples at typical, each within the limits | at least 0.6, at most 0.65 | 0.63125 |  | tt sample 1 | 0.61875 | 0.63125 | met on the schematic |
-| Settle: first integrator full-scale step to 0.1 %, worse of both step directions | at most 120 | 67.692 | ns | ss temp=-40 | 36.003 | 67.692 | met on the schematic |
 | Stability: DC gain of the first integrator's OTA | at least 50 | 65.538 | dB | ss temp=125 | 65.538 | 71.917 | met on the schematic |
 | Stability: DC gain of the second integrator's OTA | at least 50 | 65.538 | dB | ss temp=125 | 65.538 | 71.917 | met on the schematic |
 | Stability: loaded phase margin of the first integrator's OTA | at least 60 | 92.956 | deg | ff temp=-40 | 92.956 | 101.05 | met on the schematic |
@@ -49,22 +56,48 @@ configuration, `signoff/pumod_int.toml`, ended SIGNOFF PASS in the same run (sec
 | Start-up: bias reference current 10 us after the ramp, off its value at 30 us | at most 2 | 0 | % | tt temp=-40 | 0 | 0 | met |
 | Sleep: VDDA current with PD high and the clock low, from a transient | at most 2 | 1.6772 | uA | ff | 1.6772 | 1.6772 | met on the schematic |
 | Power: active supply current, VDDA plus VDDD, averaged over the convert record | at most 700 | 310.39 | uA | tt | 310.39 | 310.39 | met on the schematic |
-| Resolution: peak SNDR of the model in the 10 kHz band | at least 76 |  | dB |  |  |  | not measured |
-| Resolution (stretch): peak SNDR of the model in the 10 kHz band | at least 82 |  | dB |  |  |  | not measured (stretch) |
-| Model: ones density at +0.25 FS over 160 cycles after DVALID, at typical | at least 0.6, at most 0.65 |  |  |  |  |  | not measured |
-| Controller: failed checks of the self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
-| Controller: outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Controller: violations after detailed routing in the stock sg13g2 flow | at most 0 |  |  |  |  |  | not measured |
-| Controller: worst setup slack at the slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Controller: worst hold slack at the slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| Resolution: peak SNDR of the model in the 10 kHz band | at least 76 | 72.272 | dB | ss temp=125 | 72.272 | 74.032 | missed on the schematic |
+| Resolution (stretch): peak SNDR of the model in the 10 kHz band | at least 82 | 72.272 | dB | ss temp=125 | 72.272 | 74.032 | missed on the schematic (stretch) |
+| Model: ones density at +0.25 FS over 160 cycles after DVALID, at typical | at least 0.6, at most 0.65 | 0.625 |  | tt | 0.625 | 0.625 | met on the schematic |
+| Controller: failed checks of the self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Controller: outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Controller: violations after detailed routing in the stock sg13g2 flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Controller: worst setup slack at the slow and fast corners, 5 % derate | at least 0 | 155.3 | ns | tt | 155.3 | 155.3 | met |
+| Controller: worst hold slack at the slow and fast corners, 5 % derate | at least 0 | 0.1221 | ns | tt | 0.1221 | 0.1221 | met |
 | Sampling switch: worst bootstrapped on-resistance over 0.3 to 0.9 V input | at most 1000 | 814.74 | Ohm | ss | 580.9 | 814.74 | met on the schematic |
 | OTA: DC gain with the outputs 0.3 V per side off the common mode | at least 50 | 43.375 | dB | ss temp=125 | 43.375 | 69.629 | missed on the schematic |
 | Power-up: DVALID stays low through a 10 us supply ramp with PD high | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Power-up: DOUT stays low through a 10 us supply ramp with PD high | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Power-up: RST stays asserted from 90 % of VDDD until PD falls | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Power-up: DVALID rises within 2.0 us of PD falling after the ramp | at most 2 | 1.3678 | us | ss | 1.3675 | 1.3678 | met on the schematic |
+| Wake: RST falls on the 3rd CLK rising edge after PD falls | at least 3, at most 3 | 3 |  | tt | 3 | 3 | met on the schematic |
+| Wake: DVALID rises on the 4th CLK rising edge after PD falls | at least 4, at most 4 | 4 |  | tt | 4 | 4 | met on the schematic |
+| Power-up: RST falls on the 3rd CLK rising edge after PD falls | at least 3, at most 3 | 3 |  | tt | 3 | 3 | met on the schematic |
+| Power-up: DVALID rises on the 4th CLK rising edge after PD falls | at least 4, at most 4 | 4 |  | tt | 4 | 4 | met on the schematic |
 | Clock: least non-overlap gap between the phase groups' last edges, at 50 % of VDDA | at least 1 | 1.3618 | ns | ff temp=-40 | 1.3618 | 2.7791 | met on the schematic |
 | Clock: longest dead time from a group's first turn-off to the other's last turn-on | at most 8 | 7.0389 | ns | ss temp=125 | 3.5203 | 7.0389 | met on the schematic |
+
+The settle row stands on the drawn integrator alone, in `signoff/pumod_int.toml` (section 9);
+its table in the same run is:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Settle: extracted first integrator, full-scale step to 0.1 %, worse of both step directions | at most 120 | 67.694 | ns | ss temp=-40 | 36.004 | 67.694 | met |
+
+The OTA's gain at full swing is judged with each output 0.3 V off the common mode, 0.6 V
+differential. The model bench prints the largest differential output of each integrator at
+the amplitude of the peak SNDR (-2 dBFS) beside the OTA's measured swing, where its gain falls
+to 20 dB:
+
+| corner | ota_swing_gain (0.3 V a side) | first integrator's largest output | second integrator's largest output | OTA swing (model) |
+|---|---|---|---|---|
+| ss -40 C | 65.56 dB | 0.819 V (0.41 V a side) | 0.959 V (0.48 V a side) | 0.96 V |
+| ss 125 C | 43.37 dB (missed) | 0.781 V (0.39 V a side) | 0.820 V (0.41 V a side), at the swing | 0.82 V |
+| tt 27 C | (tt -40 C 68.28 dB, tt 125 C 50.44 dB) | 0.799 V (0.40 V a side) | 0.852 V (0.43 V a side) | 0.94 V |
+
+Both integrators swing beyond the 0.3 V a side of the row, and at ss 125 C the second reaches
+the OTA's swing at -2 dBFS: the model carries the gain that the OTA has there through its
+measured transfer (design review, R21).
 
 ## 2. Block diagram
 
@@ -129,15 +162,19 @@ the typical corner, printing the ones density:
 
 Both first make what they use: `build/venv`, a Python virtual environment that sees the
 system's packages, where pip finds or installs the pinned packages of `requirements.txt`
-(NumPy for the measurement code in `pumod/`, pytest for its tests); the controller's gate
+(NumPy for the measurement code in `pumod/`, pytest for its tests, matplotlib for the
+datasheet's plots); the controller's gate
 netlist under `build/ctrl`; and the drawn cells under `build/layout` (KLayout's Python,
 `$PYTHON_EXE`, with IHP's PCells). The convert run takes about 30 minutes on one
 core and prints `ones_density` (0.625 at tt, section 1) with the mean supply current `idd_ua`.
 
 Other targets: `make all` (everything above), `make layout`, `make wake`, `make settle`,
 `make stab`, `make start`, `make switch`, `make powerup`, `make clkgap` (one bench at tt),
-`make signoff` (every check at every corner), and, outside CI, `make crossings` (section 8)
-and `make convert-fs` (the convert bench at -0.25 FS and 0 FS at tt). `.ci/run` installs what
+`make model` (the model bench at tt and ss), `make ctrl-bench` (the controller's bench and
+reset test), `make flow` (the controller through the stock OpenROAD flow), `make signoff`
+(every check at every corner), and, outside CI, `make crossings` (section 8), `make
+convert-fs` (the convert bench at -0.25 FS and 0 FS at tt) and `make plots` (the datasheet's
+plots from the folders of one model run and one wake run). `.ci/run` installs what
 it uses, builds from source, runs `make test` and `signoff run` on each configuration in
 `signoff/`.
 
@@ -154,14 +191,16 @@ its extraction.
 
 | bench | what it runs | figures | time at tt |
 |---|---|---|---|
-| wake | whole modulator, PD high for 2 us, then released, to 14 us; input at zero | sleep_ua, dvalid_us, bias_err_pct, cm1/cm2_err_mv at 2.0 us and 1.0 us | 5.1 min |
-| convert | whole modulator, PD released at 0.1 us, +0.25 FS DC, 160 cycles after DVALID (64.3 us) | ones_density, idd_ua | 29.8 min |
-| settle | pumod_int with pumod_bias, pumod_clkgen and a second integrator as load; Y and RST from standard cells; two full-scale steps with 1 us P2 phases | t_settle_ns (worse of both steps) | 5.7 and 5.3 min (-40 C and 125 C) |
-| stab | pumod_ota in both phase configurations of each integrator, Tian probes, 1 GH operating-point paths | ota1/2_gain_db, ota1/2_pm_deg, cmfb1/2_pm_deg, ota_gain_swing_db | 22 and 15 s (-40 C and 125 C) |
-| start | pumod_bias alone, VDDA ramped 0 to vdd in 10 us with PD low, to 40 us | ibias_ua, ibias_err_pct | 3 s (-40 C and 125 C) |
-| switch | the bootstrapped switch holding 10 mV at inputs 0.3 to 0.9 V | ron_max_ohm | 2 s |
-| powerup | whole modulator, VDDA and VDDD ramped in 10 us with PD high, released at 12 us | dvalid_early, dout_early, rst_low_early, dvalid_us | 2.1 min |
-| clkgap | whole modulator, a few clock periods after the release: the clock generator with its real loads | gap_min_ns, dead_max_ns (both temperature ends) | 1.7 min (-40 C and 125 C) |
+| wake | whole modulator, PD high for 2 us, then released, to 14 us; input at zero | sleep_ua, dvalid_us, rst_edges, dvalid_edges, bias_err_pct, cm1/cm2_err_mv at 2.0 us and 1.0 us | 12.3 min |
+| convert | whole modulator, PD released at 0.1 us, +0.25 FS DC, 160 cycles after DVALID (64.3 us) | ones_density, idd_ua | 53.3 min |
+| stab | pumod_ota in both phase configurations of each integrator, Tian probes, 1 GH operating-point paths | ota1/2_gain_db, ota1/2_pm_deg, cmfb1/2_pm_deg, ota_gain_swing_db | 47 and 33 s (-40 C and 125 C) |
+| start | pumod_bias alone, VDDA ramped 0 to vdd in 10 us with PD low, to 40 us | ibias_ua, ibias_err_pct | 6 and 5 s (-40 C and 125 C) |
+| switch | the bootstrapped switch holding 10 mV at inputs 0.3 to 0.9 V | ron_max_ohm | 4 s |
+| powerup | whole modulator, VDDA and VDDD ramped in 10 us with PD high, released at 12 us | dvalid_early, dout_early, rst_low_early, dvalid_us, rst_edges, dvalid_edges | 3.4 min |
+| clkgap | whole modulator, a few clock periods after the release: the clock generator with its real loads | gap_min_ns, dead_max_ns (both temperature ends) | 2.9 and 3.2 min (-40 C and 125 C) |
+| model (command) | block runs of the OTA, integrator and comparator at the corner, then the real-number model in Icarus on the convert input and a tone sweep, sinc3 and FFT (section 10) | sndr_peak_db, ones_density, int1/int2_peak_v, the block figures | 2.8 min |
+| ctrl (command) | the controller's self-checking bench around the model (1,395 checks) and its reset test on the RTL and the gate netlist, in Icarus | failures, unknown_outputs | 5 s |
+| flow (command) | the controller through the stock OpenROAD flow for sg13g2, then OpenSTA at the slow and fast corners with a 5 % derate | route_violations, setup_slack_ns, hold_slack_ns | 1.4 min |
 
 Whole-circuit decks ramp the supplies from 0 in 20 ns with PD high and start with `uic`, so
 every run starts from a known state. Their supply, PD and CLK sources
@@ -171,22 +210,26 @@ restarts with a short step, so each CLK edge and the 8 ns of switching after it 
 0.25 ns apart) are taken in steps of at most about 0.1 ns, while a 5 ns maximum step serves
 the rest of the period. Without them a Newton iterate of the kit's PSP model ran away
 at a clock edge and the run stopped with NaN (design notes, M2). The wake, convert and clkgap
-decks use trapezoidal integration at reltol 1e-3, the powerup deck gear at reltol 1e-3, and
-settle gear at reltol 1e-4 with a 0.25 ns maximum step.
+decks use trapezoidal integration at reltol 1e-3, and the powerup deck gear at reltol 1e-3.
+The settle bench (gear at reltol 1e-4 with a 0.25 ns maximum step) runs in
+`signoff/pumod_int.toml` alone, on the drawn integrator (section 9).
 
-The CI run named in section 1 took 46 minutes of wall time on 8 cores and 346 CPU minutes in
-all (user and system time of `.ci/run` and everything it started, from `/usr/bin/time`),
-against 331 on 07b3f26, when only the integrator was drawn, and 161 on a30538e, before any
-cell was drawn. The eight convert runs took 30 to 33 minutes each, about 247 of those
-minutes, and the twelve settle runs (six in each configuration) about 62. This is over the
-200 CPU minutes that review finding R18 asks for, and a 2-core machine would need about 175
-minutes of wall time, over the 120 that CI allows. Of the speed-ups tried (design notes,
-section 9) only the OTA's fewer, wider fingers stand, and the extractions of the newly drawn
-bias and clock generator took back more than they saved: chgtol 1e-13 saved a sixth of the
-Newton iterations but once moved the controller two stages on one clock edge, a 10 ns
-maximum step changed the ones density, and a 1 ns maximum step in settle let one run stop at
-a clock edge. The corners after each clock edge, which hold three quarters of a convert
-run's time points, are what keeps the runs from stopping (design notes, M2). R18 stays open.
+The CI run named in section 1 took 78.6 minutes of wall time on 8 cores and 550 CPU minutes
+in all (user and system time of `.ci/run` and everything it started, from `/usr/bin/time`).
+This build machine was slower than the one of the earlier runs: the same convert deck took 49
+to 59 minutes a run here against 30 to 33 in the CI run on 20d1123 (346 CPU minutes in all),
+and the wake bench 12.3 against 5.1 minutes at tt; `make crossings` shared the machine for
+the last 20 minutes of the run. The eight convert runs took about 417 of the 550 minutes; the
+settle bench now runs only in `signoff/pumod_int.toml` (review finding R19), and the model,
+ctrl and flow benches added about 10. The slowest convert run, 58.8 minutes at ss, is 16
+minutes inside its 75-minute limit. This is far over the 200 CPU minutes that review finding
+R18 asks for, and a 2-core machine of this speed would need about 4.6 hours. Of the
+speed-ups tried (design notes, section 9) only the OTA's fewer, wider fingers stand: chgtol
+1e-13 saved a sixth of the Newton iterations but once moved the controller two stages on one
+clock edge, a 10 ns maximum step changed the ones density, and a 1 ns maximum step in settle
+let one run stop at a clock edge. The corners after each clock edge, which hold three
+quarters of a convert run's time points, are what keeps the runs from stopping (design
+notes, M2). R18 stays open.
 
 ## 6. First cut against the budgets
 
@@ -209,7 +252,7 @@ configuration at the corner given; the others name their bench of `signoff/pumod
 | pumod_cmp | sleep <= 0.15 uA | 0.091 uA at ff 125 C | block bench |
 | pumod_clkgen | gap >= 1 ns at ff, dead time <= 8 ns at ss | gap 1.362 (ff temp=-40) ns least, dead time 7.039 (ss temp=125) ns most | clkgap bench, in the whole modulator |
 | pumod_clkgen | sleep <= 0.3 uA | about 0.5 uA at ff 125 C without the header rail (over) | block bench of the first cut |
-| pumod_int | settle to 0.1 % in 120 ns | 59.5 ns at ss -40 C on the schematic (design notes, A9); 36 to 67.69 ns on the extracted integrator, bias and clock generator, worst at ss -40 C | settle bench, schematic and extracted |
+| pumod_int | settle to 0.1 % in 120 ns | 59.5 ns at ss -40 C on the schematic (design notes, A9); 36.00 to 67.69 ns on the extracted integrator, bias and clock generator, worst at ss -40 C | settle bench, schematic (block bench) and extracted (`signoff/pumod_int.toml`) |
 | pumod_bootsw | (no budget; project row <= 1 kOhm) | 601.9 (tt), 814.7 (ss), 580.9 (ff) Ohm | switch bench, drawn and extracted |
 | whole | 440 uA in all, against the 700 uA row | 310.4 (tt) uA, VDDA plus VDDD, at +0.25 FS | convert bench at tt, ss and ff |
 
@@ -219,13 +262,15 @@ configuration at the corner given; the others name their bench of `signoff/pumod
 |---|---|
 | cells/ | one subcircuit a file, and the top level `pumod.spice` |
 | rtl/ | the wake-up controller |
+| model/ | the real-number model of the loop (`pumod_model.sv`) and its bench, the controller's self-checking bench and its reset test |
+| flow/ | the controller's settings for the stock OpenROAD flow (sg13g2) and its constraints |
 | layout/ | the drawn cells: one klayout.db script a cell (`pumod_int.py` with `pumod_ota.py` and `pumod_bootsw.py`, `pumod_bias.py`, `pumod_clkgen.py`), and `plot.py`, which draws the layout pictures in `doc/img/` from the GDS |
-| scripts/ | the writer of the controller's SPICE gate netlist; `crossings.py`, the crossings run of section 8 |
-| benches/ | ngspice decks; `benches/outside/` holds the configurations of the runs outside CI (crossings, convert at -0.25 and 0 FS) |
-| pumod/ | measurement code: raw-file reader, edges, ones density, settling, clock gaps |
+| scripts/ | the writer of the controller's SPICE gate netlist; `crossings.py`, the crossings run of section 8; `ctrl_bench.sh` and `ctrl_flow.sh`, the controller's command benches; `plots.py`, the datasheet's plots |
+| benches/ | ngspice decks; `benches/model/` holds the model bench's block decks, `benches/outside/` the configurations of the runs outside CI (crossings, convert at -0.25 and 0 FS) |
+| pumod/ | measurement code: raw-file reader, edges, ones density, settling, clock gaps, the block runs and the model bench, sinc3 and SNDR |
 | tests/ | tests of the measurement code; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
 | signoff/ | the sign-off configurations (`pumod.toml`, the whole modulator; `pumod_int.toml`, the drawn integrator), the locked limits and the pending list |
-| doc/ | design notes, the design review with its coverage, and the plots |
+| doc/ | the datasheet, design notes, the design review with its coverage, and the plots |
 | requirements.txt | the Python packages that `make venv` installs |
 
 ## 8. Crossings
@@ -249,47 +294,47 @@ modulator). The command is
     make crossings
 
 which runs `scripts/crossings.py`, three runs at a time, and prints the table below. Each
-figure is held to its row of `signoff/pumod.toml`. The run was made on 2026-12-23 at 17:22 UTC
-on commit 1361bd0 with uncommitted changes in the work tree, among them the clkgap bench, the
-fourth delay stage of the clock generator (design notes, K7), an OTA under revision and a
-pumod_int schematic whose estimated wire loads had been taken out for its layout. Every figure
-is from the schematic. The crossings have not been run again on the commit of section 1,
-whose integrator, bias and clock generator are drawn and whose OTA has the sizes of the
-design notes' A9 and S11; `benches/outside/crossings.toml` now simulates the drawn cells'
-extractions, and `make crossings` repeats the table. A run started on eff56fc was stopped
-unfinished when that commit's decks were changed, and gave no figure.
+figure is held to its row of `signoff/pumod.toml`, and the settle figure to the drawn
+integrator's row. The run was made on 2026-12-24 from 06:56 to 07:19 UTC on a clean clone of
+commit f5eb147, the commit of section 1, while the last 20 minutes of that commit's CI run
+shared the machine. Every bench that instantiates a drawn cell simulates its extraction (the
+integrator, the bootstrapped switch, the bias and the clock generator); the stab bench and the
+comparator and controller in the powerup bench are schematics.
 
 | bench | figure | ss_cold_high | ff_hot_low | ff_passives_wcs | ss_passives_bcs | row's limit |
 |---|---|---|---|---|---|---|
-| start | ibias_ua | 7.005 | 15.35 | 12.88 | 7.891 | at least 1 uA |
+| start | ibias_ua | 6.951 | 15.22 | 12.79 | 7.816 | at least 1 uA |
 | start | ibias_err_pct | 0 | 0 | 0 | 0 | at most 2 % |
-| switch | ron_max_ohm | 588 | 744.4 | 570.6 | 964 | at most 1000 Ohm |
-| stab | ota1_gain_db | 71.92 | 63.79 | 65.78 | 68.3 | at least 50 dB |
-| stab | ota2_gain_db | 71.92 | 63.79 | 65.78 | 68.3 | at least 50 dB |
-| stab | ota1_pm_deg | 96.41 | 95.64 | 93.95 | 100.1 | at least 60 deg |
-| stab | ota2_pm_deg | 78.63 | 76.59 | 77.79 | 71.7 | at least 60 deg |
-| stab | cmfb1_pm_deg | 80.09 | 87.32 | 87.45 | 68.81 | at least 45 deg |
-| stab | cmfb2_pm_deg | 67.6 | 80.29 | 79.23 | 64.81 | at least 45 deg |
-| stab | ota_gain_swing_db | 69.82 | 42.45 (missed) | 57.32 | 63.19 | at least 50 dB |
-| settle | t_settle_ns | 50.73 | 35.27 | 47.49 | 42.24 | at most 120 ns |
-| clkgap | gap_min_ns | 1.598 | 1.626 | 1.415 | 1.932 | at least 1 ns |
-| clkgap | dead_max_ns | 4.362 | 4.574 | 4.099 | 5.288 | at most 8 ns |
+| switch | ron_max_ohm | 560.6 | 716.3 | 544.7 | 962.8 | at most 1000 Ohm |
+| stab | ota1_gain_db | 72.39 | 64.5 | 66.39 | 68.72 | at least 50 dB |
+| stab | ota2_gain_db | 72.39 | 64.5 | 66.39 | 68.72 | at least 50 dB |
+| stab | ota1_pm_deg | 96.43 | 95.61 | 93.91 | 100.2 | at least 60 deg |
+| stab | ota2_pm_deg | 78.68 | 76.53 | 77.72 | 71.77 | at least 60 deg |
+| stab | cmfb1_pm_deg | 80.58 | 87.38 | 87.46 | 69.3 | at least 45 deg |
+| stab | cmfb2_pm_deg | 67.83 | 80.48 | 79.47 | 64.79 | at least 45 deg |
+| stab | ota_gain_swing_db | 70.26 | 42.95 (missed) | 58.02 | 63.59 | at least 50 dB |
+| settle | t_settle_ns | 58.74 | 38.45 | 51.89 | 50.12 | at most 120 ns |
+| clkgap | gap_min_ns | 1.951 | 1.934 | 1.664 | 2.405 | at least 1 ns |
+| clkgap | dead_max_ns | 4.795 | 5.069 | 4.466 | 5.92 | at most 8 ns |
 | powerup | dvalid_early | 0 | 0 | 0 | 0 | at most 0 |
 | powerup | dout_early | 0 | 0 | 0 | 0 | at most 0 |
 | powerup | rst_low_early | 0 | 0 | 0 | 0 | at most 0 |
 | powerup | dvalid_us | 1.368 | 1.368 | 1.367 | 1.368 | at most 2 us |
+| powerup | rst_edges | 3 | 3 | 3 | 3 | at least 3, at most 3 |
+| powerup | dvalid_edges | 4 | 4 | 4 | 4 | at least 4, at most 4 |
 
 Every block works at every crossing. One row is missed: the OTA's gain with the outputs 0.3 V
-per side off the common mode is 42.45 dB at ff_hot_low, against 50 dB. It is the case that
+per side off the common mode is 42.95 dB at ff_hot_low, against 50 dB. It is the case that
 stands in `signoff/pending` for ss at 125 C (design notes, A7), where an output at 0.9 V leaves
 the PMOS stack too little voltage when hot, made worse by the 1.14 V supply. The crossing is
-listed here and is not mended. No figure of the powerup bench judges the comparator's
-decisions, so the comparator is only exercised at the crossings, through the few clock periods
-after the release.
+listed here and is not mended. The bootstrapped switch's on-resistance is closest to its row
+at ss_passives_bcs, 962.8 Ohm of 1 kOhm. No figure of the powerup bench judges the
+comparator's decisions, so the comparator is only exercised at the crossings, through the few
+clock periods after the release.
 
-The runs took 2 to 3 s each for start and switch, 12 to 16 s for stab, 157 to 174 s for settle,
-53 to 64 s for clkgap and 69 to 94 s for powerup, one ngspice thread a run, 7 minutes of wall
-time in all.
+The runs took 4 to 7 s each for start and switch, 23 to 36 s for stab, 515 to 659 s for
+settle, 142 to 169 s for clkgap and 213 to 228 s for powerup, one ngspice thread a run, 23
+minutes of wall time in all.
 
 ## 9. Drawn cells
 
@@ -337,3 +382,47 @@ loads, and the routes between the blocks keep theirs in `cells/pumod.spice`. Wha
 leaves out: no antenna or density check (signoff runs neither); the comparator and the
 controller are not drawn, and no top level places the blocks; the OTA's large mirrors have no
 end dummies and are side by side, not interdigitated.
+
+## 10. Model
+
+The resolution row is judged on a real-number SystemVerilog model of the loop
+(`model/pumod_model.sv`), which Icarus runs with the controller's RTL. The model bench
+(`pumod/model.py`, a command bench of `signoff/pumod.toml`) first simulates the blocks at the
+corner and temperature of its run (`pumod/blocks.py`, decks in `benches/model/`): the OTA's
+integrate-phase loop (gain, crossover, phase margin), its DC transfer over the integrators'
+output range, the integrator's step (slew, time constant, settling), the comparator's offset by
+bisection with its ten-sample mismatch spread and its decision time at 1 mV, Cs and Ci read
+from the integrator's netlist, kT/C, and the OTA's noise from `.noise`. Each integrator's
+error then follows its output through the OTA's measured transfer (design review, R21). The
+model runs the convert bench's input (+0.25 FS, 160 bits after DVALID) and a tone at
+1972.66 Hz swept from -40 to -1 dBFS; the stream is decimated by sinc3 by 32 to 80 kS/s and
+the SNDR taken in 0 to 10 kHz from a 4096-point FFT with a 7-term Blackman-Harris window
+(`pumod/spectrum.py`). Record lengths, amplitudes and the seed are constants of
+`pumod/model.py`.
+
+The model's figures in the CI run named in section 1 are listed below; the datasheet,
+section 8, has the sweep and the noise figures.
+
+| figure (model) | ss -40 C | ss 125 C | tt 27 C |
+|---|---|---|---|
+| peak SNDR in 0 to 10 kHz (resolution row, at least 76 dB, at ss) | 74.03 dB (missed) | 72.27 dB (missed) | 72.91 dB |
+| amplitude of the peak | -2 dBFS | -2 dBFS | -2 dBFS |
+| ones density at +0.25 FS (model_convert_tt, 0.600 to 0.650, at tt) | 0.625 | 0.61875 | 0.625 (met) |
+| OTA's DC gain at the common mode | 70.31 dB | 65.54 dB | 69.61 dB |
+| integrator settling to 0.1 % (block run, schematic OTA) | 63.2 ns | 44.5 ns | 38.0 ns |
+| OTA noise per sample, against kT/C (input-referred) | 2.99e-7 against 1.17e-8 V^2 | 5.52e-7 against 2.00e-8 V^2 | 4.05e-7 against 1.66e-8 V^2 |
+| comparator offset sigma (10 samples), decision time at 1 mV | 2.77 mV, 1.30 ns | 2.58 mV, 1.48 ns | 2.69 mV, 0.98 ns |
+
+The model agrees with the transistors on the convert input at tt: 0.625 against 0.625, a
+difference of 0 against the goal of at most 0.019. The resolution row is missed, and stands in
+`signoff/pending`: the OTA's sampled noise, not kT/C, sets the floor (design notes, section
+12, with four recorded attempts and the design that reaches the row on the schematic).
+
+The model leaves out charge injection and clock feedthrough, the bootstrapped switch's
+on-resistance and distortion, the common mode of every node, the references' settling and
+ripple, supply noise and clock jitter, the mismatch of Cs against Ci, the second OTA's own
+load and noise (both integrators take the first one's figures), the hold phase's own noise and
+settling, the comparator's hysteresis, metastability and kickback, and the drawn OTA's wiring
+beyond the block decks' estimated loads (the block runs use the OTA's schematic, with Cs and
+Ci from the drawn integrator's extraction). Its noise is an estimate: ngspice's devices are
+silent in a transient and it has no periodic noise analysis (datasheet, section 8).

@@ -194,9 +194,8 @@ schematic through a scratch configuration at tt, ss (-40, 27 and 125 C) and ff, 
 
 ## 12. Resolution: the OTA's noise (pending)
 
-The model bench gave 72.2 dB of peak SNDR at ss 125 C and 74.0 dB at ss -40 C against the
-76 dB row (runs outside CI on 1498685 with the transfer deck's shunts; the CI run of the
-README has the figures that stand). The block runs put the cause in the OTA: its white noise,
+The model bench gives 72.3 dB of peak SNDR at ss 125 C and 74.0 dB at ss -40 C against the
+76 dB row (CI run on f5eb147). The block runs put the cause in the OTA: its white noise,
 sampled over the closed loop's bandwidth and referred to the input with the integrator's
 coefficient of 1/2, is 5.5e-7 V^2 per sample at ss 125 C, about 28 times kT/C of Cs = 1 pF
 (2.0e-8 V^2). The input pair makes only a quarter of the white part; the folding sinks, the
