@@ -205,7 +205,7 @@ in the README, section 1 (f5eb147), unless a row names another run.
        closed loop's bandwidth and referred with the coefficient of 1/2, is about 28 times
        kT/C per sample
      - high
-     - None in the design yet: four attempts (design notes, section 12); an OTA with twice
+     - None in the design yet: five attempts (design notes, section 12); an OTA with twice
        the current, Cs = 2 pF, Ci = 4 pF and a 1 pF output load give 76.8 dB at ss 125 C on
        the schematic, for about 510 uA
      - model bench (resolution row): 72.27 dB at ss 125 C and 74.03 dB at ss -40 C; ota_noise_v2 5.52e-7 and 2.99e-7 V^2 against ktc_v2 2.00e-8 and 1.17e-8 V^2 per sample

@@ -416,7 +416,7 @@ section 8, has the sweep and the noise figures.
 The model agrees with the transistors on the convert input at tt: 0.625 against 0.625, a
 difference of 0 against the goal of at most 0.019. The resolution row is missed, and stands in
 `signoff/pending`: the OTA's sampled noise, not kT/C, sets the floor (design notes, section
-12, with four recorded attempts and the design that reaches the row on the schematic).
+12, with five recorded attempts and the design that reaches the row on the schematic).
 
 The model leaves out charge injection and clock feedthrough, the bootstrapped switch's
 on-resistance and distortion, the common mode of every node, the references' settling and

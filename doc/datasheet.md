@@ -201,7 +201,7 @@ row of the model.
 **PUMOD misses its resolution row on the model**: the peak SNDR is 72.3 dB at ss 125 C
 against 76 dB. The SNDR rises 1 dB a dB up to -2 dBFS, so the floor is noise, 74 dB under
 full scale at ss 125 C; at -1 dBFS the second integrator reaches the OTA's measured swing and
-the SNDR falls. Section 12 of the design notes records four attempts and the design that
+the SNDR falls. Section 12 of the design notes records five attempts and the design that
 reaches the row on the schematic: an OTA with twice the current, Cs = 2 pF, Ci = 4 pF and a
 1 pF load across each OTA's outputs, 76.8 dB at ss 125 C for about 510 uA. It is not built.
 

@@ -204,9 +204,10 @@ phase is small, since the second integrator samples in the other phase, so its l
 over at 40 to 50 MHz and settles in 44 to 63 ns of the 187 ns that it has. The in-band
 flicker, mostly the input pair's (L = 0.3 um), is a fifth of the OTA's figure.
 
-Four attempts were run on copies of the cells, with the model bench on the schematic at ss
-(-40 and 125 C), one ngspice thread a run. None is in the design; the row stays in the
-pending list.
+Five attempts were run on copies of the cells, with the model bench on the schematic at ss
+(-40 and 125 C, N5 at 125 C alone), one ngspice thread a run; N0 to N4 on the decks of
+1498685, N5 and its own baseline on those of f5eb147. None is in the design; the row stays in
+the pending list.
 
 | # | change | SNDR peak at -40 C / 125 C | settle at ss -40 C | supply (estimate) |
 |---|---|---|---|---|
@@ -215,6 +216,7 @@ pending list.
 | N2 | Cs 1.5 pF, Ci 3 pF, the OTA's tail, fold and output currents x1.5 (the plan's answer to R13) | 74.55 / 72.97 dB | 62.9 ns | about 410 uA |
 | N3 | Cs 2 pF, Ci 4 pF, OTA currents x2 | 75.27 / 73.45 dB | 65.9 ns | about 510 uA |
 | N4 | N3 with a 1 pF output load; N2 with 0.75 pF | 78.24 / 76.78 dB; 77.84 / 75.95 dB | 95.2 ns; 93.8 ns | about 510 uA; about 410 uA |
+| N5 | the input pair 120u/0.6u in 20 fingers, four times the gate area at the same W/L (its baseline on the decks of f5eb147: 72.29 dB at 125 C) | - / 72.95 dB | 46.5 ns at 125 C | 310 uA |
 
 More current alone buys little: the output's wiring and common-mode feedback capacitance do
 not scale, so the extra gm widens the bandwidth (40, 52 and 78 MHz at 125 C) and the noise
@@ -223,7 +225,10 @@ kT/C left. Both together reach the row: N4 at x2 with 0.8 dB of margin. Building
 OTA with twice the devices (its wider top sources load the common-mode feedback node), twice
 the capacitor arrays and a 1 pF plate in the drawn integrator, and new stab, reset, wake and
 settle figures, so it is the next step and not part of this change. A longer input pair
-would take the flicker, the next share, at the N2 current; it was not run. The 82 dB stretch
+(N5) halves the OTA's in-band noise (4.5e-10 against 8.5e-10 V^2 at ss 125 C) but its gate
+capacitance lowers the feedback factor from 0.617 to 0.552, which the white part's referral
+pays for: 4.6e-7 against 5.5e-7 V^2 per sample and 0.66 dB of SNDR. It helps only once the
+white part is cut, as in N4. The 82 dB stretch
 needs under about 1.5e-8 V^2 per sample, below kT/C of 1 pF, and a lower quantisation floor.
 
 Two failures that the attempts met in the block runs are now mended in the decks: the
