@@ -9,29 +9,15 @@ out=${SIGNOFF_DIR:-build/ctrl_bench}
 mkdir -p "$out"
 
 stdcell=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell
-liberty=$stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
 #-------------------------------------------------------------------------------
 # Gate netlist
 #-------------------------------------------------------------------------------
 # The Makefile's controller synthesis, written as Verilog under a second module
 # name so that the reset test can run it beside the RTL.
-synthesis="read_liberty -lib $liberty
-read_slang rtl/pumod_ctrl.sv
-synth -top pumod_ctrl -flatten
-dfflibmap -liberty $liberty
-opt_merge
-opt_clean
-abc -liberty $liberty
-opt_clean -purge
-hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
-splitnets -ports
-opt_clean -purge
-insbuf -buf sg13g2_buf_1 A X
-check -assert
-rename pumod_ctrl pumod_ctrl_gates
-write_verilog -noattr $out/pumod_ctrl_gates.v"
-TMPDIR=/tmp yosys -q -l "$out/yosys.log" -p "${synthesis//$'\n'/; }"
+make -s ctrl
+TMPDIR=/tmp yosys -q -l "$out/yosys.log" -p "read_json build/ctrl/pumod_ctrl.json; \
+  rename pumod_ctrl pumod_ctrl_gates; write_verilog -noattr $out/pumod_ctrl_gates.v"
 
 #-------------------------------------------------------------------------------
 # Benches
