@@ -165,8 +165,8 @@ system's packages, where pip finds or installs the pinned packages of `requireme
 (NumPy for the measurement code in `pumod/`, pytest for its tests, matplotlib for the
 datasheet's plots); the controller's gate
 netlist under `build/ctrl`; and the drawn cells under `build/layout` (KLayout's Python,
-`$PYTHON_EXE`, with IHP's PCells). The convert run takes about 30 minutes on one
-core and prints `ones_density` (0.625 at tt, section 1) with the mean supply current `idd_ua`.
+`$PYTHON_EXE`, with IHP's PCells). The convert run takes 53 minutes on one
+core in the CI run of section 1 and prints `ones_density` (0.625 at tt, section 1) with the mean supply current `idd_ua`.
 
 Other targets: `make all` (everything above), `make layout`, `make wake`, `make settle`,
 `make stab`, `make start`, `make switch`, `make powerup`, `make clkgap` (one bench at tt),

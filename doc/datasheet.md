@@ -179,8 +179,8 @@ path is cut by PD.
 ## 8. Resolution and noise
 
 The resolution row is judged on the model, since a 64 us whole-circuit transient already
-takes 30 minutes of one core and a spectrum needs about 130,000 clock periods. The model
-bench measures the blocks at the corner of its run (section 11) and runs the model on a tone
+takes 49 to 59 minutes of one core in the CI run of section 12, and a spectrum needs about
+130,000 clock periods. The model bench measures the blocks at the corner of its run (section 11) and runs the model on a tone
 at 1972.66 Hz swept from -40 to -1 dBFS; the bit stream is decimated by a sinc3 filter by 32
 to 80 kS/s, and the SNDR is taken in 0 to 10 kHz from a 4096-point FFT with a 7-term
 Blackman-Harris window.

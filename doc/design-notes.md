@@ -172,7 +172,8 @@ Two more changes were made in the circuit and in the settle deck:
 ## 10. Controller in the stock OpenROAD flow (flow bench)
 
 The flow configuration was run as it stands, and with a smaller core, each in OpenROAD's
-flow scripts for sg13g2 (two threads as it stands, one for each smaller core).
+flow scripts for sg13g2 (two threads as it stands, one for each smaller core), on the work
+tree that was then committed as 4870c9f; the CI run on f5eb147 gave the same slacks.
 
 | # | failure | cause | fix |
 |---|---|---|---|
@@ -182,7 +183,9 @@ flow scripts for sg13g2 (two threads as it stands, one for each smaller core).
 
 The block runs (`pumod/blocks.py`, decks in `benches/model/`) were first run on the
 schematic through a scratch configuration at tt, ss (-40, 27 and 125 C) and ff, then through
-`signoff/pumod.toml` with the drawn cells' extractions.
+`signoff/pumod.toml` with the drawn cells' extractions, all outside CI on the work trees that
+were then committed as 1498685 and 22a240a. D5 compares the model without parameters (the
+ideal loop) on one stream decimated both ways, on the work tree of fff36c9.
 
 | # | failure | cause | fix |
 |---|---|---|---|
