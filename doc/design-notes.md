@@ -184,12 +184,15 @@ the machine.
 With S15 as the bound, fewer fingers in the integrator, bias and clock generator and a smaller
 controller cut a convert run by about a fifth, and a shorter switching window saves few
 iterations; so the 200 CPU minutes of review finding R18 are out of reach on this machine by
-these levers alone (529 CPU minutes in the CI run on 9590164). R18 stays open. The next steps
-in hand: the clock generator's sixteen delay cells (128 instances) as RC stages of the kit's
-rppd and cap_cmim with two inverters each, which would also spread the non-overlap gaps less
-over corners and so shorten the switching window after each edge; the OTA's tail, input pair
-and sinks in four or five wider fingers; the settle deck with step-control corners and a
-larger maximum step. Each was begun on a branch of its own; none is finished, and none has been run in CI.
+these levers alone (529 CPU minutes in the CI run on 9590164). R18 stays open. Three more
+changes stand on branches of their own, each run at its own benches' corners and none run in
+CI or with the convert bench: r18-clk (c950157), the clock generator's sixteen delay cells as
+RC stages of the kit's rppd and cap_cmim with two inverters each, 128 instances in place of
+240; r18-ota (b8c125f), the OTA's tail, references and input pair in fewer, wider fingers (the
+sinks keep ten), 183 instances an integrator in place of 202; r18-settle (40d5226), the settle
+deck with step-control corners on every edge and a 1 ns maximum step, about 31 % less CPU a
+run. Their design-notes rows are numbered S13 as well and take the next free numbers when
+they are merged.
 
 ## 10. Controller in the stock OpenROAD flow (flow bench)
 
