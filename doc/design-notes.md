@@ -31,6 +31,17 @@ in the design. Figures come from scratch benches of each block unless a bench of
 | K5 | Non-overlap gaps of 0.48 ns at ff | One sd3 delay cell gives only 0.4 ns and barely tracks the corner | Chains of sd3 + sd3 + sd1 |
 | K6 | The internal P2D delay was 0.94 ns at ff (1 ns wanted) | Chain one stage short | A fourth stage (sd2) in the P2D chain |
 | K7 | Non-overlap gap of 0.88 ns at ff, 1.26 V, -40 C, against 1.0 ns (clkgap bench in the whole modulator); 1.08 ns at ff 125 C | The gap is least where the cells are fastest, at ff cold, and the block bench of K5 and the ff corner are hot | A fourth stage (sd1) after the three sd3 in each non-overlap chain: 1.15 ns at ff -40 C, dead time at most 6.4 ns (ss 125 C), sleep 1.59 uA at ff 125 C (wake bench). An sd3 in place of the chains' sd1 gave only 1.04 ns; the clkgap rows now hold at both temperature ends |
+| K8 | With the RC stages of R18 (below) at 6u x 6u in every stage, the clkgap run at ff -40 C stopped with 'timestep too small' at 1.863 us, as P1D rose 4.4 ns after a CLK edge; the first NaN was in a PMOS of the first integrator's OTA, with no wild iterate before it (debugging aid of section 7). The other five runs completed, the dead time 7.03 ns at ss -40 C | Not isolated by a run: the PSP runaway of section 7, met at edge times that the new stages moved | 5.5u x 5.5u capacitors (D2: 6u x 6u, K9) for a shorter dead time: all six clkgap runs complete (gap 1.37 ns at ff -40 C, dead time 6.62 ns at ss -40 C). The stop was not made to recur, so a later change of the phases' timing may meet it again |
+| K9 | With 5.5u x 5.5u in every stage, D2P and D2N fell only 0.95 ns after P2 at ff -40 C (1 ns wanted, K6; P1D 0.98 ns after P1) | The D2 stage's and gates are fast at ff cold, and an RC stage hardly slows when cold | 6u x 6u in D2: 1.09 ns at ff -40 C, 1.10 ns at ff 125 C (dlygate chains: 1.07 and 1.36 ns) |
+
+R18 (fewer simulated devices): the four dlygate4sd chains (sixteen cells, 128 of the block's
+240 PSP instances) became RC stages, an rppd of 40u into a cap_cmim and two inv_1 each, so
+the extraction holds 128 PSP instances instead of 240. An RC delay follows the resistor and
+capacitor corners rather than the MOS corners, so the gap at ff and the dead time at ss
+spread less: clkgap bench on the drawn cell, gap 1.37 ns least (ff -40 C; the chains 1.36 ns),
+dead time 6.62 ns most (ss -40 C; the chains 7.04 ns at ss 125 C); wake bench at ff, sleep
+1.12 uA (the chains 1.68 uA in the same bench), DVALID 1.3675 us on the 4th edge as before.
+The schematic's comments give the sizes and their reasons.
 
 ## 4. Controller gate netlist
 
