@@ -120,7 +120,7 @@ settle bench of `signoff/pumod_int.toml` or the switch bench, and the fix now dr
 ## 9. CI time (review finding R18)
 
 After the integrator was drawn the CI run took 331 CPU minutes (README, section 5), over the
-bound of 200. The attempts are listed below; of them only S11 (fewer fingers) stands. The first group was run on copies of the
+bound of 200. The attempts are listed below; of them S11 (fewer fingers) and S13 (the settle deck's corners) stand. The first group was run on copies of the
 convert deck cut to its first 6 us at tt, on the circuit of commit 07b3f26, one ngspice
 thread each with three to seven runs sharing the eight cores; 'iterations' is ngspice's
 count of Newton iterations, the steadier measure of cost, and 'wild' the count of time points
@@ -140,7 +140,7 @@ time points (342 rejected), 190.6 s.
 | S9 | S3 with the KLU solver | 139.8 s against 136.3 s | no: no gain |
 | S10 | S3 with the corners 0.3 ns apart (steps up to 0.12 ns) | 22,523 iterations against 23,840 (on the circuit of S11), 0 wild | no: 5 % for a step larger than any run so far |
 
-Two more changes were made in the circuit and in the settle deck:
+More changes were made in the circuit and in the settle deck:
 
 - S11, the OTA's cascodes and top sources drawn with 4 or 8 fingers of 10 to 12.5 um
   instead of 10 or 20 of 4 to 5 um (`cells/pumod_ota.spice`; the mirrors keep the unit
@@ -168,6 +168,25 @@ Two more changes were made in the circuit and in the settle deck:
   small' at 3.639 us, the CLK edge that ends the first long P2 (the runaway of section 7: the
   settle deck has no step-control corners), while the other five corners gave 36.76 to
   67.43 ns; the deck went back to 0.25 ns.
+- S13, step-control corners in the settle deck and a 1 ns maximum step. Every 1 ns edge
+  of its sources (the fifteen CLK edges, PD, RST, Y and the input) carries PWL corners
+  0.25 ns apart through the ramp and the 8 ns after it, as `benches/clock.inc` does (PD:
+  then 0.5 ns apart to 40 ns); the waveforms are unchanged, gear and reltol 1e-4 stay. On
+  copies of the CI run folders of 9590164 at ff -40 C, the two decks run at the same time:
+  43,971 iterations, 12,289 time points (1,865 rejected) and 416 s user time, against
+  66,817, 23,391 (2,256) and 602 s; at tt -40 C 44,066 iterations and 387 s against
+  66,456 and 567 s. No time point with a wild PSP iterate at ff, tt and ss -40 C. Within
+  9 ns of a CLK edge 6,533 points against 4,953; elsewhere the step is the 1 ns maximum.
+  `signoff sim signoff/pumod_int.toml settle --corner tt,ss,ff -j 3`: all six runs
+  completed, 2,149 CPU s for the six (358 s a run, with seven to eight runs on the eight
+  cores). Settle times against the CI run of the old deck on 9590164: tt -40 C 48.19
+  (48.63), tt 125 C 36.86 (37.36), ss -40 C 67.42 (67.69), ss 125 C 49.68 (50.04), ff
+  -40 C 36.72 (37.31), ff 125 C 36.78 (36.00) ns; the final values moved by at most
+  35 uV (ss -40 C). The settle times move by -0.59 to +0.77 ns because the tails of the
+  long P2 phases now take 1 ns steps: at ff -40 C the output differs by 0.1 to 0.3 mV in
+  the 10 ns before it enters the 0.5 mV band. A 2 ns maximum step (ff -40 C: 40.16 ns,
+  39,431 iterations) and a 5 ns one (ff -40 C: 44.25 ns, 36,983 iterations; ss -40 C:
+  77.65 ns) moved the figures by 3 to 10 ns: not used. Taken with 1 ns.
 
 ## 10. Controller in the stock OpenROAD flow (flow bench)
 
