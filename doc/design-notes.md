@@ -206,12 +206,12 @@ the machine.
 
 | # | change | first 6 us at tt | taken? |
 |---|---|---|---|
-| S13 | none: the model's evaluations counted per time point (a wrapper around the model's evaluation, outside the project, first 4 us) | of about 1,600 iterations a clock period after the wake, 758 fall in the 8 ns after the rising CLK edge and 711 in the 8 ns after the falling one (92 %), at 20 to 25 time points a nanosecond and about 4 iterations a point, spread evenly over the 8 ns | measure only: the cost sits in the switching after each edge, not in the quiet halves |
-| S14 | the corners after each CLK ramp end 5 ns after the edge instead of 8 | 26,433 iterations (-4 %), 5,938 points (-18 %), 295 rejected; 8 time points with PSP iterates beyond 20 V (to 292 V), in the clock generator's delay-cell output and NOR stages and in the bootstrapped switches | no: few iterations saved, and the runaways that section 7 cured come back |
-| S15 | upper bound of fewer fingers: in a copy of the netlist every set of parallel, equal devices of the extracted integrator, bias and clock generator merged into one device and the MOS dummies removed (917 to 769 instances, -16 %) | 26,895 iterations, 7,219 points, 229 s against 274 s (-16.5 %) | measure only: a run's time follows its instances, and iterations do not fall |
-| S16 | the controller's release count as a three-bit Johnson sequence (000, 001, 011, 111, 110, held), four flip-flops in place of five: about 26 fewer instances | 27,796 iterations, 7,330 points (run beside five others, so its time does not compare); controller bench 0 failures and reset test 0 unknown outputs, planted fault caught (the checks of DVALID at the 3rd rising edge failed), flow route 0, setup slack 155.29 ns, hold slack 0.1149 ns, wake and powerup benches at tt unchanged (DVALID 1.3678 us, 3 and 4 edges) | not yet: kept on branch r18-ctrl; no CI run has been made on it |
+| S14 | none: the model's evaluations counted per time point (a wrapper around the model's evaluation, outside the project, first 4 us) | of about 1,600 iterations a clock period after the wake, 758 fall in the 8 ns after the rising CLK edge and 711 in the 8 ns after the falling one (92 %), at 20 to 25 time points a nanosecond and about 4 iterations a point, spread evenly over the 8 ns | measure only: the cost sits in the switching after each edge, not in the quiet halves |
+| S15 | the corners after each CLK ramp end 5 ns after the edge instead of 8 | 26,433 iterations (-4 %), 5,938 points (-18 %), 295 rejected; 8 time points with PSP iterates beyond 20 V (to 292 V), in the clock generator's delay-cell output and NOR stages and in the bootstrapped switches | no: few iterations saved, and the runaways that section 7 cured come back |
+| S16 | upper bound of fewer fingers: in a copy of the netlist every set of parallel, equal devices of the extracted integrator, bias and clock generator merged into one device and the MOS dummies removed (917 to 769 instances, -16 %) | 26,895 iterations, 7,219 points, 229 s against 274 s (-16.5 %) | measure only: a run's time follows its instances, and iterations do not fall |
+| S17 | the controller's release count as a three-bit Johnson sequence (000, 001, 011, 111, 110, held), four flip-flops in place of five: about 26 fewer instances | 27,796 iterations, 7,330 points (run beside five others, so its time does not compare); controller bench 0 failures and reset test 0 unknown outputs, planted fault caught (the checks of DVALID at the 3rd rising edge failed), flow route 0, setup slack 155.29 ns, hold slack 0.1149 ns, wake and powerup benches at tt unchanged (DVALID 1.3678 us, 3 and 4 edges) | not yet: kept on branch r18-ctrl; no CI run has been made on it |
 
-With S15 as the bound, fewer fingers in the integrator, bias and clock generator and a smaller
+With S16 as the bound, fewer fingers in the integrator, bias and clock generator and a smaller
 controller cut a convert run by about a fifth, and a shorter switching window saves few
 iterations; so the 200 CPU minutes of review finding R18 are out of reach on this machine by
 these levers alone (529 CPU minutes in the CI run on 9590164). R18 stays open. Three more
