@@ -15,12 +15,17 @@ XCMFB VDDA VSS PD OUTP OUTN CMC VBPN P1 P1B P2 P2B VREFP VREFN pumod_ota_cmfb
 *-------------------------------------------------------------------------------
 * CMC is the gate of the top current sources; VBPN is their replica bias, which
 * the CMFB refresh plates return to.
-* Fingers: a mirror keeps the unit finger of its reference (XMT with XMIB,
-* XM3/XM4 with XMR). The cascodes and the top sources, whose currents no unit
-* ratio sets (CMFB sets XM9/XM10), use 10 to 12.5 um fingers: each drawn finger is
-* one simulated device of the extraction in the whole-circuit runs (design review,
-* R18), and 4 or 8 fingers instead of 10 or 20 cut the integrator's devices by a
-* fifth.
+* Fingers: each drawn finger is one simulated device of the extraction in the
+* whole-circuit runs (design review, R18), so no device has more fingers than
+* its mirror needs. A mirror keeps the unit finger of its reference: in the
+* kit's model a 10u/1u NMOS finger carries 1.2 to 1.7 times the current of two
+* 5u/1u fingers at the same gate voltage (design notes, A10). XMT (5 x 5u) and
+* XMRB copy XMIB's one 5u finger; XM3/XM4 (10 x 5u), XMN1 and XMQN1 copy XMR's
+* 5u finger, so the sinks keep ten fingers. The 2.5u single-finger 5 uA
+* sources (XMAT, XMDT, XMB2) set only bias levels. The input pair is 4 x 15u
+* each, drawn as a cross-coupled quad (AABB over BBAA) with a dummy at each row
+* end. The cascodes and the top sources, whose currents no unit ratio sets (CMFB
+* sets XM9/XM10), use 10 to 12.5 um fingers.
 .subckt pumod_ota_core VDDA VSS PD PDB IB INP INN OUTP OUTN CMC VBPN
 
 * PD inverter
@@ -28,17 +33,17 @@ XMI1  PDB   PD    VDDA  VDDA  sg13_lv_pmos w=0.6u l=0.5u ng=1  ad=0.174p as=0.17
 XMI2  PDB   PD    VSS   VSS   sg13_lv_nmos w=0.3u l=0.5u ng=1  ad=0.087p as=0.087p pd=1.18u  ps=1.18u
 
 * Bias current input
-XMIB  IB    IB    VDDA  VDDA  sg13_lv_pmos w=5u   l=1u   ng=2  ad=0.95p  as=1.45p  pd=0.76u  ps=11.16u $ 10 uA in, 2 uA/um
+XMIB  IB    IB    VDDA  VDDA  sg13_lv_pmos w=5u   l=1u   ng=1  ad=1.45p  as=1.45p  pd=10.58u ps=10.58u $ 10 uA in, 2 uA/um; one 5u finger, the unit of XMT and XMRB (R18)
 
 * Tail
-XMT   TAIL  IB    VDDA  VDDA  sg13_lv_pmos w=25u  l=1u   ng=10 ad=4.75p  as=5.25p  pd=3.8u   ps=14.2u  $ 5 x IB = 50 uA
+XMT   TAIL  IB    VDDA  VDDA  sg13_lv_pmos w=25u  l=1u   ng=5  ad=5.25p  as=5.25p  pd=12.1u  ps=12.1u  $ 5 x IB = 50 uA; 5 of XMIB's 5u finger, not 10 x 2.5u: one simulated device a finger (R18)
 
 * Input pair, common-centroid in layout
-XM1   FN    INP   TAIL  TAIL  sg13_lv_pmos w=60u  l=0.3u ng=10 ad=11.4p  as=12.6p  pd=3.8u   ps=28.2u  $ 25 uA, weak inversion: gm/Id ~ 20
-XM2   FP    INN   TAIL  TAIL  sg13_lv_pmos w=60u  l=0.3u ng=10 ad=11.4p  as=12.6p  pd=3.8u   ps=28.2u
+XM1   FN    INP   TAIL  TAIL  sg13_lv_pmos w=60u  l=0.3u ng=4  ad=11.4p  as=14.4p  pd=1.52u  ps=61.92u $ 25 uA, weak inversion: gm/Id ~ 20; 4 x 15u, not 10 x 6u: one simulated device a finger (R18)
+XM2   FP    INN   TAIL  TAIL  sg13_lv_pmos w=60u  l=0.3u ng=4  ad=11.4p  as=14.4p  pd=1.52u  ps=61.92u
 
 * Folding sinks
-XM3   FN    VBN   VSS   VSS   sg13_lv_nmos w=50u  l=1u   ng=10 ad=9.5p   as=10.5p  pd=3.8u   ps=29.2u  $ 50 uA = tail, 1:5 to XMR: slews 25 uA both ways
+XM3   FN    VBN   VSS   VSS   sg13_lv_nmos w=50u  l=1u   ng=10 ad=9.5p   as=10.5p  pd=3.8u   ps=29.2u  $ 50 uA = tail, 1:5 to XMR: slews 25 uA both ways; ten of XMR's 5u fingers (A10)
 XM4   FP    VBN   VSS   VSS   sg13_lv_nmos w=50u  l=1u   ng=10 ad=9.5p   as=10.5p  pd=3.8u   ps=29.2u
 
 * NMOS cascodes
@@ -71,10 +76,10 @@ XM9   TN    CMC   VDDA  VDDA  sg13_lv_pmos w=50u  l=1u   ng=4  ad=9.5p   as=12p 
 XM10  TP    CMC   VDDA  VDDA  sg13_lv_pmos w=50u  l=1u   ng=4  ad=9.5p   as=12p    pd=1.52u  ps=26.92u
 
 * Sink reference, wide-swing
-XMRB  NB1   IB    VDDA  VDDA  sg13_lv_pmos w=5u   l=1u   ng=2  ad=0.95p  as=1.45p  pd=0.76u  ps=11.16u $ 10 uA
+XMRB  NB1   IB    VDDA  VDDA  sg13_lv_pmos w=5u   l=1u   ng=1  ad=1.45p  as=1.45p  pd=10.58u ps=10.58u $ 10 uA; XMIB's 5u finger, as the tail's (R18)
 XMKR  VBN   PD    NB1   VDDA  sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.58p  as=0.58p  pd=4.58u  ps=4.58u  $ PD cut
 XMRC  VBN   VCN   NR    VSS   sg13_lv_nmos w=10u  l=0.5u ng=2  ad=1.9p   as=2.9p   pd=0.76u  ps=21.16u $ XM5 density
-XMR   NR    VBN   VSS   VSS   sg13_lv_nmos w=10u  l=1u   ng=2  ad=1.9p   as=2.9p   pd=0.76u  ps=21.16u $ 1:5 to XM3
+XMR   NR    VBN   VSS   VSS   sg13_lv_nmos w=10u  l=1u   ng=2  ad=1.9p   as=2.9p   pd=0.76u  ps=21.16u $ 1:5 to XM3, 2:1 to XMN1 and XMQN1: 5u fingers, the unit of all four
 
 * NMOS cascode bias
 * NR = 5 uA x XRCN follows the PTAT bias current, as the saturation voltage

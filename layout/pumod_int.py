@@ -243,7 +243,10 @@ def draw(layout, with_ota=True):
     busy = []                      # (y, x1, x2) of the Metal5 lines so far
     slot = {1: 0, -1: 0}
     low = {1: 0.0, -1: 0.0}        # lowest Metal5 line of each side
-    for net, tb in sorted(ota_pins, key=lambda p: p[1].height()):   # short pads first
+    # Short pads first, the outputs last: OUTP and OUTN take the outermost
+    # slots on their sides whatever the other trunks' lengths, so that both
+    # see one VSS shield and alike wiring (design notes, L5 and L12).
+    for net, tb in sorted(ota_pins, key=lambda p: (p[0] in ('OUTP', 'OUTN'), p[1].height())):
         ch = B1 if net in B1.y else B2
         x = tb.center().x
         if tb.top > -0.5:

@@ -6,7 +6,7 @@
 # Use:  import pumod_ota; cell = pumod_ota.draw(layout)
 #
 # Floorplan, bottom to top: booster caps; NMOS bias row; PMOS bias and PD row;
-# PMOS mirrors with the tail; the input pair (two rows, ABAB/BABA, common centroid,
+# PMOS mirrors with the tail; the input pair (two rows, AABB/BBAA, common centroid,
 # one dummy at each end, own n-well on TAIL); folding sinks; NMOS cascodes;
 # PMOS cascodes; top sources with the CMC and VBPN clamps (XMP3, XMP4), which
 # keeps CMC off the lower rows; CMFB switches (PMOS, NMOS); CMFB capacitors, the
@@ -44,11 +44,11 @@ DEV = {
     'XMI1':  ('p', 0.6, 0.5, 1, 'PDB', 'PD', 'VDDA'),
     'XMI2':  ('n', 0.3, 0.5, 1, 'PDB', 'PD', 'VSS'),
     # bias input, tail
-    'XMIB':  ('p', 5, 1, 2, 'IB', 'IB', 'VDDA'),
-    'XMT':   ('p', 25, 1, 10, 'TAIL', 'IB', 'VDDA'),
+    'XMIB':  ('p', 5, 1, 1, 'IB', 'IB', 'VDDA'),
+    'XMT':   ('p', 25, 1, 5, 'TAIL', 'IB', 'VDDA'),
     # input pair: drawn by pair_row(), listed for the count
-    'XM1':   ('p', 60, 0.3, 10, 'FN', 'INP', 'TAIL'),
-    'XM2':   ('p', 60, 0.3, 10, 'FP', 'INN', 'TAIL'),
+    'XM1':   ('p', 60, 0.3, 4, 'FN', 'INP', 'TAIL'),
+    'XM2':   ('p', 60, 0.3, 4, 'FP', 'INN', 'TAIL'),
     # folding sinks, NMOS cascodes
     'XM3':   ('n', 50, 1, 10, 'FN', 'VBN', 'VSS'),
     'XM4':   ('n', 50, 1, 10, 'FP', 'VBN', 'VSS'),
@@ -75,7 +75,7 @@ DEV = {
     'XM9':   ('p', 50, 1, 4, 'TN', 'CMC', 'VDDA'),
     'XM10':  ('p', 50, 1, 4, 'TP', 'CMC', 'VDDA'),
     # sink reference
-    'XMRB':  ('p', 5, 1, 2, 'NB1', 'IB', 'VDDA'),
+    'XMRB':  ('p', 5, 1, 1, 'NB1', 'IB', 'VDDA'),
     'XMKR':  ('p', 2, 0.13, 1, 'VBN', 'PD', 'NB1'),
     'XMRC':  ('n', 10, 0.5, 2, 'VBN', 'VCN', 'NR'),
     'XMR':   ('n', 10, 1, 2, 'NR', 'VBN', 'VSS'),
@@ -162,7 +162,9 @@ PORT_X = {'OUTN': -5.6, 'OUTP': 5.6, 'PD': 3.5, 'IB': -11.9, 'INP': -9.8, 'INN':
 PORTS = 'VDDA VSS PD IB INP INN OUTP OUTN P1 P1B P2 P2B VREFP VREFN'.split()
 
 # Input pair: fingers of one row, A = XM1 (INP, FN), B = XM2 (INN, FP); 'D' dummy
-PAIR_ROWS = ['D' + 'AABBAABBAA' + 'D', 'D' + 'BBAABBAABB' + 'D']
+# Two rows of AABB over BBAA: a cross-coupled quad of finger pairs, each pair on
+# a shared drain, so both rows together are common-centroid in x and in y.
+PAIR_ROWS = ['D' + 'AABB' + 'D', 'D' + 'BBAA' + 'D']
 
 # capacitors drawn mirrored left to right: the two sense capacitors' leads
 # mirror each other about x = 0
@@ -745,7 +747,8 @@ def draw(layout):
             n = int((hi - lo - 2 * w) / 0.5)
             for k in range(n + 1):
                 p = lo + w + 0.2 + k * 0.5
-                if p + 0.08 > hi - w:
+                # stop short of the edge and 0.18 um clear of the corner's contact (Cnt.b)
+                if p + 0.08 > hi - w or p > hi - w / 2 - 0.34 + 1e-6:
                     break
                 cx, cy = (p, (fy0 + fy1) / 2) if horiz else ((fx0 + fx1) / 2, p)
                 box('Cont', cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)

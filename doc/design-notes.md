@@ -52,6 +52,7 @@ in the design. Figures come from scratch benches of each block unless a bench of
 | A7 | Gain with the outputs 0.3 V off the common mode is 44.9 dB at ss 125 C (open) | At 0.9 V out the PMOS stack (top source and cascode) has 0.24 V, where two devices in weak inversion need about 4 kT/q each, 0.27 V at 125 C: at ss 125 C the cascode sat at 0.06 V and the top source at 0.18 V (operating point of the stab bench's swing fixture) | Not fixed; five recorded attempts, stab bench at ss, tt and ff, both temperature ends: (1) the cascode bias moved 60 to 90 mV towards VDDA (XRCP 40u and 32u): 40.8 and 41.2 dB, and the gain at the common mode fell to 55.5 dB; (2) no PMOS cascode, one 100u/4u top source: 43.7 dB, gain at the common mode 53.6 dB; (3) a 200u/4u top source and a sink drop cut by a quarter: 46.7 dB, gain at the common mode 52.7 dB; (4) the PMOS stack at half the current density (100u cascodes and top sources): 45.9 dB, but the top sources' gates load CMC so that the output common mode 1 us after wake-up rose from 11 to 24 mV at ss; (5) as adopted with A9, cascodes at 0.25 uA/um and top sources at 0.5 uA/um: 42.9 dB. The row stands open with its reason; a gain-boosted PMOS cascode, which needs a folded booster because its input sits 0.1 V under VDDA, or a two-stage OTA would be the next steps |
 | A9 | Settle of 104.8 ns at ss -40 C against 120 ns, too little room for the extraction | The output slewed with 15 uA upwards and 25 uA downwards: the folding sinks (40 uA) were less than the tail (50 uA), so the top sources ran out first, and the unequal slewing moved the output common mode by 0.15 V, which the switched-capacitor CMFB took another 40 ns to bring back (waveform of the settle bench at ss -40 C) | Sinks equal to the tail (50 uA), cascode branches and top sources 25 uA: 25 uA both ways and no common-mode kick; 59 ns at ss -40 C on the schematic, and the second OTA's hold-phase margin rose from 65.6 to 71.3 degrees. Cost: 20 uA more an OTA |
 | A8 | A transient CM step in the stab bench stopped with 'timestep too small' | The 1 GH inductors of the operating point in a transient | Taken out of the bench; the CM loop's settling is seen in the wake bench |
+| A10 | With the folding sinks drawn as 5 fingers of 10 um and their reference XMR as one 10 um finger (review finding R18), the stab bench's DC gain at ss -40 C fell from 70.31 to 68.16 dB and at tt -40 C from 71.43 to 70.06 dB | XMR is the reference of XMN1 and XMQN1 (single 5 um fingers) as well as of the sinks. In the kit's model a 10u/1u NMOS finger carries 1.2 to 1.7 times the current of two 5u/1u fingers at the same gate voltage (single devices swept from 0.30 to 0.45 V, Vds 0.3 V: 1.50 times at 0.35 V at ss -40 C, 1.23 times at tt 27 C). At the stab bench's operating point at ss -40 C, XMN1 and XMQN1 ran at 2.08 uA instead of 3.18 uA, VCP rose by 60 mV and the top sources' Vsd fell from 0.114 to 0.074 V | XMR back to two 5 um fingers and the sinks to ten, the unit of all four mirrors; the tail, its reference and the input pair keep their fewer fingers (section 9, S13). The sinks could take 10 um fingers only with XMN1 and XMQN1 drawn in the same unit |
 
 ## 6. Integrator and whole modulator
 
@@ -116,11 +117,13 @@ settle bench of `signoff/pumod_int.toml` or the switch bench, and the fix now dr
 | L8 | LVS of the drawn bias reported the five 0.15 um wide start-up PMOS as 0.3 um | The kit's pmos PCell draws a 0.3 um active for w = 0.15u | The start-up chain drawn by the script itself (active, poly, contacts) at 0.15 um |
 | L9 | With the bias drawn, the planted fault no_startup would no longer be caught | The fault's patch changed only the schematic, while the start bench now simulates the extraction of the unchanged layout | The patch removes the kick from the layout script too; LVS still matches, and start_current reads 0.00015 uA at ss -40 C |
 | L10 | Once the clock generator was drawn, the settle bench lost the 20 fF route of each clock phase | The estimate stood inside the clock generator's schematic, which a drawn cell may not hold | The route estimates of the level above (as in `cells/pumod.spice`) stand in the settle bench |
+| L11 | The first DRC of the OTA with fewer fingers (S13) failed Cnt.b (contact spacing, 0.18 um) at four places, on the top and bottom edges of the tap rings of the tail's row and of the sinks' row (then drawn with 10 um fingers, A10) | The ring's contacts along an edge stopped only at the ring's inner corner, so the last one could lie 0.12 to 0.16 um from the corner contact, depending on the ring's length; the old lengths happened to clear it | The script stops 0.34 um (centre to centre) short of the corner contact: DRC clean, LVS matched |
+| L12 | After S13, OUTP carried 151.5 fF of extracted wiring against 147.2 fF on OUTN (146.5 and 147.3 fF before) | The integrator's script gives the OTA's side exits in the order of the port trunks' lengths; PD's trunk grew from 71.7 to 97.2 um and passed OUTP's, so OUTP lost the outermost slot on its side and gained a second VSS shield, while OUTN kept the outermost slot on the other side | The outputs take the outermost slots on both sides whatever the other trunks' lengths (`layout/pumod_int.py`): 146.5 and 147.3 fF |
 
 ## 9. CI time (review finding R18)
 
 After the integrator was drawn the CI run took 331 CPU minutes (README, section 5), over the
-bound of 200. The attempts are listed below; of them only S11 (fewer fingers) stands. The first group was run on copies of the
+bound of 200. The attempts are listed below; of them only S11 and S13 (fewer fingers) stand. The first group was run on copies of the
 convert deck cut to its first 6 us at tt, on the circuit of commit 07b3f26, one ngspice
 thread each with three to seven runs sharing the eight cores; 'iterations' is ngspice's
 count of Newton iterations, the steadier measure of cost, and 'wild' the count of time points
@@ -168,6 +171,29 @@ Two more changes were made in the circuit and in the settle deck:
   small' at 3.639 us, the CLK edge that ends the first long P2 (the runaway of section 7: the
   settle deck has no step-control corners), while the other five corners gave 36.76 to
   67.43 ns; the deck went back to 0.25 ns.
+- S13, the OTA's tail, its reference and the input pair drawn with fewer, wider fingers, same
+  W and L (`cells/pumod_ota.spice`, `layout/pumod_ota.py`): the tail XMT 5 fingers of 5 um
+  instead of 10 of 2.5 um, with XMIB and XMRB one 5 um finger each (the tail and the sink
+  reference copy the same unit), and XM1/XM2 4 fingers of 15 um instead of 10 of 6 um, drawn
+  as a cross-coupled quad (rows AABB over BBAA, a dummy at each row end). The folding sinks
+  stay at 10 fingers of 5 um: drawn as 5 of 10 um they lost the unit of XMN1 and XMQN1
+  (section 5, A10). The extracted integrator went from 202 to 183 PSP instances (the whole
+  circuit from 917 to 879); the OTA grew from 233.56 to 254.06 um in height (the pair's and the
+  tail's rows are taller and no wider), and the integrator from 120.22 x 471.60 um (56,698
+  um^2) to 120.22 x 492.10 um (59,163 um^2). DRC clean and LVS matched (`signoff run
+  signoff/pumod_int.toml --only drc,lvs,pex`). Stab bench on the schematic, new (old):
+  DC gain 70.44 (70.31) dB at ss -40 C, 65.69 (65.54) at ss 125 C, 71.90 (71.92) at ff -40 C;
+  OTA2 hold-phase margin 73.72 (73.85) degrees at ss -40 C; CMFB2 margin 63.93 (64.22) at
+  ss -40 C; gain 0.3 V off the common mode 43.30 (43.37) dB at ss 125 C (A7, still open).
+  Settle on the extraction (`signoff sim signoff/pumod_int.toml settle`), new (old):
+  68.90 (67.69) ns at ss -40 C, 51.17 (50.04) at ss 125 C, 49.34 (48.63) at tt -40 C, 38.20
+  (37.36) at tt 125 C, 37.84 (37.31) at ff -40 C, 28.33 (36.00) at ff 125 C, against 120 ns. Model bench: ones density 0.625 (0.625) and peak
+  SNDR 72.86 (72.91) dB at tt, 0.625 (0.625) and 74.13 (74.03) dB at ss -40 C, 0.61875
+  (0.61875) and 72.08 (72.27) dB at ss 125 C. The model bench's integrator step (`int_step.sp`)
+  at tt 125 C, which no row runs, stopped with 'timestep too small' at 0.2 ps: a PSP iterate
+  ran away at the first time point (556.7 V in XMN1 at t = 0, then the fixture's XMBP, named by
+  the kit notes' osdi-watch), where the old schematic has one wild iterate at t = 0 and runs on (section 7's
+  mechanism, not resolved).
 
 ## 10. Controller in the stock OpenROAD flow (flow bench)
 
