@@ -9,11 +9,14 @@
 * in P2: each deck holds them for the operating point in its own way, the AC
 * decks through 1 GH, the transient decks through switches that open before
 * the steps. Cs and Ci are the integrator's own instances, copied from its
-* netlist at the run. The plates behind the off switch of the next stage get a
-* 1 GH path for the operating point.
+* netlist at the run. The plates of the next stage's Cs behind its off switch
+* (SP, SN, and BP, BN behind XMDP, XMDN) are ports too and each deck holds them
+* as it holds the others: a 1 GH inductor in a transient puts L/h = 1e22 into
+* the matrix at the first 0.1 ps steps, and the step deck then failed to
+* converge at its first time points (design notes, D6).
 
 .subckt int1_p2 VDDA VSS PD IB VCMI VREFP VREFN CM06 AP AN XP XN OP ON FP FN
-+ CMC VBPN
++ CMC VBPN SP SN BP BN
 
 * OTA, split at the CMFB control node
 XC    VDDA  VSS   PD    PDB   IB    XN    XP    OP    ON    CMC   VBPN  pumod_ota_core
@@ -49,9 +52,4 @@ XWGN  GN    VSS   cparasitic c=6f
 XWFP  FP    VSS   cparasitic c=65f
 XWFN  FN    VSS   cparasitic c=65f
 
-* operating point
-LSP   SP    CM06  1G
-LSN   SN    CM06  1G
-LBP   BP    VCMI  1G
-LBN   BN    VCMI  1G
 .ends int1_p2

@@ -44,12 +44,14 @@ XM4N  an    vdda  srn   0     sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.6
 * Integrator, loop closed
 *-------------------------------------------------------------------------------
 XI    vdda  0     pd    ib1   vcmi  vrefp vrefn cm06  ap    an    xp    xn
-+     op    on    op    on    cmc   vbpn  int1_p2
++     op    on    op    on    cmc   vbpn  sp    sn    bp    bn    int1_p2
 
 * operating point: the integrator's reset devices hold the virtual grounds at
 * VCMI and short the outputs, and the bench's own gates hold the output common
-* mode and the CMFB control node; all open at 2 ns, 8 ns before the first step.
-* Inductors there would end the run at its first time point.
+* mode, the CMFB control node and the plates of the next stage's Cs behind its
+* off switch (top at 0.6 V, bottom at VCMI, as the fixture's AC decks hold them
+* through 1 GH); all open at 2 ns, 8 ns before the first step. Inductors there
+* would end the run at its first time points (design notes D1, D6).
 VRS   rsts  0     pwl(0 {vdd} 2n {vdd} 2.2n 0)
 RRS   rsts  rst   100
 XIR   rstb  rst   vdda  0     sg13g2_inv_1
@@ -60,11 +62,16 @@ XM5P  op    rstb  on    vdda  sg13_lv_pmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.
 XHOP  op    rst   cm06  0     sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XHON  on    rst   cm06  0     sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XHCM  cmc   rst   vbpn  0     sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XHSP  sp    rst   cm06  0     sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XHSN  sn    rst   cm06  0     sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XHBP  bp    rst   vcmi  0     sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XHBN  bn    rst   vcmi  0     sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 .options method=gear reltol=1e-4
 
-* A first step of 0.01 ns: from 0.05 ns a PSP iterate ran away at the first
-* time points at tt 125 C, with the extracted bias.
+* A first step of 0.01 ns (D4). With the next stage's plates on switches the
+* first steps are no longer rejected, and 0.005 to 0.05 ns all run at tt 125 C
+* (D6); 0.01 ns is kept so that the figures stay as they were.
 
 .control
 set num_threads=1
