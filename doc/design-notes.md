@@ -274,7 +274,7 @@ ideal loop) on one stream decimated both ways, on the work tree of fff36c9.
 | D3 | The comparator's mismatch deck stopped with 'timestep too small' at ff | The operating point left the SR latch half-way | `.nodeset` on the latch outputs |
 | D4 | With the extracted bias, the step deck stopped at its first time points (tt 125 C, 'timestep too small', node pd named) and the transfer and step decks were refused at tt -40 and 125 C on warnings of a gmin stepping that ngspice then replaced by source stepping | A PSP iterate running away on the first step of 0.05 ns (the mechanism of M2); the refusal took a failed stepping method for a failed operating point | A first step of 0.01 ns in the step deck (9 s a run); the block runs fail on 'no convergence', aborted or transient-op runs, and errors, not on a stepping method that the next one replaces |
 | D5 | A sinc3 decimation by 128 (to 20 kS/s, band edge at its Nyquist frequency) read 88.1 dB where the same stream by 32 reads 83.9 dB (the ideal loop at -3 dBFS) | At 10 kHz sinc3 by 128 is down 11.8 dB, and it lowers the shaped noise where most of it lies: the figure is the filter's, not the modulator's | Decimation by 32 to 80 kS/s, in-band droop under 0.2 dB; the band is taken in the FFT |
-| D6 | After S13 the step deck stopped at tt 125 C with 'timestep too small' at 0.2 ps (node pd named). osdi-watch (limit 20 V) counted 3 time points with a wild PSP iterate: 556.7 V in XMN1 in the operating point at t = 0, then 32 and 192 V in the fixture's XMBP at 1e-20 s after the point at 0.2 ps. The first steps were rejected at tt 27, ss 125 and ff 125 C too (six steps each, down to 4e-19 s), and on the schematic of 9590164 at tt 125 C, which then ran on | The fixture held the next stage's plates (SP, SN behind the off switches XMBP, XMBN; BP, BN) through 1 GH inductors, which stay in a transient (D1): at a 0.1 ps step L/h is 1e22. Newton failed at the first steps; each retry cut the step by 8, so L/h grew, and at 1e-20 s the iterate on SP ran away. That the solve is too inaccurate to converge is the likely cause, not isolated further: with the same operating point the deck ran with the four inductors at 1 MH or less, with KLU in place of Sparse 1.3, or with a .nodeset of the whole operating point; with 1 GH the first steps from 0.002 to 0.05 ns ran or stopped in no order (0.008, 0.01 and 0.02 ns stopped) | SP, SN, BP and BN are ports of the fixture (`benches/model/int_fixture.inc`). The loop, transfer and noise decks hold them through the same 1 GH, placed right after the instance so that their results are bit for bit as before; the step deck holds them with kit switches opened at 2 ns, as its other held nodes. Now no first step is rejected at any of the six points, first steps of 0.005 to 0.05 ns all run at tt 125 C, and osdi-watch counts one wild point at each, in the operating point at t = 0 (tt 125 C: 274.6 V in XMT in a scratch copy, 123.6 V in the bias in the run). `signoff sim signoff/pumod.toml model --corner C --at temp=T -j 1`, before (after): int_slew_v_per_s, int_tau_s, int_settle_ns at tt 27 C 3.76917e7 (3.76933e7), 3.48268 (3.47914) ns, 38.6141 (38.6146); ss -40 C 2.28184e7 (2.28189e7), 5.81483 (5.81480) ns, 64.9294 (64.9295); ss 125 C 3.27346e7 (3.27328e7), 4.75106 (4.75106) ns, 45.3654 (45.3650); ff 125 C 5.65723e7 (5.65693e7), 2.47183 (2.47182) ns, 32.2354 (32.2348); tt -40 C 3.23295e7 (3.23312e7), 3.46760 (3.46759) ns, 43.8793 (43.8785); tt 125 C stopped (4.33620e7, 3.41127 ns, 33.1231). The other figures of the model bench, SNDR and ones density included, are unchanged at the five points that ran before; at tt 125 C the peak SNDR is 72.02 dB and the ones density 0.61875 |
+| D6 | After S14 (section 9) the step deck stopped at tt 125 C with 'timestep too small' at 0.2 ps (node pd named). osdi-watch (limit 20 V) counted 3 time points with a wild PSP iterate: 556.7 V in XMN1 in the operating point at t = 0, then 32 and 192 V in the fixture's XMBP at 1e-20 s after the point at 0.2 ps. The first steps were rejected at tt 27, ss 125 and ff 125 C too (six steps each, down to 4e-19 s), and on the schematic of 9590164 at tt 125 C, which then ran on | The fixture held the next stage's plates (SP, SN behind the off switches XMBP, XMBN; BP, BN) through 1 GH inductors, which stay in a transient (D1): at a 0.1 ps step L/h is 1e22. Newton failed at the first steps; each retry cut the step by 8, so L/h grew, and at 1e-20 s the iterate on SP ran away. That the solve is too inaccurate to converge is the likely cause, not isolated further: with the same operating point the deck ran with the four inductors at 1 MH or less, with KLU in place of Sparse 1.3, or with a .nodeset of the whole operating point; with 1 GH the first steps from 0.002 to 0.05 ns ran or stopped in no order (0.008, 0.01 and 0.02 ns stopped) | SP, SN, BP and BN are ports of the fixture (`benches/model/int_fixture.inc`). The loop, transfer and noise decks hold them through the same 1 GH, placed right after the instance so that their results are bit for bit as before; the step deck holds them with kit switches opened at 2 ns, as its other held nodes. Now no first step is rejected at any of the six points, first steps of 0.005 to 0.05 ns all run at tt 125 C, and osdi-watch counts one wild point at each, in the operating point at t = 0 (tt 125 C: 274.6 V in XMT in a scratch copy, 123.6 V in the bias in the run). `signoff sim signoff/pumod.toml model --corner C --at temp=T -j 1`, before (after): int_slew_v_per_s, int_tau_s, int_settle_ns at tt 27 C 3.76917e7 (3.76933e7), 3.48268 (3.47914) ns, 38.6141 (38.6146); ss -40 C 2.28184e7 (2.28189e7), 5.81483 (5.81480) ns, 64.9294 (64.9295); ss 125 C 3.27346e7 (3.27328e7), 4.75106 (4.75106) ns, 45.3654 (45.3650); ff 125 C 5.65723e7 (5.65693e7), 2.47183 (2.47182) ns, 32.2354 (32.2348); tt -40 C 3.23295e7 (3.23312e7), 3.46760 (3.46759) ns, 43.8793 (43.8785); tt 125 C stopped (4.33620e7, 3.41127 ns, 33.1231). The other figures of the model bench, SNDR and ones density included, are unchanged at the five points that ran before; at tt 125 C the peak SNDR is 72.02 dB and the ones density 0.61875 |
 
 ## 12. Resolution: the OTA's noise (pending)
 
