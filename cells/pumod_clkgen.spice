@@ -14,56 +14,28 @@ XPDB  pdb    PD                   VDDA VSS sg13g2_inv_1
 XIN1  clkb   CLK                  VDDA VSS sg13g2_inv_1         $ one load on the CLK line
 XIN2  clki   clkb                 VDDA VSS sg13g2_inv_1
 
-* Delay stages
-* Each delay is an RC stage: the kit's rppd poly resistor (w 0.5u, l 40u, drawn
-* as two 20u segments, about 21 kOhm) into a cap_cmim (5.5u x 5.5u, about 50 fF;
-* D2 6u x 6u), then two inv_1 that restore the edge. A stage replaces a chain of
-* four dlygate4sd cells (sd3 + sd3 + sd3 + sd1/sd2, 32 transistors) with 4
-* transistors, for fewer simulated devices in every whole-circuit run (review
-* finding R18): 128 PSP instances in the extraction instead of 240.
-* Why RC: its delay follows the resistor and capacitor corners (rppd 234 to
-* 286 Ohm/sq, cap_cmim +-10 %, rppd 170 ppm/K), not the MOS corners, which
-* move a dlygate chain about 2x from ff to ss. So the non-overlap gap, least at
-* ff -40 C, and the dead time, greatest at ss, move apart less: in a block
-* bench of one stage driven by a nor2_1, the 5.5u stage takes 0.77 ns at ff
-* -40 C (res/cap bcs) and 1.33 ns at ss -40 C, 1.24 ns at ss 125 C (wcs), 1.74x,
-* against 0.87, 1.43 and 1.76 ns (2.03x) for the dlygate chain.
-* Sizes: C sets the gap at ff -40 C (at least 1 ns, clkgap bench) and the dead
-* time at ss (at most 8 ns); 6u x 6u in every stage gave a dead time of 7.03 ns
-* at ss -40 C (and its run at ff -40 C stopped, design notes K8), 5.5u x 5.5u
-* 6.44 ns with a gap of 1.35 ns at ff -40 C. D2 keeps 6u x 6u so that D2P and
-* D2N fall at least 1 ns after P2 at ff (5.5u: 0.95 ns at ff -40 C, K9). As
-* drawn, clkgap bench: gap 1.37 ns at ff -40 C (dlygate chains: 1.36 ns), dead
-* time 6.62 ns at ss -40 C and 6.33 ns at ss 125 C (dlygate chains: 5.91 and
-* 7.04 ns).
-* The first inverter of a stage sees the RC node's slow edge (about 1 ns): it
-* draws crowbar current for a few hundred ps an edge, a few fC, and none at
-* rest. Resistor and MIM leak nothing, so the sleep current falls by the
-* sixteen dlygate cells' leakage less that of the eight inv_1 (block bench of
-* the schematic in power-down, ff 125 C, CLK high: 0.41 uA against 0.97 uA).
-
 * phase 1, after D2P and D2N fall
 XF1A  dany   D2P    D2N           VDDA VSS sg13g2_or2_1
-XF1R  dany   f1r    VSS           rppd w=0.5u l=40u             $ gap >= 1 ns at ff, 1.26 V, -40 C
-XF1C  f1r    VSS                  cap_cmim w=5.5u l=5.5u
-XF1D  f1m    f1r                  VDDA VSS sg13g2_inv_1         $ slow input, crowbar for short
-XF1E  dfb    f1m                  VDDA VSS sg13g2_inv_1
+XF1B  dfb1   dany                 VDDA VSS sg13g2_dlygate4sd3_1 $ gap >= 1 ns at ff, 1.26 V, -40 C
+XF1C  dfb2   dfb1                 VDDA VSS sg13g2_dlygate4sd3_1
+XF1D  dfb3   dfb2                 VDDA VSS sg13g2_dlygate4sd3_1
+XF1E  dfb    dfb3                 VDDA VSS sg13g2_dlygate4sd1_1
 XNR1  ph1    clkb   dfb           VDDA VSS sg13g2_nor2_1
-XD1R  ph1    d1r    VSS           rppd w=0.5u l=40u             $ P1D falls 0.98 ns after P1 at ff -40 C
-XD1C  d1r    VSS                  cap_cmim w=5.5u l=5.5u
-XD1D  d1m    d1r                  VDDA VSS sg13g2_inv_1
-XD1E  ph1d   d1m                  VDDA VSS sg13g2_inv_1
+XD1A  ph1x   ph1                  VDDA VSS sg13g2_dlygate4sd3_1 $ P1D 1.2 ns late at ff
+XD1B  ph1y   ph1x                 VDDA VSS sg13g2_dlygate4sd3_1
+XD1C  ph1z   ph1y                 VDDA VSS sg13g2_dlygate4sd3_1
+XD1D  ph1d   ph1z                 VDDA VSS sg13g2_dlygate4sd1_1
 
 * phase 2, after P1D falls
-XF2R  P1D    f2r    VSS           rppd w=0.5u l=40u             $ gap >= 1 ns at ff, 1.26 V, -40 C
-XF2C  f2r    VSS                  cap_cmim w=5.5u l=5.5u
-XF2D  f2m    f2r                  VDDA VSS sg13g2_inv_1
-XF2E  pfb    f2m                  VDDA VSS sg13g2_inv_1
+XF2A  pfb1   P1D                  VDDA VSS sg13g2_dlygate4sd3_1 $ gap >= 1 ns at ff, 1.26 V, -40 C
+XF2B  pfb2   pfb1                 VDDA VSS sg13g2_dlygate4sd3_1
+XF2C  pfb3   pfb2                 VDDA VSS sg13g2_dlygate4sd3_1
+XF2D  pfb    pfb3                 VDDA VSS sg13g2_dlygate4sd1_1
 XNR2  ph2    clki   pfb           VDDA VSS sg13g2_nor2_1
-XD2R  ph2    d2r    VSS           rppd w=0.5u l=40u             $ D2P falls 1.09 ns after P2 at ff -40 C
-XD2C  d2r    VSS                  cap_cmim w=6u l=6u
-XD2D  d2m    d2r                  VDDA VSS sg13g2_inv_1
-XD2E  ph2d   d2m                  VDDA VSS sg13g2_inv_1         $ drives both and gates
+XD2A  ph2x   ph2                  VDDA VSS sg13g2_dlygate4sd3_1 $ P2D 1.1 ns late at ff
+XD2B  ph2y   ph2x                 VDDA VSS sg13g2_dlygate4sd3_1
+XD2C  ph2z   ph2y                 VDDA VSS sg13g2_dlygate4sd3_1
+XD2D  ph2d   ph2z                 VDDA VSS sg13g2_dlygate4sd2_1 $ longer: and gate follows
 
 * DAC phase gating
 XAG1  dp     ph2d   Y             VDDA VSS sg13g2_and2_1

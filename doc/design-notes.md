@@ -33,15 +33,16 @@ in the design. Figures come from scratch benches of each block unless a bench of
 | K7 | Non-overlap gap of 0.88 ns at ff, 1.26 V, -40 C, against 1.0 ns (clkgap bench in the whole modulator); 1.08 ns at ff 125 C | The gap is least where the cells are fastest, at ff cold, and the block bench of K5 and the ff corner are hot | A fourth stage (sd1) after the three sd3 in each non-overlap chain: 1.15 ns at ff -40 C, dead time at most 6.4 ns (ss 125 C), sleep 1.59 uA at ff 125 C (wake bench). An sd3 in place of the chains' sd1 gave only 1.04 ns; the clkgap rows now hold at both temperature ends |
 | K8 | With the RC stages of R18 (below) at 6u x 6u in every stage, the clkgap run at ff -40 C stopped with 'timestep too small' at 1.863 us, as P1D rose 4.4 ns after a CLK edge; the first NaN was in a PMOS of the first integrator's OTA, with no wild iterate before it (debugging aid of section 7). The other five runs completed, the dead time 7.03 ns at ss -40 C | Not isolated by a run: the PSP runaway of section 7, met at edge times that the new stages moved | 5.5u x 5.5u capacitors (D2: 6u x 6u, K9) for a shorter dead time: all six clkgap runs complete (gap 1.37 ns at ff -40 C, dead time 6.62 ns at ss -40 C). The stop was not made to recur, so a later change of the phases' timing may meet it again |
 | K9 | With 5.5u x 5.5u in every stage, D2P and D2N fell only 0.95 ns after P2 at ff -40 C (1 ns wanted, K6; P1D 0.98 ns after P1) | The D2 stage's and gates are fast at ff cold, and an RC stage hardly slows when cold | 6u x 6u in D2: 1.09 ns at ff -40 C, 1.10 ns at ff 125 C (dlygate chains: 1.07 and 1.36 ns) |
+| K10 | With the RC stages (below) merged with the controller of section 9 (S18), the OTA of S14 and the settle deck of S13, the convert run at ss (-40 C, 1.14 V) stopped with 'timestep too small' at 24.52 us, NaN first on the first integrator's OTA tail node (`signoff sim signoff/pumod.toml convert --corner tt,ss,ff --samples 0 -j 3`; tt and ff completed with 0.625, 310.71 and 502.12 uA) | The debugging aid of section 7 on a copy of the ss run counted 7 time points with a wild PSP iterate before the stop (to 94 V, in the bootstrapped switches' PMOS XM6 of both integrators, then the NaN), every one 8.46 to 8.62 ns after a rising CLK edge: at ss -40 C the RC stages put the last switching of a period (the bootstrapped switches following the delayed phase) just past the 8 ns of step-control corners that `benches/clock.inc` gives each edge, where steps grow again | Taken back: the clock generator keeps its dlygate4sd chains (the cell of 9590164). Longer corner windows would cost about as much run time as the RC stages save (the windows hold 92 % of a run's iterations, section 9, S14). The RC stages stay on branch r18-clk (c950157) for a later clock generator whose last edge at ss -40 C falls well inside the window |
 
-R18 (fewer simulated devices): the four dlygate4sd chains (sixteen cells, 128 of the block's
-240 PSP instances) became RC stages, an rppd of 40u into a cap_cmim and two inv_1 each, so
-the extraction holds 128 PSP instances instead of 240. An RC delay follows the resistor and
-capacitor corners rather than the MOS corners, so the gap at ff and the dead time at ss
-spread less: clkgap bench on the drawn cell, gap 1.37 ns least (ff -40 C; the chains 1.36 ns),
-dead time 6.62 ns most (ss -40 C; the chains 7.04 ns at ss 125 C); wake bench at ff, sleep
-1.12 uA (the chains 1.68 uA in the same bench), DVALID 1.3675 us on the 4th edge as before.
-The schematic's comments give the sizes and their reasons.
+R18 (fewer simulated devices), tried and taken back (K8 to K10): the four dlygate4sd chains
+(sixteen cells, 128 of the block's 240 PSP instances) as RC stages, an rppd of 40u into a
+cap_cmim and two inv_1 each, which leaves 128 PSP instances in the extraction instead of 240.
+An RC delay follows the resistor and capacitor corners rather than the MOS corners: on branch
+r18-clk the clkgap bench on the drawn cell gave a least gap of 1.37 ns (ff -40 C; the chains
+1.36 ns) and a longest dead time of 6.62 ns (ss -40 C; the chains 7.04 ns at ss 125 C), and
+the wake bench at ff a sleep current of 1.12 uA (the chains 1.68 uA). Merged with the other
+changes of section 9, it stopped the convert run at ss (K10), so the block is as before.
 
 ## 4. Controller gate netlist
 
@@ -243,11 +244,11 @@ controller cut a convert run by about a fifth, and a shorter switching window sa
 iterations; so the 200 CPU minutes of review finding R18 are out of reach on this machine by
 these levers alone (529 CPU minutes in the CI run on 9590164). R18 stays open. The four
 changes made on branches of their own were then merged: the controller of S18 (r18-ctrl,
-f550468), the clock generator's sixteen delay cells as RC stages of the kit's rppd and
-cap_cmim with two inverters each, 128 instances in place of 240 (r18-clk, c950157; section 3,
-K8 and K9), the OTA of S14 (r18-ota, b8c125f) and the settle deck of S13 (r18-settle,
-40d5226). Each had been run only at its own benches' corners, none with the convert bench or
-in CI before the merge.
+f550468), the OTA of S14 (r18-ota, b8c125f, with the model bench's decks mended in 9f03501,
+section 11, D6) and the settle deck of S13 (r18-settle, 40d5226). Each had been run only at
+its own benches' corners, none with the convert bench or in CI before the merge. The fourth,
+the clock generator's delay cells as RC stages (r18-clk, c950157), was merged and taken back:
+with it the convert run at ss stopped (section 3, K10).
 
 ## 10. Controller in the stock OpenROAD flow (flow bench)
 
