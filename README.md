@@ -139,7 +139,8 @@ PD is the controller's only reset, so it must be held high while the supplies ra
 held low through a supply ramp the flip-flops may come up in any state, and DVALID could be
 high before the integrators were reset. A power-on reset for a tied-low PD is not built.
 
-After PD falls, the release is synchronised by two flip-flops. RST falls on the 3rd CLK rising
+After PD falls, the release is synchronised by two flip-flops of a three-bit Johnson count
+(000, 001, 011, 111, 110, then held; one bit changes a step). RST falls on the 3rd CLK rising
 edge and DVALID rises on the 4th (1.37 us after PD falls when the first edge comes half a
 period after the release).
 
@@ -211,7 +212,8 @@ restarts with a short step, so each CLK edge and the 8 ns of switching after it 
 the rest of the period. Without them a Newton iterate of the kit's PSP model ran away
 at a clock edge and the run stopped with NaN (design notes, M2). The wake, convert and clkgap
 decks use trapezoidal integration at reltol 1e-3, and the powerup deck gear at reltol 1e-3.
-The settle bench (gear at reltol 1e-4 with a 0.25 ns maximum step) runs in
+The settle bench (gear at reltol 1e-4, a 1 ns maximum step and step-control corners 0.25 ns
+apart through each 1 ns edge of its sources and the 8 ns after it) runs in
 `signoff/pumod_int.toml` alone, on the drawn integrator (section 9).
 
 The CI run named in section 1 took 78.6 minutes of wall time on 8 cores and 550 CPU minutes
@@ -295,9 +297,9 @@ modulator). The command is
 
 which runs `scripts/crossings.py`, three runs at a time, and prints the table below. Each
 figure is held to its row of `signoff/pumod.toml`, and the settle figure to the drawn
-integrator's row. The run was made on 2026-12-24 from 06:56 to 07:19 UTC on a clean clone of
-commit f5eb147, the commit of section 1, while the last 20 minutes of that commit's CI run
-shared the machine. Every bench that instantiates a drawn cell simulates its extraction (the
+integrator's row. The run was made on 2026-12-24 from 18:59 to 19:36 UTC on a clean clone of
+commit bd18bd1, the commit of section 1, with two runs at a time (`make crossings
+CROSSINGS_JOBS=2`), while that commit's CI run shared the machine. Every bench that instantiates a drawn cell simulates its extraction (the
 integrator, the bootstrapped switch, the bias and the clock generator); the stab bench and the
 comparator and controller in the powerup bench are schematics.
 
@@ -306,25 +308,25 @@ comparator and controller in the powerup bench are schematics.
 | start | ibias_ua | 6.951 | 15.22 | 12.79 | 7.816 | at least 1 uA |
 | start | ibias_err_pct | 0 | 0 | 0 | 0 | at most 2 % |
 | switch | ron_max_ohm | 560.6 | 716.3 | 544.7 | 962.8 | at most 1000 Ohm |
-| stab | ota1_gain_db | 72.39 | 64.5 | 66.39 | 68.72 | at least 50 dB |
-| stab | ota2_gain_db | 72.39 | 64.5 | 66.39 | 68.72 | at least 50 dB |
-| stab | ota1_pm_deg | 96.43 | 95.61 | 93.91 | 100.2 | at least 60 deg |
-| stab | ota2_pm_deg | 78.68 | 76.53 | 77.72 | 71.77 | at least 60 deg |
-| stab | cmfb1_pm_deg | 80.58 | 87.38 | 87.46 | 69.3 | at least 45 deg |
-| stab | cmfb2_pm_deg | 67.83 | 80.48 | 79.47 | 64.79 | at least 45 deg |
-| stab | ota_gain_swing_db | 70.26 | 42.95 (missed) | 58.02 | 63.59 | at least 50 dB |
-| settle | t_settle_ns | 58.74 | 38.45 | 51.89 | 50.12 | at most 120 ns |
-| clkgap | gap_min_ns | 1.951 | 1.934 | 1.664 | 2.405 | at least 1 ns |
-| clkgap | dead_max_ns | 4.795 | 5.069 | 4.466 | 5.92 | at most 8 ns |
+| stab | ota1_gain_db | 72.43 | 64.69 | 66.57 | 68.85 | at least 50 dB |
+| stab | ota2_gain_db | 72.43 | 64.69 | 66.57 | 68.85 | at least 50 dB |
+| stab | ota1_pm_deg | 96.3 | 95.51 | 93.82 | 100.1 | at least 60 deg |
+| stab | ota2_pm_deg | 78.6 | 76.3 | 77.53 | 71.63 | at least 60 deg |
+| stab | cmfb1_pm_deg | 80.55 | 87.31 | 87.38 | 69.3 | at least 45 deg |
+| stab | cmfb2_pm_deg | 67.63 | 80.07 | 79.18 | 64.54 | at least 45 deg |
+| stab | ota_gain_swing_db | 70.3 | 42.87 (missed) | 57.89 | 63.66 | at least 50 dB |
+| settle | t_settle_ns | 59.19 | 37.9 | 50.55 | 50.59 | at most 120 ns |
+| clkgap | gap_min_ns | 1.937 | 1.937 | 1.682 | 2.405 | at least 1 ns |
+| clkgap | dead_max_ns | 4.793 | 5.045 | 4.462 | 5.913 | at most 8 ns |
 | powerup | dvalid_early | 0 | 0 | 0 | 0 | at most 0 |
 | powerup | dout_early | 0 | 0 | 0 | 0 | at most 0 |
 | powerup | rst_low_early | 0 | 0 | 0 | 0 | at most 0 |
-| powerup | dvalid_us | 1.368 | 1.368 | 1.367 | 1.368 | at most 2 us |
+| powerup | dvalid_us | 1.368 | 1.368 | 1.368 | 1.368 | at most 2 us |
 | powerup | rst_edges | 3 | 3 | 3 | 3 | at least 3, at most 3 |
 | powerup | dvalid_edges | 4 | 4 | 4 | 4 | at least 4, at most 4 |
 
 Every block works at every crossing. One row is missed: the OTA's gain with the outputs 0.3 V
-per side off the common mode is 42.95 dB at ff_hot_low, against 50 dB. It is the case that
+per side off the common mode is 42.87 dB at ff_hot_low, against 50 dB. It is the case that
 stands in `signoff/pending` for ss at 125 C (design notes, A7), where an output at 0.9 V leaves
 the PMOS stack too little voltage when hot, made worse by the 1.14 V supply. The crossing is
 listed here and is not mended. The bootstrapped switch's on-resistance is closest to its row
@@ -332,16 +334,16 @@ at ss_passives_bcs, 962.8 Ohm of 1 kOhm. No figure of the powerup bench judges t
 comparator's decisions, so the comparator is only exercised at the crossings, through the few
 clock periods after the release.
 
-The runs took 4 to 7 s each for start and switch, 23 to 36 s for stab, 515 to 659 s for
-settle, 142 to 169 s for clkgap and 213 to 228 s for powerup, one ngspice thread a run, 23
-minutes of wall time in all.
+The runs took 8 to 17 s each for start and switch, 40 to 55 s for stab, 500 to 519 s for
+settle, 230 to 307 s for clkgap and 261 to 287 s for powerup, one ngspice thread a run, on a
+machine loaded by the CI run, 37 minutes of wall time in all.
 
 ## 9. Drawn cells
 
 <img src="doc/img/pumod_int_layout.png" alt="layout of pumod_int" align="right" width="124">
 
 `pumod_int` is drawn by `layout/pumod_int.py` with `klayout.db` and IHP's PCells; `make
-layout` writes `build/layout/pumod_int.gds`. It is 120.22 x 471.60 um, 56,698 um² (signoff's
+layout` writes `build/layout/pumod_int.gds`. It is 120.22 x 492.10 um, 59,163 um² (signoff's
 figure pumod_int.area_um2). From the top: the two bootstrapped switches and the reference
 switches; the Cs array (4 x 6 units of 250 fF, the 8 active ones in a checkerboard inside a
 ring of dummies); the Ci array (6 x 6 units, 16 active, same ring); the virtual-ground
@@ -350,7 +352,8 @@ inverter; the clock and supply channel; the OTA (`layout/pumod_ota.py`), its inp
 two rows of common-centroid fingers with end dummies, each half mirrored about the centre
 line, the CMFB banks below the capacitors. The MIM top plates face the OTA; every port is
 labelled on metal. The OTA's cascodes and top sources have 4 or 8 fingers of 10 to 12.5 um,
-its mirrors the unit finger of their references (design notes, S11). The bootstrapped switch
+its tail 5 of 5 um, its input pair 4 of 15 um a side as a cross-coupled quad (rows AABB over
+BBAA), and its mirrors the unit finger of their references (design notes, S11 and S14). The bootstrapped switch
 (`layout/pumod_bootsw.py`, 579.6 um² with its 200 fF boost capacitor) is drawn alone too, so
 that the switch bench of `signoff/pumod.toml` runs its extraction.
 

@@ -261,11 +261,11 @@ estimate.
 
 | block | area | source |
 |---|---|---|
-| pumod_int, each of two (OTA, switches, Cs and Ci arrays) | 120.22 x 471.60 um, 56,698 um^2 | drawn |
+| pumod_int, each of two (OTA, switches, Cs and Ci arrays) | 120.22 x 492.10 um, 59,163 um^2 | drawn |
 | pumod_bias | 134.20 x 38.41 um, 5,155 um^2 | drawn |
 | pumod_clkgen | 63.60 x 23.82 um, 1,515 um^2 | drawn |
 | pumod_cmp (11 MOS, 4 standard cells) | about 200 um^2 | estimate |
-| pumod_ctrl (10 standard cells) | 278 um^2 of cells | synthesis; the stock flow's core is 72.9 um square at 5 % use, set by the platform's power grid |
+| pumod_ctrl (10 standard cells, four of them flip-flops) | 239.5 um^2 of cells | synthesis; the stock flow's core is 72.9 um square at 5 % use, set by the platform's power grid |
 | macro | about 0.14 mm^2 | estimate: the blocks and 15 % for the routes between them |
 
 The drawn integrator is 2.8 times the plan's goal of 0.02 mm^2: its capacitor arrays with

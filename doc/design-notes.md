@@ -237,18 +237,21 @@ the machine.
 | S15 | none: the model's evaluations counted per time point (a wrapper around the model's evaluation, outside the project, first 4 us) | of about 1,600 iterations a clock period after the wake, 758 fall in the 8 ns after the rising CLK edge and 711 in the 8 ns after the falling one (92 %), at 20 to 25 time points a nanosecond and about 4 iterations a point, spread evenly over the 8 ns | measure only: the cost sits in the switching after each edge, not in the quiet halves |
 | S16 | the corners after each CLK ramp end 5 ns after the edge instead of 8 | 26,433 iterations (-4 %), 5,938 points (-18 %), 295 rejected; 8 time points with PSP iterates beyond 20 V (to 292 V), in the clock generator's delay-cell output and NOR stages and in the bootstrapped switches | no: few iterations saved, and the runaways that section 7 cured come back |
 | S17 | upper bound of fewer fingers: in a copy of the netlist every set of parallel, equal devices of the extracted integrator, bias and clock generator merged into one device and the MOS dummies removed (917 to 769 instances, -16 %) | 26,895 iterations, 7,219 points, 229 s against 274 s (-16.5 %) | measure only: a run's time follows its instances, and iterations do not fall |
-| S18 | the controller's release count as a three-bit Johnson sequence (000, 001, 011, 111, 110, held), four flip-flops in place of five: about 26 fewer instances | 27,796 iterations, 7,330 points (run beside five others, so its time does not compare); controller bench 0 failures and reset test 0 unknown outputs, planted fault caught (the checks of DVALID at the 3rd rising edge failed), flow route 0, setup slack 155.29 ns, hold slack 0.1149 ns, wake and powerup benches at tt unchanged (DVALID 1.3678 us, 3 and 4 edges) | not yet: kept on branch r18-ctrl; no CI run has been made on it |
+| S18 | the controller's release count as a three-bit Johnson sequence (000, 001, 011, 111, 110, held), four flip-flops in place of five: about 26 fewer instances | 27,796 iterations, 7,330 points (run beside five others, so its time does not compare); controller bench 0 failures and reset test 0 unknown outputs, planted fault caught (the checks of DVALID at the 3rd rising edge failed), flow route 0, setup slack 155.29 ns, hold slack 0.1149 ns, wake and powerup benches at tt unchanged (DVALID 1.3678 us, 3 and 4 edges) | merged and taken back: in the CI run on the merge (bd18bd1, stopped after its spec stage) the model bench did not finish in its 15 minutes at any corner. Its bench holds PD high from t = 0, which gives Icarus no posedge, so the asynchronous reset never fired: a shift register that shifts in a constant 1 leaves X after four edges, but the Johnson count maps X onto X and DVALID never rose (vvp run by hand: no bit written in 120 s). Read from the next-state function as well: its unused states 010 and 101 map onto each other, a cycle that never reaches 110 and toggles RST every edge, where the shift register recovers in four edges. The controller is back to its shift register; a Johnson count would need a next state that leaves every unused state (for example wake[2] <= wake[1] or (wake[2] and wake[0]), which takes 010, 100 and 101 to 110 within three edges) and a model bench whose PD rises at t = 0 |
+| S19 | the corners after each CLK ramp 0.5 ns apart instead of 0.25 ns, to 8 ns | stopped at 301.6 ns, 6.4 ns after the first rising CLK edge, with NaN first in the first integrator's input pair (its tail node) and no wild iterate before it (debugging aid of section 7) | no: the runaway of section 7 at the first edge |
+| S20 | reltol 2e-3 (ngspice's default is 1e-3) | 25,089 iterations (-9 %), 6,647 points; the whole run at ff on the circuit of the merge (with the RC clock generator of K10, before it was taken back): ones density 0.63125 against 0.625 with the deck as it is, 502.15 against 502.12 uA, 1,968 s of CPU | no: not the same density |
+| S21 | gear in place of trap; trtol 20; reltol 5e-3; a 20 ns maximum step; abstol 1e-10 with vntol 1e-5 | 32,406 (+17 %); 24,815 (-10 %); 22,847 (-17 %); 26,581 (-4 %); 26,741 (-3 %) iterations, six runs side by side | no: gear is slower, the looser tolerances loosen more than S20, which already changed the density, and the others save little |
 
 With S17 as the bound, fewer fingers in the integrator, bias and clock generator and a smaller
 controller cut a convert run by about a fifth, and a shorter switching window saves few
 iterations; so the 200 CPU minutes of review finding R18 are out of reach on this machine by
-these levers alone (529 CPU minutes in the CI run on 9590164). R18 stays open. The four
-changes made on branches of their own were then merged: the controller of S18 (r18-ctrl,
-f550468), the OTA of S14 (r18-ota, b8c125f, with the model bench's decks mended in 9f03501,
-section 11, D6) and the settle deck of S13 (r18-settle, 40d5226). Each had been run only at
-its own benches' corners, none with the convert bench or in CI before the merge. The fourth,
-the clock generator's delay cells as RC stages (r18-clk, c950157), was merged and taken back:
-with it the convert run at ss stopped (section 3, K10).
+these levers alone (529 CPU minutes in the CI run on 9590164). R18 stays open. Four changes
+made on branches of their own were then merged, each run before only at its own benches'
+corners, none with the convert bench or in CI. Two stand: the OTA of S14 (r18-ota, b8c125f,
+with the model bench's decks mended in 9f03501, section 11, D6) and the settle deck of S13
+(r18-settle, 40d5226). Two were taken back: the clock generator's delay cells as RC stages
+(r18-clk, c950157), with which the convert run at ss stopped (section 3, K10), and the
+controller of S18 (r18-ctrl, f550468), with which the model bench hung.
 
 ## 10. Controller in the stock OpenROAD flow (flow bench)
 
