@@ -16,7 +16,7 @@ the plan, the first cut or the drawn core, except where its status says otherwis
 This is the one review table of the project. For each finding it gives the case in brief,
 its severity, the fix, the test or run that covers it now with its figures, and its status;
 a finding that nothing covers yet says so plainly. The figures are those of the CI run named
-in the README, section 1 (f5eb147), unless a row names another run.
+in the README, section 1 (20c876a), unless a row names another run.
 
 2. Findings
 ===========
@@ -162,12 +162,13 @@ in the README, section 1 (f5eb147), unless a row names another run.
      - CI does not fit a 2-core machine: eight convert runs of 17 to 19 minutes each
      - medium
      - Wall time and CPU minutes recorded, CPU minutes under 200: fewer, wider fingers in
-       the OTA; chgtol 1e-13 in the whole-circuit decks and a 1 ns maximum step in settle
-       were tried and taken back (design notes, section 9)
-     - README, section 5: 78.6 minutes of wall time on 8 cores and 550 CPU minutes on a slower
-       build machine (convert runs of 49 to 59 minutes against 30 to 33 in the CI run on
-       20d1123, 346 CPU minutes); the settle bench runs once (R19)
-     - open: over 200 CPU minutes; of the speed-ups tried only the OTA fingers stand (design notes, section 9)
+       the OTA and step-control corners with a 1 ns maximum step in the settle deck stand;
+       chgtol 1e-13, reltol 2e-3, a 10 ns maximum step, sparser corners, an RC-stage clock
+       generator and a Johnson release count were tried and taken back (design notes,
+       sections 3 and 9)
+     - README, section 5: 78.0 minutes of wall time on 8 cores and 546 CPU minutes in the CI
+       run on 20c876a (convert runs of 56 to 62 minutes each; 529 CPU minutes on 9590164)
+     - open: over 200 CPU minutes
    * - R19
      - The settle bench runs twice, on the same extraction in both configurations
      - low
@@ -198,7 +199,7 @@ in the README, section 1 (f5eb147), unless a row names another run.
      - The crossings table describes an older circuit
      - low
      - Crossings run again on the commit that the README names
-     - README, section 8: ``make crossings`` on a clean clone of f5eb147: every row holds at the four crossings but the OTA's gain at swing, 42.95 dB at ff_hot_low (listed with R4); the switch's on-resistance is 962.8 Ohm at ss_passives_bcs; settle 38.45 to 58.74 ns, RST and DVALID on the 3rd and 4th edges
+     - README, section 8: ``make crossings`` on a clean clone of bd18bd1, its clkgap and powerup benches again on 20c876a, the commit that the README names (the two differ only in the controller): every row holds at the four crossings but the OTA's gain at swing, 42.87 dB at ff_hot_low (listed with R4); the switch's on-resistance is 962.8 Ohm at ss_passives_bcs; settle 37.90 to 59.19 ns, RST and DVALID on the 3rd and 4th edges
      - met; the swing gain at ff_hot_low is listed, not mended
    * - N1
      - The model's peak SNDR is under the 76 dB row: the OTA's white noise, sampled over the

@@ -14,50 +14,47 @@ simulated as its gates at transistor level.
 
 PUMOD is not signed off. The whole modulator, every analog block as transistors, the first
 integrator, the bias and the clock generator drawn and extracted, and the controller as its
-gates, converts +0.25 FS to a ones density of 0.625 at tt, ss and ff and 0.6188 to 0.6312 in
-the five mismatch samples, drawing 310.4 uA at tt, and wakes with RST on the 3rd and DVALID on
+gates, converts +0.25 FS to a ones density of 0.625 at tt and ss, 0.63125 at ff and 0.61875 to 0.625
+in the five mismatch samples, drawing 311.3 uA at tt, and wakes with RST on the 3rd and DVALID on
 the 4th CLK edge at every corner. The real-number model, with its parameters from block runs
 at the corner, agrees with the transistors on the convert input (0.625 at tt) but gives a
-peak SNDR of 72.3 dB at ss 125 C against the 76 dB resolution row: the OTA's sampled noise sets
+peak SNDR of 72.1 dB at ss 125 C against the 76 dB resolution row: the OTA's sampled noise sets
 the floor (section 10). The resolution row, the OTA's gain at full swing (ss 125 C) and the
 power-on reset stand in `signoff/pending`. The datasheet is `doc/datasheet.md`.
 
 The table is the specification table of `signoff/pumod.toml` in the CI run of 2026-12-24 on
-a clean clone of commit f5eb147 (`.ci/run` with an empty HOME, 8 cores, the shared lock
+a clean clone of commit 20c876a (`.ci/run` with an empty HOME, 8 cores, the shared lock
 beside the clone), which ended SIGNOFF OPEN for `signoff/pumod.toml` and SIGNOFF PASS for
-`signoff/pumod_int.toml`, exit 0; its three planted faults and the drawn cells' one were each
-caught. Later commits change only documents, the plots, the pending list's reasons, the Makefile's
-`settle` target (now on `signoff/pumod_int.toml`) and one refactor of `pumod/model.py`
-that reads the bench's environment through `pumod/blocks.py` (the model bench at tt gave the
-same figures after it). 'met on the schematic' is signoff's word for a row whose bench holds
+`signoff/pumod_int.toml`, exit 0; its three planted faults and the drawn cells' one were each caught. Later commits change only documents, the
+datasheet's plots and the pending list's reasons. 'met on the schematic' is signoff's word for a row whose bench holds
 some cell that is not drawn (the comparator, the OTA in the stab and model benches, the
 controller, or a kit cell that drives the bench); every bench runs the extraction of each
 drawn cell it instantiates (integrator, bootstrapped switch, bias, clock generator).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Wake: bias current 2.0 us after PD falls, off its final value | at most 2 | 0.0026245 | % | ss | 0.00010378 | 0.0026245 | met on the schematic |
-| Wake: first integrator output common mode 2.0 us after PD falls, off its final value | at most 10 | 1.7911 | mV | ss | 0.14536 | 1.7911 | met on the schematic |
-| Wake: second integrator output common mode 2.0 us after PD falls, off its final value | at most 10 | 0.99855 | mV | ss | 0.069822 | 0.99855 | met on the schematic |
+| Wake: bias current 2.0 us after PD falls, off its final value | at most 2 | 0.0026281 | % | ss | 0.0001058 | 0.0026281 | met on the schematic |
+| Wake: first integrator output common mode 2.0 us after PD falls, off its final value | at most 10 | 1.8015 | mV | ss | 0.12181 | 1.8015 | met on the schematic |
+| Wake: second integrator output common mode 2.0 us after PD falls, off its final value | at most 10 | 1.0027 | mV | ss | 0.056311 | 1.0027 | met on the schematic |
 | Wake: DVALID rises within 2.0 us of PD falling (converting within 2 us) | at most 2 | 1.3679 | us | ss | 1.3675 | 1.3679 | met on the schematic |
-| Wake within 1.0 us (stretch): bias current 1.0 us after PD falls, off its final value | at most 2 | 0.031372 | % | ss | 0.020281 | 0.031372 | met on the schematic (stretch) |
-| Wake within 1.0 us (stretch): first integrator output common mode 1.0 us after PD falls | at most 10 | 17.56 | mV | ss | 12.295 | 17.56 | missed on the schematic (stretch) |
-| Wake within 1.0 us (stretch): second integrator output common mode 1.0 us after PD falls | at most 10 | 18.015 | mV | ss | 12.717 | 18.015 | missed on the schematic (stretch) |
+| Wake within 1.0 us (stretch): bias current 1.0 us after PD falls, off its final value | at most 2 | 0.0313 | % | ss | 0.020325 | 0.0313 | met on the schematic (stretch) |
+| Wake within 1.0 us (stretch): first integrator output common mode 1.0 us after PD falls | at most 10 | 17.489 | mV | ss | 12.616 | 17.489 | missed on the schematic (stretch) |
+| Wake within 1.0 us (stretch): second integrator output common mode 1.0 us after PD falls | at most 10 | 18.145 | mV | ss | 13.019 | 18.145 | missed on the schematic (stretch) |
 | Convert at typical: ones density at +0.25 FS over 160 cycles after DVALID | at least 0.6, at most 0.65 | 0.625 |  | tt | 0.625 | 0.625 | met on the schematic |
-| Convert at every corner: ones density at +0.25 FS over 160 cycles after DVALID | at least 0.6, at most 0.65 | 0.625 |  | tt | 0.625 | 0.625 | met on the schematic |
-| Convert under mismatch: five fixed-seed samples at typical, each within the limits | at least 0.6, at most 0.65 | 0.63125 |  | tt sample 1 | 0.61875 | 0.63125 | met on the schematic |
-| Stability: DC gain of the first integrator's OTA | at least 50 | 65.538 | dB | ss temp=125 | 65.538 | 71.917 | met on the schematic |
-| Stability: DC gain of the second integrator's OTA | at least 50 | 65.538 | dB | ss temp=125 | 65.538 | 71.917 | met on the schematic |
-| Stability: loaded phase margin of the first integrator's OTA | at least 60 | 92.956 | deg | ff temp=-40 | 92.956 | 101.05 | met on the schematic |
-| Stability: loaded phase margin of the second integrator's OTA | at least 60 | 73.846 | deg | ss temp=-40 | 73.846 | 81.931 | met on the schematic |
-| Stability: phase margin of the first OTA's common-mode loop | at least 45 | 70.445 | deg | ss temp=-40 | 70.445 | 87.294 | met on the schematic |
-| Stability: phase margin of the second OTA's common-mode loop | at least 45 | 64.221 | deg | ss temp=-40 | 64.221 | 80.746 | met on the schematic |
+| Convert at every corner: ones density at +0.25 FS over 160 cycles after DVALID | at least 0.6, at most 0.65 | 0.63125 |  | ff | 0.625 | 0.63125 | met on the schematic |
+| Convert under mismatch: five fixed-seed samples at typical, each within the limits | at least 0.6, at most 0.65 | 0.61875 |  | tt sample 4 | 0.61875 | 0.625 | met on the schematic |
+| Stability: DC gain of the first integrator's OTA | at least 50 | 65.687 | dB | ss temp=125 | 65.687 | 71.904 | met on the schematic |
+| Stability: DC gain of the second integrator's OTA | at least 50 | 65.687 | dB | ss temp=125 | 65.687 | 71.904 | met on the schematic |
+| Stability: loaded phase margin of the first integrator's OTA | at least 60 | 92.795 | deg | ff temp=-40 | 92.795 | 100.93 | met on the schematic |
+| Stability: loaded phase margin of the second integrator's OTA | at least 60 | 73.72 | deg | ss temp=-40 | 73.72 | 81.746 | met on the schematic |
+| Stability: phase margin of the first OTA's common-mode loop | at least 45 | 70.427 | deg | ss temp=-40 | 70.427 | 87.225 | met on the schematic |
+| Stability: phase margin of the second OTA's common-mode loop | at least 45 | 63.929 | deg | ss temp=-40 | 63.929 | 80.371 | met on the schematic |
 | Start-up: bias reference current 30 us after a 10 us supply ramp (a zero-current state reads near 0) | at least 1 | 6.2927 | uA | ss temp=-40 | 6.2927 | 16.014 | met |
 | Start-up: bias reference current 10 us after the ramp, off its value at 30 us | at most 2 | 0 | % | tt temp=-40 | 0 | 0 | met |
-| Sleep: VDDA current with PD high and the clock low, from a transient | at most 2 | 1.6772 | uA | ff | 1.6772 | 1.6772 | met on the schematic |
-| Power: active supply current, VDDA plus VDDD, averaged over the convert record | at most 700 | 310.39 | uA | tt | 310.39 | 310.39 | met on the schematic |
-| Resolution: peak SNDR of the model in the 10 kHz band | at least 76 | 72.272 | dB | ss temp=125 | 72.272 | 74.032 | missed on the schematic |
-| Resolution (stretch): peak SNDR of the model in the 10 kHz band | at least 82 | 72.272 | dB | ss temp=125 | 72.272 | 74.032 | missed on the schematic (stretch) |
+| Sleep: VDDA current with PD high and the clock low, from a transient | at most 2 | 1.6759 | uA | ff | 1.6759 | 1.6759 | met on the schematic |
+| Power: active supply current, VDDA plus VDDD, averaged over the convert record | at most 700 | 311.27 | uA | tt | 311.27 | 311.27 | met on the schematic |
+| Resolution: peak SNDR of the model in the 10 kHz band | at least 76 | 72.082 | dB | ss temp=125 | 72.082 | 74.129 | missed on the schematic |
+| Resolution (stretch): peak SNDR of the model in the 10 kHz band | at least 82 | 72.082 | dB | ss temp=125 | 72.082 | 74.129 | missed on the schematic (stretch) |
 | Model: ones density at +0.25 FS over 160 cycles after DVALID, at typical | at least 0.6, at most 0.65 | 0.625 |  | tt | 0.625 | 0.625 | met on the schematic |
 | Controller: failed checks of the self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Controller: outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -65,7 +62,7 @@ drawn cell it instantiates (integrator, bootstrapped switch, bias, clock generat
 | Controller: worst setup slack at the slow and fast corners, 5 % derate | at least 0 | 155.3 | ns | tt | 155.3 | 155.3 | met |
 | Controller: worst hold slack at the slow and fast corners, 5 % derate | at least 0 | 0.1221 | ns | tt | 0.1221 | 0.1221 | met |
 | Sampling switch: worst bootstrapped on-resistance over 0.3 to 0.9 V input | at most 1000 | 814.74 | Ohm | ss | 580.9 | 814.74 | met on the schematic |
-| OTA: DC gain with the outputs 0.3 V per side off the common mode | at least 50 | 43.375 | dB | ss temp=125 | 43.375 | 69.629 | missed on the schematic |
+| OTA: DC gain with the outputs 0.3 V per side off the common mode | at least 50 | 43.296 | dB | ss temp=125 | 43.296 | 69.622 | missed on the schematic |
 | Power-up: DVALID stays low through a 10 us supply ramp with PD high | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Power-up: DOUT stays low through a 10 us supply ramp with PD high | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Power-up: RST stays asserted from 90 % of VDDD until PD falls | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
@@ -74,15 +71,15 @@ drawn cell it instantiates (integrator, bootstrapped switch, bias, clock generat
 | Wake: DVALID rises on the 4th CLK rising edge after PD falls | at least 4, at most 4 | 4 |  | tt | 4 | 4 | met on the schematic |
 | Power-up: RST falls on the 3rd CLK rising edge after PD falls | at least 3, at most 3 | 3 |  | tt | 3 | 3 | met on the schematic |
 | Power-up: DVALID rises on the 4th CLK rising edge after PD falls | at least 4, at most 4 | 4 |  | tt | 4 | 4 | met on the schematic |
-| Clock: least non-overlap gap between the phase groups' last edges, at 50 % of VDDA | at least 1 | 1.3618 | ns | ff temp=-40 | 1.3618 | 2.7791 | met on the schematic |
-| Clock: longest dead time from a group's first turn-off to the other's last turn-on | at most 8 | 7.0389 | ns | ss temp=125 | 3.5203 | 7.0389 | met on the schematic |
+| Clock: least non-overlap gap between the phase groups' last edges, at 50 % of VDDA | at least 1 | 1.3559 | ns | ff temp=-40 | 1.3559 | 2.7735 | met on the schematic |
+| Clock: longest dead time from a group's first turn-off to the other's last turn-on | at most 8 | 6.9984 | ns | ss temp=125 | 3.52 | 6.9984 | met on the schematic |
 
 The settle row stands on the drawn integrator alone, in `signoff/pumod_int.toml` (section 9);
 its table in the same run is:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Settle: extracted first integrator, full-scale step to 0.1 %, worse of both step directions | at most 120 | 67.694 | ns | ss temp=-40 | 36.004 | 67.694 | met |
+| Settle: extracted first integrator, full-scale step to 0.1 %, worse of both step directions | at most 120 | 68.619 | ns | ss temp=-40 | 35.732 | 68.619 | met |
 
 The OTA's gain at full swing is judged with each output 0.3 V off the common mode, 0.6 V
 differential. The model bench prints the largest differential output of each integrator at
@@ -91,9 +88,9 @@ to 20 dB:
 
 | corner | ota_swing_gain (0.3 V a side) | first integrator's largest output | second integrator's largest output | OTA swing (model) |
 |---|---|---|---|---|
-| ss -40 C | 65.56 dB | 0.819 V (0.41 V a side) | 0.959 V (0.48 V a side) | 0.96 V |
-| ss 125 C | 43.37 dB (missed) | 0.781 V (0.39 V a side) | 0.820 V (0.41 V a side), at the swing | 0.82 V |
-| tt 27 C | (tt -40 C 68.28 dB, tt 125 C 50.44 dB) | 0.799 V (0.40 V a side) | 0.852 V (0.43 V a side) | 0.94 V |
+| ss -40 C | 65.64 dB | 0.824 V (0.41 V a side) | 0.960 V (0.48 V a side) | 0.96 V |
+| ss 125 C | 43.30 dB (missed) | 0.774 V (0.39 V a side) | 0.812 V (0.41 V a side), at the swing | 0.82 V |
+| tt 27 C | (tt -40 C 68.31 dB, tt 125 C 50.26 dB) | 0.812 V (0.41 V a side) | 0.940 V (0.47 V a side), at the swing | 0.94 V |
 
 Both integrators swing beyond the 0.3 V a side of the row, and at ss 125 C the second reaches
 the OTA's swing at -2 dBFS: the model carries the gain that the OTA has there through its
@@ -139,8 +136,7 @@ PD is the controller's only reset, so it must be held high while the supplies ra
 held low through a supply ramp the flip-flops may come up in any state, and DVALID could be
 high before the integrators were reset. A power-on reset for a tied-low PD is not built.
 
-After PD falls, the release is synchronised by two flip-flops of a three-bit Johnson count
-(000, 001, 011, 111, 110, then held; one bit changes a step). RST falls on the 3rd CLK rising
+After PD falls, the release is synchronised by two flip-flops. RST falls on the 3rd CLK rising
 edge and DVALID rises on the 4th (1.37 us after PD falls when the first edge comes half a
 period after the release).
 
@@ -192,16 +188,16 @@ its extraction.
 
 | bench | what it runs | figures | time at tt |
 |---|---|---|---|
-| wake | whole modulator, PD high for 2 us, then released, to 14 us; input at zero | sleep_ua, dvalid_us, rst_edges, dvalid_edges, bias_err_pct, cm1/cm2_err_mv at 2.0 us and 1.0 us | 12.3 min |
-| convert | whole modulator, PD released at 0.1 us, +0.25 FS DC, 160 cycles after DVALID (64.3 us) | ones_density, idd_ua | 53.3 min |
+| wake | whole modulator, PD high for 2 us, then released, to 14 us; input at zero | sleep_ua, dvalid_us, rst_edges, dvalid_edges, bias_err_pct, cm1/cm2_err_mv at 2.0 us and 1.0 us | 11.2 min |
+| convert | whole modulator, PD released at 0.1 us, +0.25 FS DC, 160 cycles after DVALID (64.3 us) | ones_density, idd_ua | 56.9 min |
 | stab | pumod_ota in both phase configurations of each integrator, Tian probes, 1 GH operating-point paths | ota1/2_gain_db, ota1/2_pm_deg, cmfb1/2_pm_deg, ota_gain_swing_db | 47 and 33 s (-40 C and 125 C) |
 | start | pumod_bias alone, VDDA ramped 0 to vdd in 10 us with PD low, to 40 us | ibias_ua, ibias_err_pct | 6 and 5 s (-40 C and 125 C) |
 | switch | the bootstrapped switch holding 10 mV at inputs 0.3 to 0.9 V | ron_max_ohm | 4 s |
-| powerup | whole modulator, VDDA and VDDD ramped in 10 us with PD high, released at 12 us | dvalid_early, dout_early, rst_low_early, dvalid_us, rst_edges, dvalid_edges | 3.4 min |
-| clkgap | whole modulator, a few clock periods after the release: the clock generator with its real loads | gap_min_ns, dead_max_ns (both temperature ends) | 2.9 and 3.2 min (-40 C and 125 C) |
-| model (command) | block runs of the OTA, integrator and comparator at the corner, then the real-number model in Icarus on the convert input and a tone sweep, sinc3 and FFT (section 10) | sndr_peak_db, ones_density, int1/int2_peak_v, the block figures | 2.8 min |
+| powerup | whole modulator, VDDA and VDDD ramped in 10 us with PD high, released at 12 us | dvalid_early, dout_early, rst_low_early, dvalid_us, rst_edges, dvalid_edges | 3.3 min |
+| clkgap | whole modulator, a few clock periods after the release: the clock generator with its real loads | gap_min_ns, dead_max_ns (both temperature ends) | 3.5 and 3.1 min (-40 C and 125 C) |
+| model (command) | block runs of the OTA, integrator and comparator at the corner, then the real-number model in Icarus on the convert input and a tone sweep, sinc3 and FFT (section 10) | sndr_peak_db, ones_density, int1/int2_peak_v, the block figures | 2.7 min |
 | ctrl (command) | the controller's self-checking bench around the model (1,395 checks) and its reset test on the RTL and the gate netlist, in Icarus | failures, unknown_outputs | 5 s |
-| flow (command) | the controller through the stock OpenROAD flow for sg13g2, then OpenSTA at the slow and fast corners with a 5 % derate | route_violations, setup_slack_ns, hold_slack_ns | 1.4 min |
+| flow (command) | the controller through the stock OpenROAD flow for sg13g2, then OpenSTA at the slow and fast corners with a 5 % derate | route_violations, setup_slack_ns, hold_slack_ns | 1.7 min |
 
 Whole-circuit decks ramp the supplies from 0 in 20 ns with PD high and start with `uic`, so
 every run starts from a known state. Their supply, PD and CLK sources
@@ -216,22 +212,22 @@ The settle bench (gear at reltol 1e-4, a 1 ns maximum step and step-control corn
 apart through each 1 ns edge of its sources and the 8 ns after it) runs in
 `signoff/pumod_int.toml` alone, on the drawn integrator (section 9).
 
-The CI run named in section 1 took 78.6 minutes of wall time on 8 cores and 550 CPU minutes
-in all (user and system time of `.ci/run` and everything it started, from `/usr/bin/time`).
-This build machine was slower than the one of the earlier runs: the same convert deck took 49
-to 59 minutes a run here against 30 to 33 in the CI run on 20d1123 (346 CPU minutes in all),
-and the wake bench 12.3 against 5.1 minutes at tt; `make crossings` shared the machine for
-the last 20 minutes of the run. The eight convert runs took about 417 of the 550 minutes; the
-settle bench now runs only in `signoff/pumod_int.toml` (review finding R19), and the model,
-ctrl and flow benches added about 10. The slowest convert run, 58.8 minutes at ss, is 16
-minutes inside its 75-minute limit. This is far over the 200 CPU minutes that review finding
-R18 asks for, and a 2-core machine of this speed would need about 4.6 hours. Of the
-speed-ups tried (design notes, section 9) only the OTA's fewer, wider fingers stand: chgtol
-1e-13 saved a sixth of the Newton iterations but once moved the controller two stages on one
-clock edge, a 10 ns maximum step changed the ones density, and a 1 ns maximum step in settle
-let one run stop at a clock edge. The corners after each clock edge, which hold three
-quarters of a convert run's time points, are what keeps the runs from stopping (design
-notes, M2). R18 stays open.
+The CI run named in section 1 took 78.0 minutes of wall time on 8 cores and 546 CPU minutes
+in all (user and system time of `.ci/run` and everything it started, from `/usr/bin/time`);
+the eight convert runs took 56 to 62 minutes each. The CI run on 9590164 took 73.2 minutes and
+529 CPU minutes, its convert runs 49 to 57 minutes each. Since then the OTA's tail,
+references and input pair have fewer, wider fingers (183 PSP instances an integrator in
+place of 202) and the settle deck has step-control corners on every edge with a 1 ns maximum
+step (design notes, section 9, S13 and S14). This is still far over the 200 CPU minutes that
+review finding R18 asks for; a 2-core machine of this speed would need about 4.6 hours.
+Tried and taken back (design notes, sections 3 and 9): chgtol 1e-13, which once moved the
+controller two stages on one clock edge; a 10 ns maximum step and reltol 2e-3, each of which
+changed a ones density; corners 0.5 ns apart after each clock edge, which stopped at the first
+edge; the clock generator's delay cells as RC stages, whose last switching at ss -40 C fell
+past the corners' window so that the convert run stopped; and a Johnson release count, with
+which the model bench hung. The corners after each clock edge, which hold nine tenths of a
+convert run's Newton iterations, are what keeps the runs from stopping (design notes, M2).
+R18 stays open.
 
 ## 6. First cut against the budgets
 
@@ -241,10 +237,10 @@ configuration at the corner given; the others name their bench of `signoff/pumod
 
 | block | budget | first cut | run |
 |---|---|---|---|
-| pumod_ota | DC gain >= 60 dB at tt, >= 50 dB at every corner | 71.43 dB at tt -40 C; 65.54 (ss temp=125) worst | stab bench, every corner and both temperature ends |
-| pumod_ota | gain >= 50 dB with outputs 0.3 V per side off the common mode | 43.37 (ss temp=125) worst (open; design notes, A7) | stab bench |
+| pumod_ota | DC gain >= 60 dB at tt, >= 50 dB at every corner | 65.69 (ss temp=125) worst | stab bench, every corner and both temperature ends |
+| pumod_ota | gain >= 50 dB with outputs 0.3 V per side off the common mode | 43.30 (ss temp=125) worst (open; design notes, A7) | stab bench |
 | pumod_ota | loaded unity-gain frequency >= 40 MHz at tt | 52.6 MHz (integrate phase, beta about 0.6), first cut before the sinks were raised to the tail (A9); 40.5 to 45.5 MHz at ss after it | stab bench |
-| pumod_ota | phase margin >= 65 deg, CMFB >= 55 deg | 73.85 (ss temp=-40) deg and CMFB 64.22 (ss temp=-40) deg worst (OTA2) | stab bench |
+| pumod_ota | phase margin >= 65 deg, CMFB >= 55 deg | 73.72 (ss temp=-40) deg and CMFB 63.93 (ss temp=-40) deg worst (OTA2) | stab bench |
 | pumod_ota | tail about 50 uA, <= 150 uA per OTA | 50 uA tail; 126 uA per OTA at tt in the first cut, about 20 uA more since the sinks equal the tail (A9; not measured on the OTA alone) | block bench of the first cut |
 | pumod_ota | sleep <= 0.3 uA per OTA | 0.117 uA at ff 125 C | block bench |
 | pumod_bias | <= 60 uA, within 2 % 0.6 us after PD falls | 33.3 uA at tt (53.5 uA at ff 125 C); 0.07 % at 0.6 us | start bench; block bench for the wake |
@@ -252,11 +248,11 @@ configuration at the corner given; the others name their bench of `signoff/pumod
 | pumod_cmp | decision <= 20 ns for 1 mV at ss -40 C | 1.31 ns | block bench |
 | pumod_cmp | offset sigma <= 10 mV, untrimmed | 4.9 mV (10 samples at tt) | block bench |
 | pumod_cmp | sleep <= 0.15 uA | 0.091 uA at ff 125 C | block bench |
-| pumod_clkgen | gap >= 1 ns at ff, dead time <= 8 ns at ss | gap 1.362 (ff temp=-40) ns least, dead time 7.039 (ss temp=125) ns most | clkgap bench, in the whole modulator |
+| pumod_clkgen | gap >= 1 ns at ff, dead time <= 8 ns at ss | gap 1.356 (ff temp=-40) ns least, dead time 6.998 (ss temp=125) ns most | clkgap bench, in the whole modulator |
 | pumod_clkgen | sleep <= 0.3 uA | about 0.5 uA at ff 125 C without the header rail (over) | block bench of the first cut |
-| pumod_int | settle to 0.1 % in 120 ns | 59.5 ns at ss -40 C on the schematic (design notes, A9); 36.00 to 67.69 ns on the extracted integrator, bias and clock generator, worst at ss -40 C | settle bench, schematic (block bench) and extracted (`signoff/pumod_int.toml`) |
+| pumod_int | settle to 0.1 % in 120 ns | 59.5 ns at ss -40 C on the schematic (design notes, A9); 35.73 to 68.62 ns on the extracted integrator, bias and clock generator, worst at ss -40 C | settle bench, schematic (block bench) and extracted (`signoff/pumod_int.toml`) |
 | pumod_bootsw | (no budget; project row <= 1 kOhm) | 601.9 (tt), 814.7 (ss), 580.9 (ff) Ohm | switch bench, drawn and extracted |
-| whole | 440 uA in all, against the 700 uA row | 310.4 (tt) uA, VDDA plus VDDD, at +0.25 FS | convert bench at tt, ss and ff |
+| whole | 440 uA in all, against the 700 uA row | 311.3 (tt) uA, VDDA plus VDDD, at +0.25 FS | convert bench at tt, ss and ff |
 
 ## 7. Files
 
@@ -298,8 +294,13 @@ modulator). The command is
 which runs `scripts/crossings.py`, three runs at a time, and prints the table below. Each
 figure is held to its row of `signoff/pumod.toml`, and the settle figure to the drawn
 integrator's row. The run was made on 2026-12-24 from 18:59 to 19:36 UTC on a clean clone of
-commit bd18bd1, the commit of section 1, with two runs at a time (`make crossings
-CROSSINGS_JOBS=2`), while that commit's CI run shared the machine. Every bench that instantiates a drawn cell simulates its extraction (the
+commit bd18bd1, with two runs at a time (`make crossings CROSSINGS_JOBS=2`), while a CI run
+shared the machine. bd18bd1 differs from the commit of section 1 only in the controller's RTL
+(a three-bit Johnson count, taken back in the next commit; design notes, section 9, S18), so
+the clkgap and powerup rows, whose benches hold the whole modulator with its controller, were
+run again on a clean clone of the commit of section 1, 20c876a (`signoff sim
+benches/outside/crossings.toml clkgap powerup -j 1`, 20:41 to 21:17 UTC, beside its CI run);
+the table gives those figures. The other benches' circuits are the same in both commits. Every bench that instantiates a drawn cell simulates its extraction (the
 integrator, the bootstrapped switch, the bias and the clock generator); the stab bench and the
 comparator and controller in the powerup bench are schematics.
 
@@ -316,12 +317,12 @@ comparator and controller in the powerup bench are schematics.
 | stab | cmfb2_pm_deg | 67.63 | 80.07 | 79.18 | 64.54 | at least 45 deg |
 | stab | ota_gain_swing_db | 70.3 | 42.87 (missed) | 57.89 | 63.66 | at least 50 dB |
 | settle | t_settle_ns | 59.19 | 37.9 | 50.55 | 50.59 | at most 120 ns |
-| clkgap | gap_min_ns | 1.937 | 1.937 | 1.682 | 2.405 | at least 1 ns |
-| clkgap | dead_max_ns | 4.793 | 5.045 | 4.462 | 5.913 | at most 8 ns |
+| clkgap | gap_min_ns | 1.94 | 1.932 | 1.677 | 2.403 | at least 1 ns |
+| clkgap | dead_max_ns | 4.798 | 5.069 | 4.466 | 5.919 | at most 8 ns |
 | powerup | dvalid_early | 0 | 0 | 0 | 0 | at most 0 |
 | powerup | dout_early | 0 | 0 | 0 | 0 | at most 0 |
 | powerup | rst_low_early | 0 | 0 | 0 | 0 | at most 0 |
-| powerup | dvalid_us | 1.368 | 1.368 | 1.368 | 1.368 | at most 2 us |
+| powerup | dvalid_us | 1.368 | 1.368 | 1.367 | 1.368 | at most 2 us |
 | powerup | rst_edges | 3 | 3 | 3 | 3 | at least 3, at most 3 |
 | powerup | dvalid_edges | 4 | 4 | 4 | 4 | at least 4, at most 4 |
 
@@ -334,7 +335,7 @@ at ss_passives_bcs, 962.8 Ohm of 1 kOhm. No figure of the powerup bench judges t
 comparator's decisions, so the comparator is only exercised at the crossings, through the few
 clock periods after the release.
 
-The runs took 8 to 17 s each for start and switch, 40 to 55 s for stab, 500 to 519 s for
+The runs of `make crossings` took 8 to 17 s each for start and switch, 40 to 55 s for stab, 500 to 519 s for
 settle, 230 to 307 s for clkgap and 261 to 287 s for powerup, one ngspice thread a run, on a
 machine loaded by the CI run, 37 minutes of wall time in all.
 
@@ -404,16 +405,16 @@ the SNDR taken in 0 to 10 kHz from a 4096-point FFT with a 7-term Blackman-Harri
 `pumod/model.py`.
 
 The model's figures in the CI run named in section 1 are listed below; the datasheet,
-section 8, has the sweep and the noise figures.
+section 8, has the sweep and the noise figures of the CI run on f5eb147.
 
 | figure (model) | ss -40 C | ss 125 C | tt 27 C |
 |---|---|---|---|
-| peak SNDR in 0 to 10 kHz (resolution row, at least 76 dB, at ss) | 74.03 dB (missed) | 72.27 dB (missed) | 72.91 dB |
+| peak SNDR in 0 to 10 kHz (resolution row, at least 76 dB, at ss) | 74.13 dB (missed) | 72.08 dB (missed) | 72.86 dB |
 | amplitude of the peak | -2 dBFS | -2 dBFS | -2 dBFS |
 | ones density at +0.25 FS (model_convert_tt, 0.600 to 0.650, at tt) | 0.625 | 0.61875 | 0.625 (met) |
-| OTA's DC gain at the common mode | 70.31 dB | 65.54 dB | 69.61 dB |
-| integrator settling to 0.1 % (block run, schematic OTA) | 63.2 ns | 44.5 ns | 38.0 ns |
-| OTA noise per sample, against kT/C (input-referred) | 2.99e-7 against 1.17e-8 V^2 | 5.52e-7 against 2.00e-8 V^2 | 4.05e-7 against 1.66e-8 V^2 |
+| OTA's DC gain at the common mode | 70.43 dB | 65.66 dB | 69.67 dB |
+| integrator settling to 0.1 % (block run, schematic OTA) | 64.9 ns | 45.4 ns | 38.6 ns |
+| OTA noise per sample, against kT/C (input-referred) | 2.98e-7 against 1.17e-8 V^2 | 5.51e-7 against 2.00e-8 V^2 | 4.05e-7 against 1.66e-8 V^2 |
 | comparator offset sigma (10 samples), decision time at 1 mV | 2.77 mV, 1.30 ns | 2.58 mV, 1.48 ns | 2.69 mV, 0.98 ns |
 
 The model agrees with the transistors on the convert input at tt: 0.625 against 0.625, a

@@ -87,28 +87,28 @@ are whole-circuit transients. The settle row is judged on the drawn integrator a
 
 | row | limit | worst | unit | where | source | status |
 |---|---|---|---|---|---|---|
-| Wake: bias current 2.0 us after PD falls, off its final value | at most 2 | 0.0026245 | % | ss | mixed | met |
-| Wake: first integrator output common mode 2.0 us after PD falls, off its final value | at most 10 | 1.7911 | mV | ss | mixed | met |
-| Wake: second integrator output common mode 2.0 us after PD falls, off its final value | at most 10 | 0.99855 | mV | ss | mixed | met |
+| Wake: bias current 2.0 us after PD falls, off its final value | at most 2 | 0.0026281 | % | ss | mixed | met |
+| Wake: first integrator output common mode 2.0 us after PD falls, off its final value | at most 10 | 1.8015 | mV | ss | mixed | met |
+| Wake: second integrator output common mode 2.0 us after PD falls, off its final value | at most 10 | 1.0027 | mV | ss | mixed | met |
 | Wake: DVALID rises within 2.0 us of PD falling (converting within 2 us) | at most 2 | 1.3679 | us | ss | mixed | met |
-| Wake within 1.0 us (stretch): bias current 1.0 us after PD falls, off its final value | at most 2 | 0.031372 | % | ss | mixed | met (stretch) |
-| Wake within 1.0 us (stretch): first integrator output common mode 1.0 us after PD falls | at most 10 | 17.56 | mV | ss | mixed | missed (stretch) |
-| Wake within 1.0 us (stretch): second integrator output common mode 1.0 us after PD falls | at most 10 | 18.015 | mV | ss | mixed | missed (stretch) |
+| Wake within 1.0 us (stretch): bias current 1.0 us after PD falls, off its final value | at most 2 | 0.0313 | % | ss | mixed | met (stretch) |
+| Wake within 1.0 us (stretch): first integrator output common mode 1.0 us after PD falls | at most 10 | 17.489 | mV | ss | mixed | missed (stretch) |
+| Wake within 1.0 us (stretch): second integrator output common mode 1.0 us after PD falls | at most 10 | 18.145 | mV | ss | mixed | missed (stretch) |
 | Convert at typical: ones density at +0.25 FS over 160 cycles after DVALID | at least 0.6, at most 0.65 | 0.625 |  | tt | mixed | met |
-| Convert at every corner: ones density at +0.25 FS over 160 cycles after DVALID | at least 0.6, at most 0.65 | 0.625 |  | tt | mixed | met |
-| Convert under mismatch: five fixed-seed samples at typical, each within the limits | at least 0.6, at most 0.65 | 0.63125 |  | tt sample 1 | mixed | met |
-| Stability: DC gain of the first integrator's OTA | at least 50 | 65.538 | dB | ss temp=125 | schematic | met |
-| Stability: DC gain of the second integrator's OTA | at least 50 | 65.538 | dB | ss temp=125 | schematic | met |
-| Stability: loaded phase margin of the first integrator's OTA | at least 60 | 92.956 | deg | ff temp=-40 | schematic | met |
-| Stability: loaded phase margin of the second integrator's OTA | at least 60 | 73.846 | deg | ss temp=-40 | schematic | met |
-| Stability: phase margin of the first OTA's common-mode loop | at least 45 | 70.445 | deg | ss temp=-40 | schematic | met |
-| Stability: phase margin of the second OTA's common-mode loop | at least 45 | 64.221 | deg | ss temp=-40 | schematic | met |
+| Convert at every corner: ones density at +0.25 FS over 160 cycles after DVALID | at least 0.6, at most 0.65 | 0.63125 |  | ff | mixed | met |
+| Convert under mismatch: five fixed-seed samples at typical, each within the limits | at least 0.6, at most 0.65 | 0.61875 |  | tt sample 4 | mixed | met |
+| Stability: DC gain of the first integrator's OTA | at least 50 | 65.687 | dB | ss temp=125 | schematic | met |
+| Stability: DC gain of the second integrator's OTA | at least 50 | 65.687 | dB | ss temp=125 | schematic | met |
+| Stability: loaded phase margin of the first integrator's OTA | at least 60 | 92.795 | deg | ff temp=-40 | schematic | met |
+| Stability: loaded phase margin of the second integrator's OTA | at least 60 | 73.72 | deg | ss temp=-40 | schematic | met |
+| Stability: phase margin of the first OTA's common-mode loop | at least 45 | 70.427 | deg | ss temp=-40 | schematic | met |
+| Stability: phase margin of the second OTA's common-mode loop | at least 45 | 63.929 | deg | ss temp=-40 | schematic | met |
 | Start-up: bias reference current 30 us after a 10 us supply ramp (a zero-current state reads near 0) | at least 1 | 6.2927 | uA | ss temp=-40 | extracted | met |
 | Start-up: bias reference current 10 us after the ramp, off its value at 30 us | at most 2 | 0 | % | tt temp=-40 | extracted | met |
-| Sleep: VDDA current with PD high and the clock low, from a transient | at most 2 | 1.6772 | uA | ff | mixed | met |
-| Power: active supply current, VDDA plus VDDD, averaged over the convert record | at most 700 | 310.39 | uA | tt | mixed | met |
-| Resolution: peak SNDR of the model in the 10 kHz band | at least 76 | 72.272 | dB | ss temp=125 | model | missed |
-| Resolution (stretch): peak SNDR of the model in the 10 kHz band | at least 82 | 72.272 | dB | ss temp=125 | model | missed (stretch) |
+| Sleep: VDDA current with PD high and the clock low, from a transient | at most 2 | 1.6759 | uA | ff | mixed | met |
+| Power: active supply current, VDDA plus VDDD, averaged over the convert record | at most 700 | 311.27 | uA | tt | mixed | met |
+| Resolution: peak SNDR of the model in the 10 kHz band | at least 76 | 72.082 | dB | ss temp=125 | model | missed |
+| Resolution (stretch): peak SNDR of the model in the 10 kHz band | at least 82 | 72.082 | dB | ss temp=125 | model | missed (stretch) |
 | Model: ones density at +0.25 FS over 160 cycles after DVALID, at typical | at least 0.6, at most 0.65 | 0.625 |  | tt | model | met |
 | Controller: failed checks of the self-checking bench around the model | at most 0 | 0 |  | tt | logic | met |
 | Controller: outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | logic | met |
@@ -116,7 +116,7 @@ are whole-circuit transients. The settle row is judged on the drawn integrator a
 | Controller: worst setup slack at the slow and fast corners, 5 % derate | at least 0 | 155.3 | ns | tt | stock flow | met |
 | Controller: worst hold slack at the slow and fast corners, 5 % derate | at least 0 | 0.1221 | ns | tt | stock flow | met |
 | Sampling switch: worst bootstrapped on-resistance over 0.3 to 0.9 V input | at most 1000 | 814.74 | Ohm | ss | extracted switch, kit cells driving it | met |
-| OTA: DC gain with the outputs 0.3 V per side off the common mode | at least 50 | 43.375 | dB | ss temp=125 | schematic | missed |
+| OTA: DC gain with the outputs 0.3 V per side off the common mode | at least 50 | 43.296 | dB | ss temp=125 | schematic | missed |
 | Power-up: DVALID stays low through a 10 us supply ramp with PD high | at most 0 | 0 |  | tt | mixed | met |
 | Power-up: DOUT stays low through a 10 us supply ramp with PD high | at most 0 | 0 |  | tt | mixed | met |
 | Power-up: RST stays asserted from 90 % of VDDD until PD falls | at most 0 | 0 |  | tt | mixed | met |
@@ -125,9 +125,9 @@ are whole-circuit transients. The settle row is judged on the drawn integrator a
 | Wake: DVALID rises on the 4th CLK rising edge after PD falls | at least 4, at most 4 | 4 |  | tt | mixed | met |
 | Power-up: RST falls on the 3rd CLK rising edge after PD falls | at least 3, at most 3 | 3 |  | tt | mixed | met |
 | Power-up: DVALID rises on the 4th CLK rising edge after PD falls | at least 4, at most 4 | 4 |  | tt | mixed | met |
-| Clock: least non-overlap gap between the phase groups' last edges, at 50 % of VDDA | at least 1 | 1.3618 | ns | ff temp=-40 | mixed | met |
-| Clock: longest dead time from a group's first turn-off to the other's last turn-on | at most 8 | 7.0389 | ns | ss temp=125 | mixed | met |
-| Settle: extracted first integrator, full-scale step to 0.1 %, worse of both step directions | at most 120 | 67.694 | ns | ss temp=-40 | extracted | met |
+| Clock: least non-overlap gap between the phase groups' last edges, at 50 % of VDDA | at least 1 | 1.3559 | ns | ff temp=-40 | mixed | met |
+| Clock: longest dead time from a group's first turn-off to the other's last turn-on | at most 8 | 6.9984 | ns | ss temp=125 | mixed | met |
+| Settle: extracted first integrator, full-scale step to 0.1 %, worse of both step directions | at most 120 | 68.619 | ns | ss temp=-40 | extracted | met |
 
 Two rows are missed and stand open: the resolution row (section 8) and the OTA's gain with
 its outputs 0.3 V a side off the common mode at ss 125 C (43.4 dB against 50 dB). Stretch rows
@@ -168,8 +168,8 @@ The supply currents are listed below (mixed: whole-circuit transients).
 
 | figure | value | conditions | row |
 |---|---|---|---|
-| active current, VDDA plus VDDD, mean over the convert record | 310.4 uA | tt, 1.2 V, 27 C, +0.25 FS | at most 700 uA |
-| sleep current, VDDA, PD high and CLK low | 1.677 uA | ff, 1.26 V, 125 C | at most 2 uA |
+| active current, VDDA plus VDDD, mean over the convert record | 311.3 uA | tt, 1.2 V, 27 C, +0.25 FS | at most 700 uA |
+| sleep current, VDDA, PD high and CLK low | 1.676 uA | ff, 1.26 V, 125 C | at most 2 uA |
 
 On the blocks' own benches, each OTA drew 126 uA in its first cut, about 20 uA more since its
 sinks were raised to the tail (not measured on the OTA alone), and the bias 33.3 uA at tt; the
@@ -191,14 +191,14 @@ row of the model.
 
 | figure (model) | ss -40 C | ss 125 C | tt 27 C | row |
 |---|---|---|---|---|
-| peak SNDR in 0 to 10 kHz | 74.03 dB | 72.27 dB | 72.91 dB | at least 76 dB (missed); 82 dB stretch |
+| peak SNDR in 0 to 10 kHz | 74.13 dB | 72.08 dB | 72.86 dB | at least 76 dB (missed); 82 dB stretch |
 | amplitude of the peak | -2 dBFS | -2 dBFS | -2 dBFS | |
 | SNDR at -40 / -20 / -6 / -3 / -1 dBFS | 37.1 / 57.2 / 70.8 / 73.8 / 71.2 dB | 34.3 / 54.5 / 68.5 / 71.4 / 71.9 dB | 35.6 / 55.8 / 69.7 / 72.5 / 70.9 dB | |
 | largest output at the peak, first / second integrator (differential) | 0.819 / 0.959 V | 0.781 / 0.820 V | 0.799 / 0.852 V | |
 | OTA swing (gain down to 20 dB, differential) | 0.96 V | 0.82 V | 0.94 V | |
 | ones density at +0.25 FS, 160 bits after DVALID | 0.625 | 0.61875 | 0.625 | 0.600 to 0.650 at tt (met) |
 
-**PUMOD misses its resolution row on the model**: the peak SNDR is 72.3 dB at ss 125 C
+**PUMOD misses its resolution row on the model**: the peak SNDR is 72.1 dB at ss 125 C
 against 76 dB. The SNDR rises 1 dB a dB up to -2 dBFS, so the floor is noise, 74 dB under
 full scale at ss 125 C; at -1 dBFS the second integrator reaches the OTA's measured swing and
 the SNDR falls. Section 12 of the design notes records five attempts and the design that
@@ -265,7 +265,7 @@ estimate.
 | pumod_bias | 134.20 x 38.41 um, 5,155 um^2 | drawn |
 | pumod_clkgen | 63.60 x 23.82 um, 1,515 um^2 | drawn |
 | pumod_cmp (11 MOS, 4 standard cells) | about 200 um^2 | estimate |
-| pumod_ctrl (10 standard cells, four of them flip-flops) | 239.5 um^2 of cells | synthesis; the stock flow's core is 72.9 um square at 5 % use, set by the platform's power grid |
+| pumod_ctrl (10 standard cells) | 278 um^2 of cells | synthesis; the stock flow's core is 72.9 um square at 5 % use, set by the platform's power grid |
 | macro | about 0.14 mm^2 | estimate: the blocks and 15 % for the routes between them |
 
 The drawn integrator is 2.8 times the plan's goal of 0.02 mm^2: its capacitor arrays with
@@ -299,7 +299,8 @@ Every figure of this datasheet comes from one of the runs below.
 
 | run | what it gives |
 |---|---|
-| CI run of 2026-12-24 on a clean clone of f5eb147 (`.ci/run`, empty HOME, 8 cores, 78.6 minutes): `signoff run signoff/pumod.toml` (SIGNOFF OPEN) and `signoff run signoff/pumod_int.toml` (SIGNOFF PASS) | sections 5 to 10: every row, the model's figures, the wake and power figures, the areas of the drawn cells; the plots (`scripts/plots.py` on the model bench's folder at ss 125 C and the wake bench's raw file at tt) |
-| `make crossings` on f5eb147 | the README, section 8 |
+| CI run of 2026-12-24 on a clean clone of 20c876a (`.ci/run`, empty HOME, 8 cores): `signoff run signoff/pumod.toml` and `signoff run signoff/pumod_int.toml` | sections 5 to 10: every row, the peak SNDR and density of the model, the power figures, the areas of the drawn cells |
+| CI run of 2026-12-24 on a clean clone of f5eb147 (`.ci/run`, empty HOME, 8 cores, 78.6 minutes) | section 8: the sweep, the largest outputs, the OTA's swing and the noise figures, and the plots (`scripts/plots.py` on the model bench's folder at ss 125 C and the wake bench's raw file at tt); the OTA's input pair and tail have fewer fingers since, which moved the peak SNDR by at most 0.19 dB |
+| `make crossings` on bd18bd1, with its clkgap and powerup benches again on 20c876a | the README, section 8 |
 | model bench on copies of the cells, on the schematic at ss (design notes, section 12) | the attempts at the resolution row |
 | synthesis of `rtl/pumod_ctrl.sv` (`make ctrl`) | the controller's cell area |

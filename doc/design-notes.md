@@ -252,6 +252,10 @@ with the model bench's decks mended in 9f03501, section 11, D6) and the settle d
 (r18-settle, 40d5226). Two were taken back: the clock generator's delay cells as RC stages
 (r18-clk, c950157), with which the convert run at ss stopped (section 3, K10), and the
 controller of S18 (r18-ctrl, f550468), with which the model bench hung.
+The CI run on 20c876a, with the two that stand, took 78.0 minutes of wall time and 546 CPU
+minutes (529 on 9590164), its eight convert runs 56 to 62 minutes each, while one more
+ngspice run (the crossings' clkgap and powerup benches) shared the machine; the fewer
+fingers did not show against the spread of this machine's speed between runs.
 
 ## 10. Controller in the stock OpenROAD flow (flow bench)
 
