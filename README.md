@@ -25,7 +25,7 @@ power-on reset stand in `signoff/pending`. The datasheet is `doc/datasheet.md`.
 The table is the specification table of `signoff/pumod.toml` in the CI run of 2026-12-24 on
 a clean clone of commit 20c876a (`.ci/run` with an empty HOME, 8 cores, the shared lock
 beside the clone), which ended SIGNOFF OPEN for `signoff/pumod.toml` and SIGNOFF PASS for
-`signoff/pumod_int.toml`, exit 0; its three planted faults and the drawn cells' one were each caught. Later commits change only documents, the
+`signoff/pumod_int.toml`, exit 0; its three planted faults and the drawn cells' one were each caught. Later commits change only documents and the
 pending list's reasons. 'met on the schematic' is signoff's word for a row whose bench holds
 some cell that is not drawn (the comparator, the OTA in the stab and model benches, the
 controller, or a kit cell that drives the bench); every bench runs the extraction of each
