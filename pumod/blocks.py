@@ -285,38 +285,46 @@ def ota_contributions(names, columns, blocks=NOISE_BLOCKS):
     return whole, flicker
 
 
-def noise_figures(frequency, whole, flicker, feedback, gain, low=NOISE_LOW_HZ,
-                  band=BAND_HZ, osr=OSR):
-    """OTA noise from its output noise density in the closed loop (V^2/Hz), whole and
-    flicker alone; feedback is the loop's feedback factor and gain = Cs/Ci.
+def noise_figures(frequency, whole, flicker, feedback, low=NOISE_LOW_HZ, band=BAND_HZ,
+                  osr=OSR):
+    """OTA noise from its output noise density in the closed loop of the integrate
+    phase (V^2/Hz), whole and flicker alone; feedback is that loop's feedback factor.
 
-    The OTA's input noise vn is the output noise times feedback^2. Charge conservation
-    at the virtual ground over one cycle gives the integrator's step
+    The virtual ground follows the OTA's input noise vn, which is the output noise
+    times feedback^2. The charge on the virtual-ground node (Ci, its parasitic Cp and,
+    in P2, the bottom plate of Cs) is conserved through both phases, so the output at
+    the end of each P1 steps as
 
-        v[n] = v[n-1] + gain x + (1/feedback) vn(end of P2) - (1/feedback - gain) vn(end of P1)
+        v[n+1] = v[n] + g (x[n] + vn2[n]) + (1 + Cp/Ci) (vn1[n+1] - vn1[n])
 
-    so a slow noise (flicker) reaches the input as vn itself, and a white one as two
-    independent samples, each held over the loop's whole bandwidth. The sampled value
-    per cycle is the white part's variance so referred, plus OSR times the in-band
-    flicker, which keeps that at its continuous-time level in the band."""
-    frequency = np.asarray(frequency, dtype=float)
-    whole = np.asarray(whole, dtype=float)
-    flicker = np.asarray(flicker, dtype=float)
+    with g = Cs/Ci, vn2 the virtual ground at the end of P2 and vn1 at the end of P1.
+    The P2 sample enters the input with weight 1, whatever the feedback factor and
+    the coefficient. The P1 sample stays at the output, first-order shaped, and
+    leaves the band. The sampled value per cycle is therefore the white part's
+    variance at the virtual ground, plus OSR times the in-band flicker, which keeps
+    that at its continuous-time level in the band."""
+    try:
+        arrays = [np.asarray(a, dtype=float) for a in (frequency, whole, flicker)]
+    except (TypeError, ValueError):
+        raise BlockError("a noise sweep is not a list of numbers") from None
+    frequency, whole, flicker = arrays
+    if frequency.ndim != 1 or frequency.size < 16 or any(a.shape != frequency.shape for a in arrays) \
+            or not all(np.all(np.isfinite(a)) for a in arrays) or np.any(np.diff(frequency) <= 0):
+        raise BlockError("the noise sweep must be equal vectors of finite numbers over rising frequencies")
     if frequency[0] > low or frequency[-1] < 100 * SAMPLE_RATE_HZ:
         raise BlockError("the noise sweep must run from the band's low edge to far beyond the clock")
     if np.any(whole < 0) or np.any(flicker < 0) or np.any(flicker > whole * (1 + 1e-9)):
         raise BlockError("a noise density is negative or the flicker exceeds the whole")
-    if not 0 < feedback <= 1 or not 0 < gain:
-        raise BlockError("feedback factor and integrator gain must be positive")
+    if not 0 < feedback <= 1:
+        raise BlockError("the feedback factor must lie in (0, 1]")
     used = frequency >= low
     frequency, whole, flicker = frequency[used], whole[used], flicker[used]
     inband = frequency <= band
     band_v2 = float(np.trapezoid(whole[inband], frequency[inband])) * feedback ** 2
     flicker_v2 = float(np.trapezoid(flicker[inband], frequency[inband])) * feedback ** 2
     white_v2 = float(np.trapezoid(whole - flicker, frequency)) * feedback ** 2
-    referred = ((1 / feedback) ** 2 + (1 / feedback - gain) ** 2) / gain ** 2
     return {"density": band_v2 / (band - low), "band": band_v2,
-            "white": white_v2, "sampled": referred * white_v2 + osr * flicker_v2}
+            "white": white_v2, "sampled": white_v2 + osr * flicker_v2}
 
 
 #-------------------------------------------------------------------------------
@@ -498,14 +506,14 @@ def step_figures_run(folder, values):
             "int_settle_ns": result["settle"] * 1e9}
 
 
-def noise_run(folder, values, feedback, gain):
+def noise_run(folder, values, feedback):
     run_deck(folder, "ota_noise.sp", values)
     plot = load(folder, "ota_noise.raw")
     frequency = np.real(plot["frequency"])
     columns = [np.real(plot.data[:, k]) for k in range(len(plot.names))]
     check_resistor_noise(plot.names, columns)
     whole, flicker = ota_contributions(plot.names, columns)
-    result = noise_figures(frequency, whole, flicker, feedback, gain)
+    result = noise_figures(frequency, whole, flicker, feedback)
     return {"ota_noise_v2_per_hz": result["density"], "ota_noise_band_v2": result["band"],
             "ota_noise_white_v2": result["white"], "ota_noise_v2": result["sampled"]}
 
@@ -568,8 +576,7 @@ def measure_blocks(folder, header, netlist, vdd, temp):
     figures.update(loop_figures(folder, values, caps, sizes))
     figures.update(transfer_figures(folder, values))
     figures.update(step_figures_run(folder, values))
-    figures.update(noise_run(folder, values, figures["ota_feedback"],
-                             figures["cs_f"] / figures["ci_f"]))
+    figures.update(noise_run(folder, values, figures["ota_feedback"]))
     figures.update(comparator_figures(folder, values))
     figures["ktc_v2"] = ktc_noise(figures["cs_f"], temp)
     return figures

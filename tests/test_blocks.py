@@ -260,21 +260,21 @@ def test_step_figures_flat_fails():
 def test_noise_figures_white():
     frequency = np.logspace(0, 9.5, 2001)
     whole = np.full_like(frequency, 1e-16)
-    result = blocks.noise_figures(frequency, whole, 0 * whole, feedback=0.6, gain=0.5)
+    result = blocks.noise_figures(frequency, whole, 0 * whole, feedback=0.6)
     band = 1e-16 * (blocks.BAND_HZ - blocks.NOISE_LOW_HZ) * 0.36
     assert result["band"] == pytest.approx(band, rel=1e-3)
     assert result["density"] == pytest.approx(0.36e-16, rel=1e-3)
     white = 1e-16 * (frequency[-1] - blocks.NOISE_LOW_HZ) * 0.36
     assert result["white"] == pytest.approx(white, rel=1e-3)
-    # (1/0.6)^2 + (1/0.6 - 0.5)^2 over 0.5^2: 16.56
-    assert result["sampled"] == pytest.approx(16.556 * white, rel=1e-3)
+    # the virtual ground's sample at the end of P2 enters the input with weight 1
+    assert result["sampled"] == pytest.approx(white, rel=1e-3)
     assert blocks.OSR == pytest.approx(128)
 
 
 def test_noise_figures_flicker():
     frequency = np.logspace(0, 9.5, 4001)
     flicker = 1e-12 / frequency
-    result = blocks.noise_figures(frequency, flicker, flicker, feedback=0.5, gain=0.5)
+    result = blocks.noise_figures(frequency, flicker, flicker, feedback=0.5)
     band = 0.25e-12 * np.log(blocks.BAND_HZ / blocks.NOISE_LOW_HZ)
     assert result["band"] == pytest.approx(band, rel=1e-3)
     assert result["white"] == pytest.approx(0.0, abs=1e-20)
@@ -282,21 +282,98 @@ def test_noise_figures_flicker():
     assert result["sampled"] == pytest.approx(blocks.OSR * band, rel=1e-3)
 
 
+#-------------------------------------------------------------------------------
+# Referral against the integrator's charge equations
+#-------------------------------------------------------------------------------
+CS, CI, CP = 1e-12, 2e-12, 0.24e-12
+CYCLES = 1 << 20
+SEGMENT = 4096
+
+
+def integrate(x, vg1, vg2, cs=CS, ci=CI, cp=CP):
+    """Output at the end of each P1 of a delaying SC integrator, phase by phase.
+    The OTA holds its virtual ground at vg1 (end of P1) and vg2 (end of P2); the
+    charge on that node (Ci, Cp and, in P2, Cs's bottom plate) is conserved."""
+    out = np.empty(x.size)
+    charge = ci * vg1[0] + cp * vg1[0]
+    for n in range(x.size):
+        # P1: Cs samples x with its bottom plate at the common mode
+        out[n] = vg1[n] + (cp * vg1[n] - charge) / ci
+        charge -= cs * x[n]
+        # P2: Cs's bottom plate joins the node, its top plate goes to the reference
+        held = vg2[n] + (cp * vg2[n] + cs * vg2[n] - charge) / ci
+        charge = ci * (vg2[n] - held) + cp * vg2[n]
+    return out
+
+
+def inband_psd(x, out, gain=CS / CI, osr=128):
+    """Input-referred PSD in the band, in V^2 per sample (white noise of variance s
+    added to x reads s), from Hann-windowed segments."""
+    error = np.diff(out) / gain - x[:-1]
+    count = error.size // SEGMENT
+    segments = error[:count * SEGMENT].reshape(count, SEGMENT)
+    window = np.hanning(SEGMENT)
+    power = np.abs(np.fft.rfft((segments - segments.mean(axis=1, keepdims=True)) * window,
+                               axis=1)) ** 2 / np.sum(window ** 2)
+    edge = SEGMENT // (2 * osr)
+    return float(np.mean(power[:, 2:edge + 1]))
+
+
+def white_density(variance, feedback):
+    """Whole closed-loop output density whose white part at the virtual ground is variance."""
+    frequency = np.logspace(0, 9.5, 2001)
+    return frequency, np.full_like(frequency, variance / (frequency[-1] - blocks.NOISE_LOW_HZ)
+                                   / feedback ** 2)
+
+
+@pytest.mark.parametrize("p1, p2", [(4e-8, 1e-8), (1e-8, 4e-8), (2e-8, 2e-8)])
+def test_referral_follows_the_p2_sample(p1, p2):
+    rng = np.random.default_rng(23)
+    x = np.zeros(CYCLES)
+    vg1 = rng.normal(0, np.sqrt(p1), CYCLES)
+    vg2 = rng.normal(0, np.sqrt(p2), CYCLES)
+    measured = inband_psd(x, integrate(x, vg1, vg2))
+    feedback = CI / (CI + CS + CP)
+    frequency, whole = white_density(p2, feedback)
+    sampled = blocks.noise_figures(frequency, whole, 0 * whole, feedback)["sampled"]
+    assert sampled == pytest.approx(measured, rel=0.1)
+    # the P1 sample is first-order shaped: it fills the band's outside, not the band
+    assert inband_psd(x, integrate(x, vg1, 0 * vg2)) < 0.02 * p1
+
+
+def test_integrate_passes_the_input():
+    x = np.full(64, 0.1)
+    out = integrate(x, 0 * x, 0 * x)
+    assert np.diff(out) == pytest.approx(np.full(63, 0.05))
+
+
 def test_noise_figures_garbled_fails():
     frequency = np.logspace(2, 9.5, 101)
     flat = np.full_like(frequency, 1e-16)
     with pytest.raises(BlockError):
-        blocks.noise_figures(frequency, flat, 0 * flat, 0.6, 0.5)
+        blocks.noise_figures(frequency, flat, 0 * flat, 0.6)
     frequency = np.logspace(0, 6, 101)
     flat = np.full_like(frequency, 1e-16)
     with pytest.raises(BlockError):
-        blocks.noise_figures(frequency, flat, 0 * flat, 0.6, 0.5)
+        blocks.noise_figures(frequency, flat, 0 * flat, 0.6)
     frequency = np.logspace(0, 9.5, 101)
     flat = np.full_like(frequency, 1e-16)
     with pytest.raises(BlockError):
-        blocks.noise_figures(frequency, flat, 2 * flat, 0.6, 0.5)
+        blocks.noise_figures(frequency, flat, 2 * flat, 0.6)
     with pytest.raises(BlockError):
-        blocks.noise_figures(frequency, flat, 0 * flat, 1.5, 0.5)
+        blocks.noise_figures(frequency, flat, 0 * flat, 1.5)
+    holed = flat.copy()
+    holed[40] = np.nan
+    with pytest.raises(BlockError):
+        blocks.noise_figures(frequency, holed, 0 * flat, 0.6)
+    with pytest.raises(BlockError):
+        blocks.noise_figures(frequency, flat[:-1], 0 * flat, 0.6)
+    with pytest.raises(BlockError):
+        blocks.noise_figures(frequency[:8], flat[:8], 0 * flat[:8], 0.6)
+    with pytest.raises(BlockError):
+        blocks.noise_figures(frequency[::-1], flat, 0 * flat, 0.6)
+    with pytest.raises(BlockError):
+        blocks.noise_figures(frequency, ["1e-16"] * 100 + ["x"], 0 * flat, 0.6)
 
 
 def test_ota_contributions_leave_out_current_noise():
