@@ -10,7 +10,8 @@ requirements and the plan only, and worked concrete cases through it: headroom, 
 stability and start-up at the worst corner with real loads, the logic's sequences, and the
 CPU time of the longest run. A second review of the plan added one case (S1), and a review
 of the first cut (its netlists, decks and runs) added R15 to R18, and a review of the drawn
-core R19 to R22. N1 and N2 were found while the model was built. Every case below held for
+core R19 to R22. N1 and N2 were found while the model was built. A check of the model's
+noise referral against the integrator's charge equations added R23. Every case below held for
 the plan, the first cut or the drawn core, except where its status says otherwise.
 
 This is the one review table of the project. For each finding it gives the case in brief,
@@ -115,8 +116,9 @@ in the README, section 1 (20c876a), unless a row names another run.
      - model bench (resolution and its stretch row): peak SNDR 74.03 dB at ss -40 C and 72.27 dB at ss 125 C against 76 (82 for the stretch); the OTA's sampled noise,
        not kT/C, sets the floor (ota_noise_v2 5.52e-7 against ktc_v2 2.00e-8 V^2 per sample at ss 125 C); Cs = 1.5 pF with the
        OTA's currents x1.5 gives 73.0 dB at ss 125 C on the schematic (design notes, N2)
-     - decided: Cs = 1.5 pF does not reach 82 dB, nor 76; the 76 dB row is missed and
-       pending (see N1 below), the stretch is out of reach below kT/C of 1 pF
+     - decided with the old referral of the OTA's noise (R23): Cs stays 1 pF. With the
+       referral by charge conservation the model gives 77.10 dB at ss 125 C and 78.66 dB at
+       ss -40 C (model bench on 65fc26f); the stretch is missed and printed
    * - R14
      - Settle bench needing ideal bias and Y sources
      - medium
@@ -201,6 +203,21 @@ in the README, section 1 (20c876a), unless a row names another run.
      - Crossings run again on the commit that the README names
      - README, section 8: ``make crossings`` on a clean clone of bd18bd1, its clkgap and powerup benches again on 20c876a, the commit that the README names (the two differ only in the controller): every row holds at the four crossings but the OTA's gain at swing, 42.87 dB at ff_hot_low (listed with R4); the switch's on-resistance is 962.8 Ohm at ss_passives_bcs; settle 37.90 to 59.19 ns, RST and DVALID on the 3rd and 4th edges
      - met; the swing gain at ff_hot_low is listed, not mended
+   * - R23
+     - The model refers the OTA's white noise about 16 times too strongly: the virtual
+       ground's samples at the ends of P2 and P1 taken as independent, weighted 1/beta and
+       1/beta - b, and divided by b^2 (15.5 at beta 0.617)
+     - high
+     - Referral by charge conservation over both phases: the P2 sample enters the input with
+       weight 1, the P1 sample stays at the output, first-order shaped (design notes,
+       section 12)
+     - ``tests/test_blocks.py``: both phases' charge equations stepped with white noise of
+       known variance (Cs, Ci and a parasitic at the virtual ground), the in-band
+       input-referred density held to the P2 variance within 10 % with unequal P1 and P2
+       variances in both orders (0.984 and 0.981 of it), a garbled or short sweep refused;
+       model bench on 65fc26f (``signoff sim``, tt and ss): 77.10 dB at ss 125 C, 78.66 dB at
+       ss -40 C, 77.67 dB at tt
+     - met
    * - N1
      - The model's peak SNDR is under the 76 dB row: the OTA's white noise, sampled over the
        closed loop's bandwidth and referred with the coefficient of 1/2, is about 28 times
@@ -209,8 +226,8 @@ in the README, section 1 (20c876a), unless a row names another run.
      - None in the design yet: five attempts (design notes, section 12); an OTA with twice
        the current, Cs = 2 pF, Ci = 4 pF and a 1 pF output load give 76.8 dB at ss 125 C on
        the schematic, for about 510 uA
-     - model bench (resolution row): 72.27 dB at ss 125 C and 74.03 dB at ss -40 C; ota_noise_v2 5.52e-7 and 2.99e-7 V^2 against ktc_v2 2.00e-8 and 1.17e-8 V^2 per sample
-     - open, listed in the pending list
+     - model bench (resolution row), with the old referral: 72.27 dB at ss 125 C and 74.03 dB at ss -40 C; ota_noise_v2 5.52e-7 and 2.99e-7 V^2 against ktc_v2 2.00e-8 and 1.17e-8 V^2 per sample
+     - closed by R23: the case came from a referral 15.5 times too strong; the row is met
    * - N2
      - A sinc3 decimation by 128 overstates the SNDR by 4.2 dB (88.1 against 83.9 dB on the
        ideal loop at -3 dBFS): its 11.8 dB of droop at 10 kHz lowers the shaped noise

@@ -17,16 +17,19 @@ integrator, the bias and the clock generator drawn and extracted, and the contro
 gates, converts +0.25 FS to a ones density of 0.625 at tt and ss, 0.63125 at ff and 0.61875 to 0.625
 in the five mismatch samples, drawing 311.3 uA at tt, and wakes with RST on the 3rd and DVALID on
 the 4th CLK edge at every corner. The real-number model, with its parameters from block runs
-at the corner, agrees with the transistors on the convert input (0.625 at tt) but gives a
-peak SNDR of 72.1 dB at ss 125 C against the 76 dB resolution row: the OTA's sampled noise sets
-the floor (section 10). The resolution row, the OTA's gain at full swing (ss 125 C) and the
-power-on reset stand in `signoff/pending`. The datasheet is `doc/datasheet.md`.
+at the corner, agrees with the transistors on the convert input (0.625 at tt) and, with the
+OTA's noise referred to the input by charge conservation (design review, R23), gives a peak
+SNDR of 77.10 dB at ss 125 C and 78.66 dB at ss -40 C against the 76 dB resolution row (model
+bench on 65fc26f, section 10). The OTA's gain at full swing (ss 125 C) and the power-on reset
+stand in `signoff/pending`. The datasheet is `doc/datasheet.md`.
 
 The table is the specification table of `signoff/pumod.toml` in the CI run of 2026-12-24 on
 a clean clone of commit 20c876a (`.ci/run` with an empty HOME, 8 cores, the shared lock
 beside the clone), which ended SIGNOFF OPEN for `signoff/pumod.toml` and SIGNOFF PASS for
-`signoff/pumod_int.toml`, exit 0; its three planted faults and the drawn cells' one were each caught. Later commits change only documents and the
-pending list's reasons. 'met on the schematic' is signoff's word for a row whose bench holds
+`signoff/pumod_int.toml`, exit 0; its three planted faults and the drawn cells' one were each caught. Since that run the model refers the
+OTA's noise by charge conservation (65fc26f), which moves only the model's rows: the
+resolution rows read 77.097 dB at ss 125 C (met; the stretch missed) and model_convert_tt
+0.625 in the model bench run on 65fc26f, where the table below still has 72.082 dB. 'met on the schematic' is signoff's word for a row whose bench holds
 some cell that is not drawn (the comparator, the OTA in the stab and model benches, the
 controller, or a kit cell that drives the bench); every bench runs the extraction of each
 drawn cell it instantiates (integrator, bootstrapped switch, bias, clock generator).
@@ -404,23 +407,25 @@ the SNDR taken in 0 to 10 kHz from a 4096-point FFT with a 7-term Blackman-Harri
 (`pumod/spectrum.py`). Record lengths, amplitudes and the seed are constants of
 `pumod/model.py`.
 
-The model's figures in the CI run named in section 1 are listed below; the datasheet,
-section 8, has the sweep and the noise figures of the CI run on f5eb147.
+The model's figures in the model bench run on 65fc26f (`signoff sim signoff/pumod.toml model
+--corner tt,ss -j 3`, the first commit with the referral of R23) are listed below; the block
+runs' figures other than the noise are those of the CI run named in section 1.
 
 | figure (model) | ss -40 C | ss 125 C | tt 27 C |
 |---|---|---|---|
-| peak SNDR in 0 to 10 kHz (resolution row, at least 76 dB, at ss) | 74.13 dB (missed) | 72.08 dB (missed) | 72.86 dB |
-| amplitude of the peak | -2 dBFS | -2 dBFS | -2 dBFS |
+| peak SNDR in 0 to 10 kHz (resolution row, at least 76 dB, at ss) | 78.66 dB (met) | 77.10 dB (met) | 77.67 dB |
+| amplitude of the peak | -3 dBFS | -2 dBFS | -3 dBFS |
 | ones density at +0.25 FS (model_convert_tt, 0.600 to 0.650, at tt) | 0.625 | 0.61875 | 0.625 (met) |
 | OTA's DC gain at the common mode | 70.43 dB | 65.66 dB | 69.67 dB |
 | integrator settling to 0.1 % (block run, schematic OTA) | 64.9 ns | 45.4 ns | 38.6 ns |
-| OTA noise per sample, against kT/C (input-referred) | 2.98e-7 against 1.17e-8 V^2 | 5.51e-7 against 2.00e-8 V^2 | 4.05e-7 against 1.66e-8 V^2 |
+| OTA noise per sample, against kT/C (input-referred) | 6.92e-8 against 1.17e-8 V^2 | 1.35e-7 against 2.00e-8 V^2 | 9.16e-8 against 1.66e-8 V^2 |
 | comparator offset sigma (10 samples), decision time at 1 mV | 2.77 mV, 1.30 ns | 2.58 mV, 1.48 ns | 2.69 mV, 0.98 ns |
 
 The model agrees with the transistors on the convert input at tt: 0.625 against 0.625, a
-difference of 0 against the goal of at most 0.019. The resolution row is missed, and stands in
-`signoff/pending`: the OTA's sampled noise, not kT/C, sets the floor (design notes, section
-12, with five recorded attempts and the design that reaches the row on the schematic).
+difference of 0 against the goal of at most 0.019. The resolution row is met with 1.1 dB to
+spare at ss 125 C. The OTA's noise per sample is its white part at the virtual ground plus 128
+times its in-band flicker; at ss 125 C the in-band noise is about 69 % the OTA's flicker, 18 %
+its white part and 13 % kT/C (design notes, section 12). The 82 dB stretch is missed.
 
 The model leaves out charge injection and clock feedthrough, the bootstrapped switch's
 on-resistance and distortion, the common mode of every node, the references' settling and

@@ -107,8 +107,8 @@ are whole-circuit transients. The settle row is judged on the drawn integrator a
 | Start-up: bias reference current 10 us after the ramp, off its value at 30 us | at most 2 | 0 | % | tt temp=-40 | extracted | met |
 | Sleep: VDDA current with PD high and the clock low, from a transient | at most 2 | 1.6759 | uA | ff | mixed | met |
 | Power: active supply current, VDDA plus VDDD, averaged over the convert record | at most 700 | 311.27 | uA | tt | mixed | met |
-| Resolution: peak SNDR of the model in the 10 kHz band | at least 76 | 72.082 | dB | ss temp=125 | model | missed |
-| Resolution (stretch): peak SNDR of the model in the 10 kHz band | at least 82 | 72.082 | dB | ss temp=125 | model | missed (stretch) |
+| Resolution: peak SNDR of the model in the 10 kHz band | at least 76 | 77.097 | dB | ss temp=125 | model | met |
+| Resolution (stretch): peak SNDR of the model in the 10 kHz band | at least 82 | 77.097 | dB | ss temp=125 | model | missed (stretch) |
 | Model: ones density at +0.25 FS over 160 cycles after DVALID, at typical | at least 0.6, at most 0.65 | 0.625 |  | tt | model | met |
 | Controller: failed checks of the self-checking bench around the model | at most 0 | 0 |  | tt | logic | met |
 | Controller: outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | logic | met |
@@ -129,10 +129,10 @@ are whole-circuit transients. The settle row is judged on the drawn integrator a
 | Clock: longest dead time from a group's first turn-off to the other's last turn-on | at most 8 | 6.9984 | ns | ss temp=125 | mixed | met |
 | Settle: extracted first integrator, full-scale step to 0.1 %, worse of both step directions | at most 120 | 68.619 | ns | ss temp=-40 | extracted | met |
 
-Two rows are missed and stand open: the resolution row (section 8) and the OTA's gain with
-its outputs 0.3 V a side off the common mode at ss 125 C (43.4 dB against 50 dB). Stretch rows
-gate nothing: wake within 1.0 us misses on the output common modes (12.3 to 18.0 mV against
-10 mV), and the 82 dB resolution stretch is out of reach.
+One row is missed and stands open: the OTA's gain with its outputs 0.3 V a side off the common
+mode at ss 125 C (43.4 dB against 50 dB). Stretch rows gate nothing: wake within 1.0 us misses
+on the output common modes (12.3 to 18.0 mV against 10 mV), and the 82 dB resolution stretch
+is missed (77.1 dB at ss 125 C, section 8).
 
 ## 6. Wake timing
 
@@ -185,25 +185,23 @@ at 1972.66 Hz swept from -40 to -1 dBFS; the bit stream is decimated by a sinc3 
 to 80 kS/s, and the SNDR is taken in 0 to 10 kHz from a 4096-point FFT with a 7-term
 Blackman-Harris window.
 
-The model's figures in the CI run of section 12 are listed below, one column a run of the
-model bench. The resolution row is judged at ss, -40 and 125 C; the tt run serves the convert
-row of the model.
+The model's figures in the model bench run on 65fc26f (section 12) are listed below, one
+column a run of the model bench. The resolution row is judged at ss, -40 and 125 C; the tt run
+serves the convert row of the model.
 
 | figure (model) | ss -40 C | ss 125 C | tt 27 C | row |
 |---|---|---|---|---|
-| peak SNDR in 0 to 10 kHz | 74.13 dB | 72.08 dB | 72.86 dB | at least 76 dB (missed); 82 dB stretch |
-| amplitude of the peak | -2 dBFS | -2 dBFS | -2 dBFS | |
-| SNDR at -40 / -20 / -6 / -3 / -1 dBFS | 37.1 / 57.2 / 70.8 / 73.8 / 71.2 dB | 34.3 / 54.5 / 68.5 / 71.4 / 71.9 dB | 35.6 / 55.8 / 69.7 / 72.5 / 70.9 dB | |
-| largest output at the peak, first / second integrator (differential) | 0.819 / 0.959 V | 0.781 / 0.820 V | 0.799 / 0.852 V | |
+| peak SNDR in 0 to 10 kHz | 78.66 dB | 77.10 dB | 77.67 dB | at least 76 dB (met); 82 dB stretch (missed) |
+| amplitude of the peak | -3 dBFS | -2 dBFS | -3 dBFS | |
+| SNDR at -40 / -20 / -6 / -3 / -1 dBFS | 42.4 / 62.9 / 76.2 / 78.7 / 72.7 dB | 39.8 / 59.8 / 73.8 / 76.7 / 74.8 dB | 41.2 / 61.6 / 75.1 / 77.7 / 72.0 dB | |
+| largest output at the peak, first / second integrator (differential) | 0.795 / 0.781 V | 0.776 / 0.789 V | 0.764 / 0.717 V | |
 | OTA swing (gain down to 20 dB, differential) | 0.96 V | 0.82 V | 0.94 V | |
 | ones density at +0.25 FS, 160 bits after DVALID | 0.625 | 0.61875 | 0.625 | 0.600 to 0.650 at tt (met) |
 
-**PUMOD misses its resolution row on the model**: the peak SNDR is 72.1 dB at ss 125 C
-against 76 dB. The SNDR rises 1 dB a dB up to -2 dBFS, so the floor is noise, 74 dB under
-full scale at ss 125 C; at -1 dBFS the second integrator reaches the OTA's measured swing and
-the SNDR falls. Section 12 of the design notes records five attempts and the design that
-reaches the row on the schematic: an OTA with twice the current, Cs = 2 pF, Ci = 4 pF and a
-1 pF load across each OTA's outputs, 76.8 dB at ss 125 C for about 510 uA. It is not built.
+PUMOD meets its resolution row on the model with 1.1 dB to spare: 77.10 dB at ss 125 C. The
+SNDR rises about 1 dB a dB up to -4 dBFS and peaks at -3 or -2 dBFS; above it the second
+integrator reaches the OTA's measured
+swing (0.82 V at ss 125 C at -1 dBFS, 0.96 V at ss -40 C from -2 dBFS) and the SNDR falls.
 
 <img src="img/pumod_spectrum.png" alt="output spectrum at the peak" width="640">
 
@@ -213,26 +211,25 @@ ngspice has no periodic noise analysis, and its devices are silent in a transien
 noise that the model adds is an estimate. kT/C is 4kT/Cs per sample (two capacitors, both
 phases), with Cs read from the integrator's netlist. The OTA's noise comes from a `.noise`
 run of the first integrator closed in its integrate phase, device by device without the gate
-and junction current noise, which the switched integrator does not integrate. Its white part
-is referred to the input by charge conservation over one cycle, ((1/beta)^2 + (1/beta -
-b)^2)/b^2 with the loop's feedback factor beta and b = Cs/Ci, and its in-band flicker enters
-at its continuous-time level. The same noise is used for the hold phase, whose own loop was
-not run.
+and junction current noise, which the switched integrator does not integrate. It is referred
+to the input by charge conservation on the virtual-ground node over both phases: the virtual
+ground's sample at the end of P2 enters with weight 1, while the sample at the end of P1 stays
+at the integrator's output, first-order shaped (design review, R23). The white part per sample
+is therefore the closed loop's noise at the OTA's input, and the in-band flicker enters at its
+continuous-time level. The second integrator takes the first one's noise.
 
 The block runs' noise figures are listed below (V^2, input-referred, differential).
 
 | figure (estimate) | ss -40 C | ss 125 C | tt 27 C |
 |---|---|---|---|
 | kT/C per sample, 4kT/Cs | 1.17e-8 | 2.00e-8 | 1.66e-8 |
-| OTA, white part over the closed loop at its input | 1.56e-8 | 2.86e-8 | 2.07e-8 |
-| OTA per sample, referred to the integrator's input (white and in-band flicker) | 2.99e-7 | 5.52e-7 | 4.05e-7 |
-| OTA in 0 to 10 kHz, continuous-time | 4.26e-10 | 8.47e-10 | 5.60e-10 |
+| OTA, white part at the virtual ground per sample | 1.55e-8 | 2.83e-8 | 2.05e-8 |
+| OTA per sample (white part plus 128 times the in-band flicker) | 6.92e-8 | 1.35e-7 | 9.16e-8 |
+| OTA in 0 to 10 kHz, continuous-time | 4.21e-10 | 8.39e-10 | 5.57e-10 |
 
-The OTA's sampled noise is 15 to 28 times kT/C of 1 pF, so it sets the floor: in the 10 kHz
-band the two give about 3.3e-9 V^2 at tt, 57 uV rms, 76 dB under a full-scale sine. The
-input pair makes a quarter of the OTA's white noise, the folding sinks, top sources and PMOS
-cascodes the rest; the first OTA's loop crosses over at 40 to 50 MHz because its load in the
-integrate phase is small.
+At ss 125 C the in-band noise is about 69 % the OTA's flicker (8.4e-10 V^2), 18 % its white part
+(2.2e-10 V^2) and 13 % kT/C (1.6e-10 V^2): 1.2e-9 V^2, 35 uV rms, 78.1 dB under a -2 dBFS
+sine; the loop's quantisation noise and distortion take the SNDR to 77.1 dB. The flicker comes mostly from the input pair (L = 0.3 um) and the folding sinks.
 
 ## 9. Comparator offset
 
@@ -299,8 +296,9 @@ Every figure of this datasheet comes from one of the runs below.
 
 | run | what it gives |
 |---|---|
-| CI run of 2026-12-24 on a clean clone of 20c876a (`.ci/run`, empty HOME, 8 cores): `signoff run signoff/pumod.toml` and `signoff run signoff/pumod_int.toml` | sections 5 to 10: every row, the peak SNDR and density of the model, the power figures, the areas of the drawn cells |
-| CI run of 2026-12-24 on a clean clone of f5eb147 (`.ci/run`, empty HOME, 8 cores, 78.6 minutes) | section 8: the sweep, the largest outputs, the OTA's swing and the noise figures, and the plots (`scripts/plots.py` on the model bench's folder at ss 125 C and the wake bench's raw file at tt); the OTA's input pair and tail have fewer fingers since, which moved the peak SNDR by at most 0.19 dB |
+| CI run of 2026-12-24 on a clean clone of 20c876a (`.ci/run`, empty HOME, 8 cores): `signoff run signoff/pumod.toml` and `signoff run signoff/pumod_int.toml` | sections 5 to 10: every row but the two resolution rows, the power figures, the areas of the drawn cells |
+| model bench on 65fc26f (`signoff sim signoff/pumod.toml model --corner tt,ss -j 3`), the first commit that refers the OTA's noise by charge conservation | section 5: the two resolution rows; section 8: the model's figures, the sweep, the largest outputs, the OTA's swing, the noise figures, and the spectrum and SNDR plots (`scripts/plots.py` on that run's folder at ss 125 C) |
+| CI run of 2026-12-24 on a clean clone of f5eb147 (`.ci/run`, empty HOME, 8 cores, 78.6 minutes) | section 6: the wake plot (`scripts/plots.py` on the wake bench's raw file at tt) |
 | `make crossings` on bd18bd1, with its clkgap and powerup benches again on 20c876a | the README, section 8 |
 | model bench on copies of the cells, on the schematic at ss (design notes, section 12) | the attempts at the resolution row |
 | synthesis of `rtl/pumod_ctrl.sv` (`make ctrl`) | the controller's cell area |

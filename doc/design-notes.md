@@ -284,22 +284,39 @@ ideal loop) on one stream decimated both ways, on the work tree of fff36c9.
 | D5 | A sinc3 decimation by 128 (to 20 kS/s, band edge at its Nyquist frequency) read 88.1 dB where the same stream by 32 reads 83.9 dB (the ideal loop at -3 dBFS) | At 10 kHz sinc3 by 128 is down 11.8 dB, and it lowers the shaped noise where most of it lies: the figure is the filter's, not the modulator's | Decimation by 32 to 80 kS/s, in-band droop under 0.2 dB; the band is taken in the FFT |
 | D6 | After S14 (section 9) the step deck stopped at tt 125 C with 'timestep too small' at 0.2 ps (node pd named). osdi-watch (limit 20 V) counted 3 time points with a wild PSP iterate: 556.7 V in XMN1 in the operating point at t = 0, then 32 and 192 V in the fixture's XMBP at 1e-20 s after the point at 0.2 ps. The first steps were rejected at tt 27, ss 125 and ff 125 C too (six steps each, down to 4e-19 s), and on the schematic of 9590164 at tt 125 C, which then ran on | The fixture held the next stage's plates (SP, SN behind the off switches XMBP, XMBN; BP, BN) through 1 GH inductors, which stay in a transient (D1): at a 0.1 ps step L/h is 1e22. Newton failed at the first steps; each retry cut the step by 8, so L/h grew, and at 1e-20 s the iterate on SP ran away. That the solve is too inaccurate to converge is the likely cause, not isolated further: with the same operating point the deck ran with the four inductors at 1 MH or less, with KLU in place of Sparse 1.3, or with a .nodeset of the whole operating point; with 1 GH the first steps from 0.002 to 0.05 ns ran or stopped in no order (0.008, 0.01 and 0.02 ns stopped) | SP, SN, BP and BN are ports of the fixture (`benches/model/int_fixture.inc`). The loop, transfer and noise decks hold them through the same 1 GH, placed right after the instance so that their results are bit for bit as before; the step deck holds them with kit switches opened at 2 ns, as its other held nodes. Now no first step is rejected at any of the six points, first steps of 0.005 to 0.05 ns all run at tt 125 C, and osdi-watch counts one wild point at each, in the operating point at t = 0 (tt 125 C: 274.6 V in XMT in a scratch copy, 123.6 V in the bias in the run). `signoff sim signoff/pumod.toml model --corner C --at temp=T -j 1`, before (after): int_slew_v_per_s, int_tau_s, int_settle_ns at tt 27 C 3.76917e7 (3.76933e7), 3.48268 (3.47914) ns, 38.6141 (38.6146); ss -40 C 2.28184e7 (2.28189e7), 5.81483 (5.81480) ns, 64.9294 (64.9295); ss 125 C 3.27346e7 (3.27328e7), 4.75106 (4.75106) ns, 45.3654 (45.3650); ff 125 C 5.65723e7 (5.65693e7), 2.47183 (2.47182) ns, 32.2354 (32.2348); tt -40 C 3.23295e7 (3.23312e7), 3.46760 (3.46759) ns, 43.8793 (43.8785); tt 125 C stopped (4.33620e7, 3.41127 ns, 33.1231). The other figures of the model bench, SNDR and ones density included, are unchanged at the five points that ran before; at tt 125 C the peak SNDR is 72.02 dB and the ones density 0.61875 |
 
-## 12. Resolution: the OTA's noise (pending)
+## 12. Resolution: the OTA's noise
 
-The model bench gives 72.3 dB of peak SNDR at ss 125 C and 74.0 dB at ss -40 C against the
-76 dB row (CI run on f5eb147). The block runs put the cause in the OTA: its white noise,
-sampled over the closed loop's bandwidth and referred to the input with the integrator's
-coefficient of 1/2, is 5.5e-7 V^2 per sample at ss 125 C, about 28 times kT/C of Cs = 1 pF
-(2.0e-8 V^2). The input pair makes only a quarter of the white part; the folding sinks, the
-top sources and the PMOS cascodes make the rest, and the first OTA's load in its integrate
-phase is small, since the second integrator samples in the other phase, so its loop crosses
-over at 40 to 50 MHz and settles in 44 to 63 ns of the 187 ns that it has. The in-band
-flicker, mostly the input pair's (L = 0.3 um), is a fifth of the OTA's figure.
+The model first referred the OTA's white noise to the integrator's input as two independent
+samples, the virtual ground's at the end of P2 weighted 1/beta and at the end of P1 weighted
+1/beta - b, divided by b = Cs/Ci: ((1/beta)^2 + (1/beta - b)^2)/b^2, 15.5 at beta = 0.617
+(design review, R23). That is wrong. The charge on the virtual-ground node (Ci, its parasitic
+and, in P2, the bottom plate of Cs) is conserved through both phases, so the output at the end
+of each P1 steps as v[n+1] = v[n] + b (x[n] + vn2[n]) + (1 + Cp/Ci) (vn1[n+1] - vn1[n]). The
+P2 sample enters the input with weight 1; the P1 sample stays at the output, first-order
+shaped, out of the band. The model now refers the white part with weight 1 (65fc26f), and a
+test steps both phases' charge equations with known noise and holds the in-band
+input-referred density to the P2 variance (`tests/test_blocks.py`: 0.984 and 0.981 of it with
+the P1 variance four times and a quarter of the P2 one; the old referral gives 15.5).
+
+With that referral the model bench (`signoff sim signoff/pumod.toml model --corner tt,ss -j 3`
+on 65fc26f) meets the resolution row: 77.10 dB at ss 125 C (at -2 dBFS) and 78.66 dB at ss
+-40 C (-3 dBFS), 77.67 dB at tt. Per sample at ss 125 C kT/C is 2.00e-8 V^2 and the OTA's
+white part 2.83e-8 V^2; in the 10 kHz band they give 1.56e-10 and 2.21e-10 V^2 against
+8.36e-10 V^2 of the OTA's flicker, so the in-band noise is about 69 % flicker, 18 % the OTA's
+white part and 13 % kT/C. The flicker is now the lever: a chopped first OTA moves the input
+pair's and the folding sinks' part of it to fs/2.
+
+Before that change the model bench gave 72.3 dB at ss 125 C and 74.0 dB at ss -40 C (CI run
+on f5eb147), with the OTA's noise at 5.5e-7 V^2 per sample, about 28 times kT/C, and the
+attempts below were made against that figure. They were judged with the old referral, 15.5
+times too strong for the white part; their figures stand as they were measured and are not comparable with the figures above.
+N1 to N4 fought a white part that the model had overstated; N5's finding, that a lower
+feedback factor costs more through the referral than the longer pair saves, came from the
+1/beta weights and does not hold under charge conservation.
 
 Five attempts were run on copies of the cells, with the model bench on the schematic at ss
 (-40 and 125 C, N5 at 125 C alone), one ngspice thread a run; N0 to N4 on the decks of
-1498685, N5 and its own baseline on those of f5eb147. None is in the design; the row stays in
-the pending list.
+1498685, N5 and its own baseline on those of f5eb147. None is in the design.
 
 | # | change | SNDR peak at -40 C / 125 C | settle at ss -40 C | supply (estimate) |
 |---|---|---|---|---|
