@@ -9,9 +9,10 @@ XCLK  VDDA VSS PD CLK Y YB P1 P1B P1D P1DB P2 P2B D2P D2PB D2N D2NB pumod_clkgen
 
 * loop
 XINT1 VDDA VSS PD RST IB1 VCMI VINP VINN VREFP VREFN
-+ P1 P1B P1D P1DB P2 P2B D2P D2PB D2N D2NB OUT1P OUT1N pumod_int
++ P1 P1B P1D P1DB P2 P2B D2P D2PB D2N D2NB CIS CIX COS COX OUT1P OUT1N pumod_int
+* second integrator's chopper held straight
 XINT2 VDDA VSS PD RST IB2 VCMI OUT1P OUT1N VREFP VREFN
-+ P1 P1B P1D P1DB P2 P2B D2P D2PB D2N D2NB OUT2P OUT2N pumod_int
++ P1 P1B P1D P1DB P2 P2B D2P D2PB D2N D2NB VDDA VSS VDDA VSS OUT2P OUT2N pumod_int
 XCMP  VDDA VSS P1 OUT2P OUT2N Y YB pumod_cmp
 
 * wake-up controller, on VDDD, with its own clock buffer
@@ -43,4 +44,8 @@ XWDP D2P   VSS cparasitic c=15f
 XWEP D2PB  VSS cparasitic c=15f
 XWDN D2N   VSS cparasitic c=15f
 XWEN D2NB  VSS cparasitic c=15f
+XWCS CIS   VSS cparasitic c=15f
+XWCX CIX   VSS cparasitic c=15f
+XWOS COS   VSS cparasitic c=15f
+XWOX COX   VSS cparasitic c=15f
 .ends pumod

@@ -10,12 +10,12 @@
 * 0.25 V, 3.0 kOhm at 0.35 V, 245 kOhm at 0.6 V; PMOS 5.1 kOhm at 0.85 V.
 
 .subckt pumod_int VDDA VSS PD RST IB VCMI VINP VINN VREFP VREFN
-+ P1 P1B P1D P1DB P2 P2B D2P D2PB D2N D2NB OUTP OUTN
++ P1 P1B P1D P1DB P2 P2B D2P D2PB D2N D2NB CIS CIX COS COX OUTP OUTN
 
 * amplifier
 * The P side's virtual ground is the inverting input, so that OUTP follows VINP:
 * charge taken from XP in P2 raises the output that Ci ties to it.
-XOTA VDDA VSS PD IB XN XP OUTP OUTN P1 P1B P2 P2B VREFP VREFN pumod_ota
+XOTA VDDA VSS PD IB XN XP OUTP OUTN P1 P1B P2 P2B VREFP VREFN CIS CIX COS COX pumod_ota
 
 * input switches, bootstrapped
 XSWP VINP AP P1D P1DB VDDA VSS pumod_bootsw

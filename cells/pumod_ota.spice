@@ -5,8 +5,8 @@
 * from the extraction and no estimated wire load stands here. The stab bench,
 * which runs this schematic alone, loads the OTA's ports with the extracted
 * wiring.
-.subckt pumod_ota VDDA VSS PD IB INP INN OUTP OUTN P1 P1B P2 P2B VREFP VREFN
-XCORE VDDA VSS PD PDB IB INP INN OUTP OUTN CMC VBPN pumod_ota_core
+.subckt pumod_ota VDDA VSS PD IB INP INN OUTP OUTN P1 P1B P2 P2B VREFP VREFN CIS CIX COS COX
+XCORE VDDA VSS PD PDB IB INP INN OUTP OUTN CMC VBPN CIS CIX COS COX pumod_ota_core
 XCMFB VDDA VSS PD OUTP OUTN CMC VBPN P1 P1B P2 P2B VREFP VREFN pumod_ota_cmfb
 .ends pumod_ota
 
@@ -26,7 +26,7 @@ XCMFB VDDA VSS PD OUTP OUTN CMC VBPN P1 P1B P2 P2B VREFP VREFN pumod_ota_cmfb
 * each, drawn as a cross-coupled quad (AABB over BBAA) with a dummy at each row
 * end. The cascodes and the top sources, whose currents no unit ratio sets (CMFB
 * sets XM9/XM10), use 10 to 12.5 um fingers.
-.subckt pumod_ota_core VDDA VSS PD PDB IB INP INN OUTP OUTN CMC VBPN
+.subckt pumod_ota_core VDDA VSS PD PDB IB INP INN OUTP OUTN CMC VBPN CIS CIX COS COX
 
 * PD inverter
 XMI1  PDB   PD    VDDA  VDDA  sg13_lv_pmos w=0.6u l=0.5u ng=1  ad=0.174p as=0.174p pd=1.78u  ps=1.78u  $ long L: sleep leakage
@@ -38,28 +38,46 @@ XMIB  IB    IB    VDDA  VDDA  sg13_lv_pmos w=5u   l=1u   ng=1  ad=1.45p  as=1.45
 * Tail
 XMT   TAIL  IB    VDDA  VDDA  sg13_lv_pmos w=25u  l=1u   ng=5  ad=5.25p  as=5.25p  pd=12.1u  ps=12.1u  $ 5 x IB = 50 uA; 5 of XMIB's 5u finger, not 10 x 2.5u: one simulated device a finger (R18)
 
+* Input chopper, straight on CIS, crossed on CIX
+* 4u: about 0.4 kOhm at VCMI at ss -40 C, 1.14 V. With the pair's gate the pole
+* lies above 3 GHz, 1 to 2 degrees at the loop's crossover; its 2 fC of channel
+* charge is taken back by the partner that turns on.
+XMIS1 G1    CIS   INP   VSS   sg13_lv_nmos w=4u   l=0.13u ng=1 ad=1.16p  as=1.16p  pd=8.58u  ps=8.58u
+XMIS2 G2    CIS   INN   VSS   sg13_lv_nmos w=4u   l=0.13u ng=1 ad=1.16p  as=1.16p  pd=8.58u  ps=8.58u
+XMIX1 G2    CIX   INP   VSS   sg13_lv_nmos w=4u   l=0.13u ng=1 ad=1.16p  as=1.16p  pd=8.58u  ps=8.58u
+XMIX2 G1    CIX   INN   VSS   sg13_lv_nmos w=4u   l=0.13u ng=1 ad=1.16p  as=1.16p  pd=8.58u  ps=8.58u
+
 * Input pair, common-centroid in layout
-XM1   FN    INP   TAIL  TAIL  sg13_lv_pmos w=60u  l=0.3u ng=4  ad=11.4p  as=14.4p  pd=1.52u  ps=61.92u $ 25 uA, weak inversion: gm/Id ~ 20; 4 x 15u, not 10 x 6u: one simulated device a finger (R18)
-XM2   FP    INN   TAIL  TAIL  sg13_lv_pmos w=60u  l=0.3u ng=4  ad=11.4p  as=14.4p  pd=1.52u  ps=61.92u
+XM1   FN    G1    TAIL  TAIL  sg13_lv_pmos w=60u  l=0.3u ng=4  ad=11.4p  as=14.4p  pd=1.52u  ps=61.92u $ 25 uA, weak inversion: gm/Id ~ 20; 4 x 15u, not 10 x 6u: one simulated device a finger (R18)
+XM2   FP    G2    TAIL  TAIL  sg13_lv_pmos w=60u  l=0.3u ng=4  ad=11.4p  as=14.4p  pd=1.52u  ps=61.92u
 
 * Folding sinks
 XM3   FN    VBN   VSS   VSS   sg13_lv_nmos w=50u  l=1u   ng=10 ad=9.5p   as=10.5p  pd=3.8u   ps=29.2u  $ 50 uA = tail, 1:5 to XMR: slews 25 uA both ways; ten of XMR's 5u fingers (A10)
 XM4   FP    VBN   VSS   VSS   sg13_lv_nmos w=50u  l=1u   ng=10 ad=9.5p   as=10.5p  pd=3.8u   ps=29.2u
 
+* Output chopper, straight on COS, crossed on COX
+* Between the folding nodes and the cascodes, so that the pair and the sinks
+* are chopped together. 10u: about 0.17 kOhm, 4 mV at 25 uA at ss -40 C,
+* 1.14 V, and about 20 fF on each folding node.
+XMOS1 FN    COS   CN    VSS   sg13_lv_nmos w=10u  l=0.13u ng=2 ad=1.9p   as=2.9p   pd=0.76u  ps=21.16u
+XMOS2 FP    COS   CP    VSS   sg13_lv_nmos w=10u  l=0.13u ng=2 ad=1.9p   as=2.9p   pd=0.76u  ps=21.16u
+XMOX1 FN    COX   CP    VSS   sg13_lv_nmos w=10u  l=0.13u ng=2 ad=1.9p   as=2.9p   pd=0.76u  ps=21.16u
+XMOX2 FP    COX   CN    VSS   sg13_lv_nmos w=10u  l=0.13u ng=2 ad=1.9p   as=2.9p   pd=0.76u  ps=21.16u
+
 * NMOS cascodes
-XM5   OUTN  GBN   FN    VSS   sg13_lv_nmos w=40u  l=0.5u ng=4  ad=7.6p   as=9.6p   pd=1.52u  ps=21.92u $ 25 uA, short L: fold pole; 10u fingers
-XM6   OUTP  GBP   FP    VSS   sg13_lv_nmos w=40u  l=0.5u ng=4  ad=7.6p   as=9.6p   pd=1.52u  ps=21.92u
+XM5   OUTN  GBN   CN    VSS   sg13_lv_nmos w=40u  l=0.5u ng=4  ad=7.6p   as=9.6p   pd=1.52u  ps=21.92u $ 25 uA, short L: fold pole; 10u fingers
+XM6   OUTP  GBP   CP    VSS   sg13_lv_nmos w=40u  l=0.5u ng=4  ad=7.6p   as=9.6p   pd=1.52u  ps=21.92u
 
 * Boosters of the NMOS cascodes
-* Each holds its fold node at NR, the drain of the sink reference.
-XMA1  GBN   FN    SA    VDDA  sg13_lv_pmos w=8u   l=0.5u ng=2  ad=1.52p  as=2.32p  pd=0.76u  ps=17.16u $ bulk at VDDA:
+* Each holds its cascode's source at NR, the drain of the sink reference.
+XMA1  GBN   CN    SA    VDDA  sg13_lv_pmos w=8u   l=0.5u ng=2  ad=1.52p  as=2.32p  pd=0.76u  ps=17.16u $ bulk at VDDA:
 XMA2  DA    NR    SA    VDDA  sg13_lv_pmos w=8u   l=0.5u ng=2  ad=1.52p  as=2.32p  pd=0.76u  ps=17.16u $ Vsb adds headroom
 XMA3  GBN   DA    VSS   VSS   sg13_lv_nmos w=2u   l=1u   ng=1  ad=0.58p  as=0.58p  pd=4.58u  ps=4.58u
 XMA4  DA    DA    VSS   VSS   sg13_lv_nmos w=2u   l=1u   ng=1  ad=0.58p  as=0.58p  pd=4.58u  ps=4.58u
 XMAT  SA1   IB    VDDA  VDDA  sg13_lv_pmos w=2.5u l=1u   ng=1  ad=0.725p as=0.725p pd=5.58u  ps=5.58u  $ 5 uA
 XMKA  SA    PD    SA1   VDDA  sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.58p  as=0.58p  pd=4.58u  ps=4.58u  $ PD cut
 XCA   GBN   VSS   cap_cmim w=11.5u l=11.5u                                                          $ 200 fF: booster UGF ~ 25 MHz, well damped
-XMD1  GBP   FP    SB    VDDA  sg13_lv_pmos w=8u   l=0.5u ng=2  ad=1.52p  as=2.32p  pd=0.76u  ps=17.16u
+XMD1  GBP   CP    SB    VDDA  sg13_lv_pmos w=8u   l=0.5u ng=2  ad=1.52p  as=2.32p  pd=0.76u  ps=17.16u
 XMD2  DB    NR    SB    VDDA  sg13_lv_pmos w=8u   l=0.5u ng=2  ad=1.52p  as=2.32p  pd=0.76u  ps=17.16u
 XMD3  GBP   DB    VSS   VSS   sg13_lv_nmos w=2u   l=1u   ng=1  ad=0.58p  as=0.58p  pd=4.58u  ps=4.58u
 XMD4  DB    DB    VSS   VSS   sg13_lv_nmos w=2u   l=1u   ng=1  ad=0.58p  as=0.58p  pd=4.58u  ps=4.58u
