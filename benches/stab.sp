@@ -11,6 +11,7 @@ stab: pumod_ota loop gain in both phases of each integrator, Tian probes
 * broken outside between the OTA outputs (OP, ON) and the feedback side (FP, FN).
 * Phase by static gate levels: E1/E1B = P1 and P1B, E2/E2B = P2 and P2B, GB is
 * the gate of the next stage's bootstrapped sampling switch while it tracks.
+* Both choppers stand in the loop, held straight (CIS, COS at VDDA).
 * Nodes that only capacitors or off switches touch get a 1 GH path for the
 * operating point.
 
@@ -18,7 +19,7 @@ stab: pumod_ota loop gain in both phases of each integrator, Tian probes
 * output in P1
 .subckt stab_int1 VDDA VSS PD IB VCMI VREFP VREFN CM06 E1 E1B E2 E2B GB
 + XP XN OP ON FP FN CMC CMG
-XC    VDDA VSS PD PDB IB XP XN OP ON CMG VBPN pumod_ota_core
+XC    VDDA VSS PD PDB IB XP XN OP ON CMG VBPN VDDA VSS VDDA VSS pumod_ota_core
 XF    VDDA VSS PD OP ON CMC VBPN E1 E1B E2 E2B VREFP VREFN pumod_ota_cmfb
 * wiring inside the drawn OTA at the nodes this fixture reaches, from its
 * extraction (CMC about 55 fF, each output about 47 fF); its inner nodes carry none
@@ -67,7 +68,7 @@ LBN   BN   VCMI 1G
 * Second integrator: Cs2 at the input in P2, the comparator at the output
 .subckt stab_int2 VDDA VSS PD IB VCMI VREFP VREFN CM06 E1 E1B E2 E2B
 + XP XN OP ON FP FN CMC CMG
-XC    VDDA VSS PD PDB IB XP XN OP ON CMG VBPN pumod_ota_core
+XC    VDDA VSS PD PDB IB XP XN OP ON CMG VBPN VDDA VSS VDDA VSS pumod_ota_core
 XF    VDDA VSS PD OP ON CMC VBPN E1 E1B E2 E2B VREFP VREFN pumod_ota_cmfb
 * wiring inside the drawn OTA at the nodes this fixture reaches, from its
 * extraction (CMC about 55 fF, each output about 47 fF); its inner nodes carry none
@@ -103,7 +104,7 @@ LAN   AN   VREFN 1G
 * Whole OTA, open loop, for the gain with the outputs swung: inputs driven
 * through 1 F, Ci and Cs1 as in P2
 .subckt stab_swing VDDA VSS PD IB VCMI VREFP VREFN E1 E1B E2 E2B XP XN OP ON
-XO    VDDA VSS PD IB XP XN OP ON E1 E1B E2 E2B VREFP VREFN pumod_ota
+XO    VDDA VSS PD IB XP XN OP ON E1 E1B E2 E2B VREFP VREFN VDDA VSS VDDA VSS pumod_ota
 XCIP  XP   ON  cap_cmim w=36.5u l=36.5u
 XCIN  XN   OP  cap_cmim w=36.5u l=36.5u
 XM2P  GP   E2  XP    VSS  sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
