@@ -170,9 +170,9 @@ XBR  rst rstd vdda 0 sg13g2_buf_1
 XBIAS vdda 0 pd ib1 ib2 vcmi pumod_bias
 XCLK  vdda 0 pd clk y yb p1 p1b p1d p1db p2 p2b d2p d2pb d2n d2nb pumod_clkgen
 XINT1 vdda 0 pd rst ib1 vcmi vinp vinn vrefp vrefn
-+ p1 p1b p1d p1db p2 p2b d2p d2pb d2n d2nb outp outn pumod_int
++ p1 p1b p1d p1db p2 p2b d2p d2pb d2n d2nb vdda 0 vdda 0 outp outn pumod_int
 XINT2 vdda 0 pd rst ib2 vcmi outp outn vrefp vrefn
-+ p1 p1b p1d p1db p2 p2b d2p d2pb d2n d2nb out2p out2n pumod_int
++ p1 p1b p1d p1db p2 p2b d2p d2pb d2n d2nb vdda 0 vdda 0 out2p out2n pumod_int
 
 * the modulator's wiring between the blocks (as in cells/pumod.spice): the clock
 * generator is drawn and its extraction holds only its own wires
