@@ -187,13 +187,15 @@ def draw(layout, with_ota=True):
 
     # ---- channel B2 and row B ---------------------------------------------
     B2 = Tracks(c)
-    for i, net in enumerate(['VREFN', 'VREFP', 'IB', 'PD', 'P2B', 'P1B', 'VDDA', 'VSS',
-                             'P2', 'P1', 'RSTB', 'RST']):
+    b2_nets = ['VREFN', 'VREFP', 'IB', 'PD', 'P2B', 'P1B', 'VDDA', 'VSS',
+               'P2', 'P1', 'RSTB', 'RST', 'CIS', 'CIX', 'COS', 'COX']
+    for i, net in enumerate(b2_nets):
         B2.add(net, 1.2 + 0.7 * i)
+    dy = 0.7 * (len(b2_nets) - 12)         # everything above B2 rises with its track count
     B1 = Tracks(c)
     for i, net in enumerate(['VCMI', 'GP', 'GN', 'VSS', 'XP', 'XN', 'VSS2', 'OUTP', 'OUTN']):
-        B1.add(net, 17.8 + 0.7 * i)
-    yB = 10.8                      # row B: active's lower edge, gate contacts below
+        B1.add(net, 17.8 + dy + 0.7 * i)
+    yB = 10.8 + dy                 # row B: active's lower edge, gate contacts below
     # (x, kind, W, left stripe, right stripe, gate); the N side mirrors the P side
     rowB = [(-44.0, 'nmos', 2.0, 'VCMI', 'GP', 'P1'),    # M1P
             (-40.0, 'nmos', 2.0, 'GP', 'XP', 'P2'),      # M2P
@@ -210,17 +212,17 @@ def draw(layout, with_ota=True):
         B2.pin(g, p['g'], p['gy'])
     # taps: substrate beside each NMOS group, well tap of M5P on VDDA
     for xt in (-47.6, -6.9, 46.8):
-        tap(c, xt - 0.3, xt + 0.3, 12.0, p=True)
-        B2.pin('VSS', xt, 12.0)
-    tap(c, 4.0, 4.6, 14.0, p=False)
+        tap(c, xt - 0.3, xt + 0.3, yB + 1.2, p=True)
+        B2.pin('VSS', xt, yB + 1.2)
+    tap(c, 4.0, 4.6, yB + 3.2, p=False)
     box(c, 'NWell', 1.5, yB - 0.45, 5.0, yB + 6.45)
-    B2.pin('VDDA', 4.3, 14.0)
+    B2.pin('VDDA', 4.3, yB + 3.2)
     # XIRST: the kit's inverter; A and Y on Metal2 jogs to Metal3 verticals
     std = db.Layout()
     std.read(STDCELL_GDS)
     inv = ly.create_cell('sg13g2_inv_1')
     inv.copy_tree(std.cell('sg13g2_inv_1'))
-    xi, yi = 12.0, 11.0
+    xi, yi = 12.0, yB + 0.2
     c.insert(db.DCellInstArray(inv.cell_index(), db.DTrans(xi, yi)))
     for net, (px, py), xj in (('RST', (0.47, 1.685), -0.4), ('RSTB', (0.97, 2.6), 1.7)):
         sq(c, 'V1', xi + px, yi + py, 0.19)
@@ -282,7 +284,7 @@ def draw(layout, with_ota=True):
             B2.reach('VSS', xs)
 
     # ---- Ci array --------------------------------------------------------------
-    ci_pts, ci_box = array(c, 6, 6, 33.1, 'down', 'down',
+    ci_pts, ci_box = array(c, 6, 6, 33.1 + dy, 'down', 'down',
                            {'Ptop': 'XP', 'Ntop': 'XN', 'Pbot': 'OUTP', 'Nbot': 'OUTN'}, 5.0)
     for net in ('XP', 'XN', 'OUTP', 'OUTN'):
         x, y = ci_pts[net]
@@ -290,7 +292,7 @@ def draw(layout, with_ota=True):
         B1.reach(net, x)
 
     # ---- Cs array --------------------------------------------------------------
-    cs_pts, cs_box = array(c, 4, 6, 137.1, 'down', 'up',
+    cs_pts, cs_box = array(c, 4, 6, 137.1 + dy, 'down', 'up',
                            {'Ptop': 'GP', 'Ntop': 'GN', 'Pbot': 'AP', 'Nbot': 'AN'}, 8.0)
     for net in ('GP', 'GN'):
         x, y = cs_pts[net]
@@ -373,7 +375,7 @@ def draw(layout, with_ota=True):
     for n in ('VSS', 'VSS2'):
         B1.reach(n, max(B1.xs['XN'] + B1.xs['XP']))
     for ch, nets in ((A2, A2.y), (A1, ('VREFP', 'VREFN')),
-                     (B2, ('IB', 'PD', 'P2B', 'P1B', 'P2', 'P1', 'RST')),
+                     (B2, ('IB', 'PD', 'P2B', 'P1B', 'P2', 'P1', 'RST', 'CIS', 'CIX', 'COS', 'COX')),
                      (B1, ('VCMI', 'OUTP'))):
         for net in nets:
             ch.reach(net, X_LABEL)

@@ -6,8 +6,9 @@
 # Use:  import pumod_ota; cell = pumod_ota.draw(layout)
 #
 # Floorplan, bottom to top: booster caps; NMOS bias row; PMOS bias and PD row;
-# PMOS mirrors with the tail; the input pair (two rows, AABB/BBAA, common centroid,
-# one dummy at each end, own n-well on TAIL); folding sinks; NMOS cascodes;
+# PMOS mirrors with the tail; the input chopper; the input pair (two rows,
+# AABB/BBAA, common centroid, one dummy at each end, own n-well on TAIL);
+# folding sinks with the output chopper at both ends; NMOS cascodes;
 # PMOS cascodes; top sources with the CMC and VBPN clamps (XMP3, XMP4), which
 # keeps CMC off the lower rows; CMFB switches (PMOS, NMOS); CMFB capacitors, the
 # two sense capacitors with mirrored leads. Each half of the amplifier sits
@@ -46,23 +47,32 @@ DEV = {
     # bias input, tail
     'XMIB':  ('p', 5, 1, 1, 'IB', 'IB', 'VDDA'),
     'XMT':   ('p', 25, 1, 5, 'TAIL', 'IB', 'VDDA'),
+    # input chopper
+    'XMIS1': ('n', 4, 0.13, 1, 'G1', 'CIS', 'INP'),
+    'XMIS2': ('n', 4, 0.13, 1, 'G2', 'CIS', 'INN'),
+    'XMIX1': ('n', 4, 0.13, 1, 'G2', 'CIX', 'INP'),
+    'XMIX2': ('n', 4, 0.13, 1, 'G1', 'CIX', 'INN'),
     # input pair: drawn by pair_row(), listed for the count
-    'XM1':   ('p', 60, 0.3, 4, 'FN', 'INP', 'TAIL'),
-    'XM2':   ('p', 60, 0.3, 4, 'FP', 'INN', 'TAIL'),
-    # folding sinks, NMOS cascodes
+    'XM1':   ('p', 60, 0.3, 4, 'FN', 'G1', 'TAIL'),
+    'XM2':   ('p', 60, 0.3, 4, 'FP', 'G2', 'TAIL'),
+    # folding sinks, output chopper, NMOS cascodes
     'XM3':   ('n', 50, 1, 10, 'FN', 'VBN', 'VSS'),
     'XM4':   ('n', 50, 1, 10, 'FP', 'VBN', 'VSS'),
-    'XM5':   ('n', 40, 0.5, 4, 'OUTN', 'GBN', 'FN'),
-    'XM6':   ('n', 40, 0.5, 4, 'OUTP', 'GBP', 'FP'),
+    'XMOS1': ('n', 10, 0.13, 2, 'CN', 'COS', 'FN'),
+    'XMOS2': ('n', 10, 0.13, 2, 'CP', 'COS', 'FP'),
+    'XMOX1': ('n', 10, 0.13, 2, 'CP', 'COX', 'FN'),
+    'XMOX2': ('n', 10, 0.13, 2, 'CN', 'COX', 'FP'),
+    'XM5':   ('n', 40, 0.5, 4, 'OUTN', 'GBN', 'CN'),
+    'XM6':   ('n', 40, 0.5, 4, 'OUTP', 'GBP', 'CP'),
     # boosters of the NMOS cascodes
-    'XMA1':  ('p', 8, 0.5, 2, 'GBN', 'FN', 'SA'),
+    'XMA1':  ('p', 8, 0.5, 2, 'GBN', 'CN', 'SA'),
     'XMA2':  ('p', 8, 0.5, 2, 'DA', 'NR', 'SA'),
     'XMA3':  ('n', 2, 1, 1, 'GBN', 'DA', 'VSS'),
     'XMA4':  ('n', 2, 1, 1, 'DA', 'DA', 'VSS'),
     'XMAT':  ('p', 2.5, 1, 1, 'SA1', 'IB', 'VDDA'),
     'XMKA':  ('p', 2, 0.13, 1, 'SA', 'PD', 'SA1'),
     'XCA':   ('c', 11.5, 11.5, 'GBN', 'VSS'),
-    'XMD1':  ('p', 8, 0.5, 2, 'GBP', 'FP', 'SB'),
+    'XMD1':  ('p', 8, 0.5, 2, 'GBP', 'CP', 'SB'),
     'XMD2':  ('p', 8, 0.5, 2, 'DB', 'NR', 'SB'),
     'XMD3':  ('n', 2, 1, 1, 'GBP', 'DB', 'VSS'),
     'XMD4':  ('n', 2, 1, 1, 'DB', 'DB', 'VSS'),
@@ -146,7 +156,7 @@ for _b, _map in BANKS.items():
         DEV[_b + _n] = _d[:3] + tuple(_nets) if _d[0] == 'c' else _d[:4] + tuple(_nets)
 
 # nets of the two halves, whose trunks are placed mirrored about x = 0
-MIRROR = {'OUTP': 'OUTN', 'FN': 'FP', 'GBN': 'GBP', 'TN': 'TP', 'DA': 'DB', 'SA': 'SB',
+MIRROR = {'OUTP': 'OUTN', 'FN': 'FP', 'CN': 'CP', 'G1': 'G2', 'GBN': 'GBP', 'TN': 'TP', 'DA': 'DB', 'SA': 'SB',
           'SA1': 'SB1'}
 MIRROR.update({v: k for k, v in list(MIRROR.items())})
 
@@ -159,7 +169,7 @@ GUARD = {'OUTP', 'OUTN'}
 PORT_X = {'OUTN': -5.6, 'OUTP': 5.6, 'PD': 3.5, 'IB': -11.9, 'INP': -9.8, 'INN': -8.4,
           'P1': -2.1, 'P1B': -1.4, 'P2': 2.8, 'P2B': 3.5, 'VREFN': 8.4, 'VREFP': 4.2}
 
-PORTS = 'VDDA VSS PD IB INP INN OUTP OUTN P1 P1B P2 P2B VREFP VREFN'.split()
+PORTS = 'VDDA VSS PD IB INP INN OUTP OUTN P1 P1B P2 P2B VREFP VREFN CIS CIX COS COX'.split()
 
 # Input pair: fingers of one row, A = XM1 (INP, FN), B = XM2 (INN, FP); 'D' dummy
 # Two rows of AABB over BBAA: a cross-coupled quad of finger pairs, each pair on
@@ -182,9 +192,10 @@ ROWS = [
     ('p', ['XMI1', 'XMP1', 'XMKA', 'XMA1', 'XMA2', 'XMKR', 'XMKC',
            'XMD2', 'XMD1', 'XMKD', 'XMP2']),
     ('p', ['XMAT', 'XMRB', 'XMIB', 'XMT', 'XMB2', 'XMDT']),
+    ('n', ['XMIX2', 'XMIS1', 'XMIS2', 'XMIX1']),
     ('pair0', []),
     ('pair1', []),
-    ('n', ['XM3', 'XMR', 'XM4']),
+    ('n', ['XMOX1', 'XMOS1', 'XM3', 'XMR', 'XM4', 'XMOS2', 'XMOX2']),
     ('n', ['XMI2', 'XMP5', 'XMP7', 'XMZN', 'XM5', 'XMRC', 'XM6', 'XMZP',
            'XMP8', 'XMP6']),
     ('p', ['XM7', 'XMCP', 'XMQC', 'XM8']),
@@ -329,7 +340,7 @@ def pair_row(ly, idx):
     pat = PAIR_ROWS[idx]
     ng = len(pat)
     net_d = {'A': 'FN', 'B': 'FP'}
-    net_g = {'A': 'INP', 'B': 'INN', 'D': 'TAIL'}
+    net_g = {'A': 'G1', 'B': 'G2', 'D': 'TAIL'}
     stripes = []
     for i in range(ng + 1):
         left = pat[i - 1] if i > 0 else 'D'
@@ -342,7 +353,7 @@ def pair_row(ly, idx):
     stripes[0] = 'TAIL'
     gates = [net_g[c] for c in pat]
     wf = DEV['XM1'][1] / DEV['XM1'][3]
-    top, bot = ('INP', 'INN') if idx == 0 else ('INN', 'INP')
+    top, bot = ('G1', 'G2') if idx == 0 else ('G2', 'G1')
     return mos(ly, 'PAIR%d' % idx, 'p', wf * ng, DEV['XM1'][2], ng, stripes, gates, top, bot)
 
 
@@ -413,7 +424,9 @@ def res(ly, name):
 # Nets at a fixed potential while the OTA runs: as neighbours they are all one
 QUIET = {'VDDA', 'VSS', 'VBPN', 'VREFP', 'VREFN', 'VCP', 'VCN', 'VBN', 'PD', 'PDB',
          'NR', 'PX', 'TQ', 'IB', 'NB1', 'NB2', 'NP1', 'NP2', 'NQ1', 'NQ2', 'NX'}
-CLOCKS = {'P1': 'P2', 'P2': 'P1', 'P1B': 'P2B', 'P2B': 'P1B'}
+# the chop gates serve both halves alike, so each is its own mirror image
+CLOCKS = {'P1': 'P2', 'P2': 'P1', 'P1B': 'P2B', 'P2B': 'P1B',
+          'CIS': 'CIS', 'CIX': 'CIX', 'COS': 'COS', 'COX': 'COX'}
 
 
 def _mirror(n):
@@ -673,7 +686,12 @@ def draw(layout):
                                min(tracky[(c, n)] for c in netch[n])), n))
     def span(n):
         ys = [tracky[(c, n)] for c in netch[n]]
-        return min(ys), max(ys)
+        y0, y1 = min(ys), max(ys)
+        # A port's trunk is at least 3 um long, so that the level above finds
+        # room for its Metal5 exit even where two ports share one channel.
+        if n in PORTS and n not in ('VDDA', 'VSS') and y1 - y0 < 3.0:
+            y0, y1 = (y0 + y1) / 2 - 1.5, (y0 + y1) / 2 + 1.5
+        return y0, y1
 
     leads = len(m4)       # the capacitors' leads come first in m4: short, so any clearance
 
