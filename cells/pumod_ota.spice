@@ -42,10 +42,10 @@ XMT   TAIL  IB    VDDA  VDDA  sg13_lv_pmos w=25u  l=1u   ng=5  ad=5.25p  as=5.25
 * 4u: about 0.4 kOhm at VCMI at ss -40 C, 1.14 V. With the pair's gate the pole
 * lies above 3 GHz, 1 to 2 degrees at the loop's crossover; its 2 fC of channel
 * charge is taken back by the partner that turns on.
-XMIS1 G1    CIS   INP   VSS   sg13_lv_nmos w=4u   l=0.13u ng=1 ad=1.16p  as=1.16p  pd=8.58u  ps=8.58u
-XMIS2 G2    CIS   INN   VSS   sg13_lv_nmos w=4u   l=0.13u ng=1 ad=1.16p  as=1.16p  pd=8.58u  ps=8.58u
-XMIX1 G2    CIX   INP   VSS   sg13_lv_nmos w=4u   l=0.13u ng=1 ad=1.16p  as=1.16p  pd=8.58u  ps=8.58u
-XMIX2 G1    CIX   INN   VSS   sg13_lv_nmos w=4u   l=0.13u ng=1 ad=1.16p  as=1.16p  pd=8.58u  ps=8.58u
+XMIS1 G1    CIS   INP   VSS   sg13_lv_nmos w=4u   l=0.13u ng=1 ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
+XMIS2 G2    CIS   INN   VSS   sg13_lv_nmos w=4u   l=0.13u ng=1 ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
+XMIX1 G2    CIX   INP   VSS   sg13_lv_nmos w=4u   l=0.13u ng=1 ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
+XMIX2 G1    CIX   INN   VSS   sg13_lv_nmos w=4u   l=0.13u ng=1 ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
 
 * Input pair, common-centroid in layout
 XM1   FN    G1    TAIL  TAIL  sg13_lv_pmos w=60u  l=0.3u ng=4  ad=11.4p  as=14.4p  pd=1.52u  ps=61.92u $ 25 uA, weak inversion: gm/Id ~ 20; 4 x 15u, not 10 x 6u: one simulated device a finger (R18)
@@ -59,10 +59,10 @@ XM4   FP    VBN   VSS   VSS   sg13_lv_nmos w=50u  l=1u   ng=10 ad=9.5p   as=10.5
 * Between the folding nodes and the cascodes, so that the pair and the sinks
 * are chopped together. 10u: about 0.17 kOhm, 4 mV at 25 uA at ss -40 C,
 * 1.14 V, and about 20 fF on each folding node.
-XMOS1 FN    COS   CN    VSS   sg13_lv_nmos w=10u  l=0.13u ng=2 ad=1.9p   as=2.9p   pd=0.76u  ps=21.16u
-XMOS2 FP    COS   CP    VSS   sg13_lv_nmos w=10u  l=0.13u ng=2 ad=1.9p   as=2.9p   pd=0.76u  ps=21.16u
-XMOX1 FN    COX   CP    VSS   sg13_lv_nmos w=10u  l=0.13u ng=2 ad=1.9p   as=2.9p   pd=0.76u  ps=21.16u
-XMOX2 FP    COX   CN    VSS   sg13_lv_nmos w=10u  l=0.13u ng=2 ad=1.9p   as=2.9p   pd=0.76u  ps=21.16u
+XMOS1 CN    COS   FN    VSS   sg13_lv_nmos w=10u  l=0.13u ng=2 ad=1.9p   as=3.4p   pd=10.76u ps=21.36u
+XMOS2 CP    COS   FP    VSS   sg13_lv_nmos w=10u  l=0.13u ng=2 ad=1.9p   as=3.4p   pd=10.76u ps=21.36u
+XMOX1 CP    COX   FN    VSS   sg13_lv_nmos w=10u  l=0.13u ng=2 ad=1.9p   as=3.4p   pd=10.76u ps=21.36u
+XMOX2 CN    COX   FP    VSS   sg13_lv_nmos w=10u  l=0.13u ng=2 ad=1.9p   as=3.4p   pd=10.76u ps=21.36u
 
 * NMOS cascodes
 XM5   OUTN  GBN   CN    VSS   sg13_lv_nmos w=40u  l=0.5u ng=4  ad=7.6p   as=9.6p   pd=1.52u  ps=21.92u $ 25 uA, short L: fold pole; 10u fingers
