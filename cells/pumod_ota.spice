@@ -1,5 +1,5 @@
 *-------------------------------------------------------------------------------
-* pumod_ota.spice  folded-cascode OTA with switched-capacitor CMFB
+* pumod_ota.spice  chopped folded-cascode OTA with switched-capacitor CMFB
 *-------------------------------------------------------------------------------
 * Drawn inside the first integrator (layout/pumod_ota.py), so its wiring comes
 * from the extraction and no estimated wire load stands here. The stab bench,
@@ -39,9 +39,9 @@ XMIB  IB    IB    VDDA  VDDA  sg13_lv_pmos w=5u   l=1u   ng=1  ad=1.45p  as=1.45
 XMT   TAIL  IB    VDDA  VDDA  sg13_lv_pmos w=25u  l=1u   ng=5  ad=5.25p  as=5.25p  pd=12.1u  ps=12.1u  $ 5 x IB = 50 uA; 5 of XMIB's 5u finger, not 10 x 2.5u: one simulated device a finger (R18)
 
 * Input chopper, straight on CIS, crossed on CIX
-* 4u: about 0.4 kOhm at VCMI at ss -40 C, 1.14 V. With the pair's gate the pole
-* lies above 3 GHz, 1 to 2 degrees at the loop's crossover; its 2 fC of channel
-* charge is taken back by the partner that turns on.
+* 4u: 350 Ohm at 0.25 V at ss -40 C, 1.14 V, so with the pair's gate (127 fF)
+* the pole sits at 3.6 GHz. Its channel charge, a few fC, is taken back by
+* the partner that turns on.
 XMIS1 G1    CIS   INP   VSS   sg13_lv_nmos w=4u   l=0.13u ng=1 ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
 XMIS2 G2    CIS   INN   VSS   sg13_lv_nmos w=4u   l=0.13u ng=1 ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
 XMIX1 G2    CIX   INP   VSS   sg13_lv_nmos w=4u   l=0.13u ng=1 ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
@@ -57,8 +57,8 @@ XM4   FP    VBN   VSS   VSS   sg13_lv_nmos w=50u  l=1u   ng=10 ad=9.5p   as=10.5
 
 * Output chopper, straight on COS, crossed on COX
 * Between the folding nodes and the cascodes, so that the pair and the sinks
-* are chopped together. 10u: about 0.17 kOhm, 4 mV at 25 uA at ss -40 C,
-* 1.14 V, and about 20 fF on each folding node.
+* are chopped together. 10u: 2.8 mV at 25 uA at ss -40 C, 1.14 V. No wider,
+* since its capacitance lowers the folding pole.
 XMOS1 CN    COS   FN    VSS   sg13_lv_nmos w=10u  l=0.13u ng=2 ad=1.9p   as=3.4p   pd=10.76u ps=21.36u
 XMOS2 CP    COS   FP    VSS   sg13_lv_nmos w=10u  l=0.13u ng=2 ad=1.9p   as=3.4p   pd=10.76u ps=21.36u
 XMOX1 CP    COX   FN    VSS   sg13_lv_nmos w=10u  l=0.13u ng=2 ad=1.9p   as=3.4p   pd=10.76u ps=21.36u
