@@ -168,7 +168,8 @@ XBR  rst rstd vdda 0 sg13g2_buf_1
 
 * bias, clocks, integrator under test and its load
 XBIAS vdda 0 pd ib1 ib2 vcmi pumod_bias
-XCLK  vdda 0 pd clk y yb p1 p1b p1d p1db p2 p2b d2p d2pb d2n d2nb pumod_clkgen
+XCLK  vdda 0 pd rst clk y yb p1 p1b p1d p1db p2 p2b d2p d2pb d2n d2nb
++ cis cix cos cox pumod_clkgen
 XINT1 vdda 0 pd rst ib1 vcmi vinp vinn vrefp vrefn
 + p1 p1b p1d p1db p2 p2b d2p d2pb d2n d2nb outp outn pumod_int
 XINT2 vdda 0 pd rst ib2 vcmi outp outn vrefp vrefn

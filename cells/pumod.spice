@@ -5,7 +5,8 @@
 
 * bias and clocks
 XBIAS VDDA VSS PD IB1 IB2 VCMI pumod_bias
-XCLK  VDDA VSS PD CLK Y YB P1 P1B P1D P1DB P2 P2B D2P D2PB D2N D2NB pumod_clkgen
+XCLK  VDDA VSS PD RST CLK Y YB P1 P1B P1D P1DB P2 P2B D2P D2PB D2N D2NB
++ CIS CIX COS COX pumod_clkgen
 
 * loop
 XINT1 VDDA VSS PD RST IB1 VCMI VINP VINN VREFP VREFN

@@ -1,7 +1,8 @@
 *-------------------------------------------------------------------------------
 * pumod_clkgen.spice  two-phase non-overlapping clock generator
 *-------------------------------------------------------------------------------
-.subckt pumod_clkgen VDDA VSS PD CLK Y YB P1 P1B P1D P1DB P2 P2B D2P D2PB D2N D2NB
+.subckt pumod_clkgen VDDA VSS PD RST CLK Y YB P1 P1B P1D P1DB P2 P2B D2P D2PB D2N D2NB
++ CIS CIX COS COX
 
 * power-down enable
 * The cells sit on VDDA. A PD-switched header rail for the cells that are low
@@ -40,6 +41,22 @@ XD2D  ph2d   ph2z                 VDDA VSS sg13g2_dlygate4sd2_1 $ longer: and ga
 * DAC phase gating
 XAG1  dp     ph2d   Y             VDDA VSS sg13g2_and2_1
 XAG2  dn     ph2d   YB            VDDA VSS sg13g2_and2_1
+
+* chopper phases
+* The chop state toggles in the window from P1's fall to P1D's fall, taken
+* from the output ports so that no chop edge can lead P1. Inside it the input
+* chopper's gates are both low and the output chopper's both high; the
+* flip-flop toggles while they are held, and the new state appears when P1D
+* falls, before the F2 chain lets P2 rise. PD or RST clears the flip-flop and
+* blocks the window, so the chopper stays straight (Q low) with no pulse.
+XCEN  chen   PD     RST           VDDA VSS sg13g2_nor2_1        $ reset and window enable
+XCWB  chwb   P1     P1D    chen   VDDA VSS sg13g2_nand3b_1      $ low from P1's fall to P1D's fall
+XCWN  chw    chwb                 VDDA VSS sg13g2_inv_1         $ opens the window before the flip-flop moves
+XCFF  chq    chqn   chw    chqn   chen   VDDA VSS sg13g2_dfrbp_1 $ toggle; 72 nA of the 160 nA in sleep at ff 125 C
+XCIS  CIS    chw    chq           VDDA VSS sg13g2_nor2_1        $ 25 fF; nor2 leaks half an and2's
+XCIX  CIX    chw    chqn          VDDA VSS sg13g2_nor2_1
+XCOS  COS    chwb   chq           VDDA VSS sg13g2_nand2_1       $ 35 fF
+XCOX  COX    chwb   chqn          VDDA VSS sg13g2_nand2_1
 
 * output stages
 * A complement is one stage ahead of its true output, so the true output
