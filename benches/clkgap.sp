@@ -4,7 +4,8 @@ pumod clkgap: clock phases in the whole modulator after power-down release
 *-------------------------------------------------------------------------------
 * The clock generator drives both integrators, the comparator and their wiring
 * as in the modulator. Input at zero, so Y toggles and both gated DAC phases
-* occur once RST has fallen on the 3rd CLK rising edge.
+* occur once RST has fallen on the 3rd CLK rising edge. The chopper is held
+* straight through power-down and RST, then toggles at each falling CLK edge.
 .include cells/pumod.spice
 
 .param tper = 390.625n
@@ -34,8 +35,8 @@ XDUT vdda vddd 0 clk pd vinp vinn vrefp vrefn dout dvalid pumod
 * eight clock periods after the release
 .options method=trap reltol=1e-3
 .control
-save v(clk) v(xdut.p1) v(xdut.p1b) v(xdut.p1d) v(xdut.p1db) v(xdut.p2) v(xdut.p2b) v(xdut.d2p) v(xdut.d2pb) v(xdut.d2n) v(xdut.d2nb)
+save v(clk) v(xdut.p1) v(xdut.p1b) v(xdut.p1d) v(xdut.p1db) v(xdut.p2) v(xdut.p2b) v(xdut.d2p) v(xdut.d2pb) v(xdut.d2n) v(xdut.d2nb) v(xdut.cis) v(xdut.cix) v(xdut.cos) v(xdut.cox) v(xdut.rst)
 tran 1n 3.3u 0 5n uic
-write clkgap.raw v(clk) v(xdut.p1) v(xdut.p1b) v(xdut.p1d) v(xdut.p1db) v(xdut.p2) v(xdut.p2b) v(xdut.d2p) v(xdut.d2pb) v(xdut.d2n) v(xdut.d2nb)
+write clkgap.raw v(clk) v(xdut.p1) v(xdut.p1b) v(xdut.p1d) v(xdut.p1db) v(xdut.p2) v(xdut.p2b) v(xdut.d2p) v(xdut.d2pb) v(xdut.d2n) v(xdut.d2nb) v(xdut.cis) v(xdut.cix) v(xdut.cos) v(xdut.cox) v(xdut.rst)
 .endc
 .end

@@ -11,6 +11,13 @@ first turn-off edge to the last turn-on edge, so it holds the early and late
 phases as well as the gap. A CLK edge at which the leaving group has no
 turn-off edge is no hand-over; the first P2, which power-down release starts,
 follows no CLK edge at all.
+
+The chopper toggles once a period, between P1's fall and P2's rise. Its input
+pair (CIS, CIX) must break, both low, and its output pair (COS, COX) make,
+both high, at every toggle; the break and make are the times spent so, less
+any time spent the other way. The lead runs from P1's fall to the first chop
+edge and the lag from the last chop edge to P2's rise. While RST is asserted
+the chopper stays straight (CIS and COS high) with no edge at all.
 """
 
 import numpy as np
@@ -24,6 +31,12 @@ PHASE2 = {"true": ["v(xdut.p2)", "v(xdut.d2p)", "v(xdut.d2n)"],
           "bar": ["v(xdut.p2b)", "v(xdut.d2pb)", "v(xdut.d2nb)"]}
 CLOCK = "v(clk)"
 LEAST_HANDOVERS = 8
+
+# chopper gates: straight switch first, crossed second
+CHOP_INPUT = ("v(xdut.cis)", "v(xdut.cix)")
+CHOP_OUTPUT = ("v(xdut.cos)", "v(xdut.cox)")
+RESET = "v(xdut.rst)"
+LEAST_TOGGLES = 4
 
 
 def _edges(plot, group, turning, level, start, stop):
@@ -63,6 +76,114 @@ def handovers(plot, vdd):
     return out
 
 
+def _time_spent(t, wave, level, start, stop, above):
+    """Time within [start, stop] for which wave lies above (or below) level."""
+    cuts = [start, stop]
+    for edge in ("rise", "fall"):
+        found = measure.crossings(t, wave, level, edge)
+        cuts.extend(found[(found > start) & (found < stop)])
+    cuts = np.sort(cuts)
+    values = np.interp((cuts[:-1] + cuts[1:]) / 2, t, wave)
+    inside = values > level if above else values < level
+    return float(np.sum(np.diff(cuts)[inside]))
+
+
+def _chop_state(plot, level, at):
+    """'straight', 'crossed' or None (any other combination) at the given time."""
+    t = plot["time"]
+    high = [measure.sample(t, plot[name], at)[0] > level for name in CHOP_INPUT + CHOP_OUTPUT]
+    if high == [True, False, True, False]:
+        return "straight"
+    if high == [False, True, False, True]:
+        return "crossed"
+    return None
+
+
+def _chop_edges(plot, level, start, stop):
+    """Every 50 % crossing of the four chopper gates within [start, stop), by signal."""
+    t = plot["time"]
+    out = {}
+    for name in CHOP_INPUT + CHOP_OUTPUT:
+        found = np.concatenate([measure.crossings(t, plot[name], level, edge)
+                                for edge in ("rise", "fall")])
+        out[name] = np.sort(found[(found >= start) & (found < stop)])
+    return out
+
+
+def reset_faults(plot, vdd):
+    """Chopper edges, and a state other than straight, while RST is asserted.
+
+    RST counts as asserted from the time it first reaches 90 % of VDD, once the
+    supplies are up, until it falls through half of VDD.
+    """
+    t = plot["time"]
+    start = measure.first_crossing(t, plot[RESET], 0.9 * vdd, "rise")
+    stop = measure.first_crossing(t, plot[RESET], vdd / 2, "fall", after=start)
+    edges = _chop_edges(plot, vdd / 2, start, stop)
+    count = sum(found.size for found in edges.values())
+    if _chop_state(plot, vdd / 2, start) != "straight":
+        count += 1
+    return count, stop
+
+
+def toggles(plot, vdd, after):
+    """Break, make, lead and lag at every falling CLK edge after 'after'.
+
+    Only hand-overs that end at a later rising CLK edge are taken. A toggle is
+    clean when each gate crosses half of VDD exactly once and the chopper goes
+    from one whole state to the other.
+    """
+    t = plot["time"]
+    level = vdd / 2
+    clock = plot[CLOCK]
+    falls = measure.crossings(t, clock, level, "fall")
+    rises = measure.crossings(t, clock, level, "rise")
+    out = []
+    for start in falls[falls > after]:
+        later = rises[rises > start]
+        if later.size == 0:
+            break
+        stop = later[0]
+        p1_off = measure.first_crossing(t, plot["v(xdut.p1)"], level, "fall", after=start)
+        p2_on = measure.first_crossing(t, plot["v(xdut.p2)"], level, "rise", after=p1_off)
+        if p2_on >= stop:
+            raise measure.MeasureError(f"P1 does not fall and P2 rise in the half period after {start:.4g} s")
+
+        edges = _chop_edges(plot, level, start, stop)
+        every = np.concatenate(list(edges.values()))
+        before = _chop_state(plot, level, start)
+        after_state = _chop_state(plot, level, stop)
+        clean = (all(found.size == 1 for found in edges.values())
+                 and None not in (before, after_state) and before != after_state)
+        item = {"at": start, "clean": clean}
+        if every.size:
+            inputs = [plot[name] for name in CHOP_INPUT]
+            outputs = [plot[name] for name in CHOP_OUTPUT]
+            item["break"] = (_time_spent(t, np.maximum(*inputs), level, start, stop, False)
+                             - _time_spent(t, np.minimum(*inputs), level, start, stop, True))
+            item["make"] = (_time_spent(t, np.minimum(*outputs), level, start, stop, True)
+                            - _time_spent(t, np.maximum(*outputs), level, start, stop, False))
+            item["lead"] = every.min() - p1_off
+            item["lag"] = p2_on - every.max()
+        out.append(item)
+    return out
+
+
+def chop_figures(plot, vdd):
+    faults, released = reset_faults(plot, vdd)
+    found = toggles(plot, vdd, released)
+    timed = [item for item in found if "break" in item]
+    if len(timed) < LEAST_TOGGLES:
+        raise measure.MeasureError(f"the chopper toggled {len(timed)} times, {LEAST_TOGGLES} needed")
+    faults += sum(not item["clean"] for item in found)
+    return {"chop_break_min_ns": min(item["break"] for item in timed) * 1e9,
+            "chop_make_min_ns": min(item["make"] for item in timed) * 1e9,
+            "chop_lead_min_ns": min(item["lead"] for item in timed) * 1e9,
+            "chop_lag_min_ns": min(item["lag"] for item in timed) * 1e9,
+            "chop_faults": faults,
+            "chop_toggles": len(timed)}
+
+
 def figures(plot, vdd):
     found = handovers(plot, vdd)
     if len(found) < LEAST_HANDOVERS:
@@ -80,7 +201,8 @@ def figures(plot, vdd):
             "dead_max_ns": dead.max() * 1e9,
             "gap_p1_min_ns": gap[into_1].min() * 1e9,
             "gap_p2_min_ns": gap[~into_1].min() * 1e9,
-            "handovers": len(found)}
+            "handovers": len(found),
+            **chop_figures(plot, vdd)}
 
 
 def main():
