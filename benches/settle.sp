@@ -171,7 +171,7 @@ XBIAS vdda 0 pd ib1 ib2 vcmi pumod_bias
 XCLK  vdda 0 pd rst clk y yb p1 p1b p1d p1db p2 p2b d2p d2pb d2n d2nb
 + cis cix cos cox pumod_clkgen
 XINT1 vdda 0 pd rst ib1 vcmi vinp vinn vrefp vrefn
-+ p1 p1b p1d p1db p2 p2b d2p d2pb d2n d2nb vdda 0 vdda 0 outp outn pumod_int
++ p1 p1b p1d p1db p2 p2b d2p d2pb d2n d2nb cis cix cos cox outp outn pumod_int
 XINT2 vdda 0 pd rst ib2 vcmi outp outn vrefp vrefn
 + p1 p1b p1d p1db p2 p2b d2p d2pb d2n d2nb vdda 0 vdda 0 out2p out2n pumod_int
 
@@ -187,6 +187,10 @@ XWDP d2p  0 cparasitic c=15f
 XWEP d2pb 0 cparasitic c=15f
 XWDN d2n  0 cparasitic c=15f
 XWEN d2nb 0 cparasitic c=15f
+XWCS cis  0 cparasitic c=15f
+XWCX cix  0 cparasitic c=15f
+XWOS cos  0 cparasitic c=15f
+XWOX cox  0 cparasitic c=15f
 XW1P outp 0 cparasitic c=10f
 XW1N outn 0 cparasitic c=10f
 XWVC vcmi 0 cparasitic c=20f
