@@ -49,10 +49,10 @@ XAG2  dn     ph2d   YB            VDDA VSS sg13g2_and2_1
 * flip-flop toggles while they are held, and the new state appears when P1D
 * falls, before the F2 chain lets P2 rise. PD or RST clears the flip-flop and
 * blocks the window, so the chopper stays straight (Q low) with no pulse.
-XCEN  chen   PD     RST           VDDA VSS sg13g2_nor2_1        $ reset and window enable
+XCEN  chen   RST    pdb           VDDA VSS sg13g2_nor2b_1       $ reset and window enable; pdb is routed here, PD is not
 XCWB  chwb   P1     P1D    chen   VDDA VSS sg13g2_nand3b_1      $ low from P1's fall to P1D's fall
 XCWN  chw    chwb                 VDDA VSS sg13g2_inv_1         $ opens the window before the flip-flop moves
-XCFF  chq    chqn   chw    chqn   chen   VDDA VSS sg13g2_dfrbp_1 $ toggle; 72 nA of the 160 nA in sleep at ff 125 C
+XCFF  chq    chqn   chw    chqn   chen   VDDA VSS sg13g2_dfrbp_1 $ toggle; 72 nA of the chop logic's 0.16 uA in sleep at ff 125 C
 XCIS  CIS    chw    chq           VDDA VSS sg13g2_nor2_1        $ 25 fF; nor2 leaks half an and2's
 XCIX  CIX    chw    chqn          VDDA VSS sg13g2_nor2_1
 XCOS  COS    chwb   chq           VDDA VSS sg13g2_nand2_1       $ 35 fF
