@@ -9,11 +9,13 @@
 #   channel 1   Metal3 tracks of row 1's nets
 #   row 1       rotated 180 degrees (inputs right, outputs left), the signal runs
 #               right to left: F2 chain, NOR NR2, P2 drivers, D2 chain, DAC
-#               gating ANDs, D2P and D2N drivers
+#               gating ANDs, D2P and D2N drivers; the chop flip-flop at the
+#               right end
 #   ----------- VDDA rail (Metal1, with Metal2 and a Metal3 strap over it)
 #   row 0       upright, the signal runs left to right: PD inverter, F1 chain,
-#               clock inverters, NOR NR1, P1 drivers, D1 chain, P1D drivers and
-#               the F2 chain's first cell
+#               clock inverters, NOR NR1, P1 drivers, D1 chain, P1D drivers,
+#               the F2 chain's first cell, then the chop window gates and the
+#               four chopper drivers
 #   channel 0   Metal3 tracks of row 0's nets
 # so that the loop P1D -> F2 -> P2 -> D2 -> D2P/D2N -> F1 -> P1 -> D1 -> P1D
 # closes at both ends of the rows. Each pin takes a Via1 on its Metal1 and a
@@ -21,8 +23,8 @@
 # pin, or2's B, jogs clear of A below it). A net in both rows has a Metal4 link
 # between its two tracks. The VSS rails are widened outward on Metal1 and
 # joined by Metal2 straps at both ends.
-# Ports at the left edge: the phase outputs on Metal3 tracks 0.5 um wide, the
-# inputs on their Metal3 tracks, VDDA on its Metal3 strap, VSS on the Metal2 strap.
+# Ports at the left edge: the phase and chopper outputs on Metal3 tracks 0.5 um
+# wide, the inputs on their Metal3 tracks, VDDA on its Metal3 strap, VSS on the Metal2 strap.
 #-------------------------------------------------------------------------------
 import os
 import sys
@@ -38,7 +40,8 @@ H = 3.78                  # row height; row 0 from 0 to H, row 1 from H to 2H
 X_L = -2.0                # left edge: ports
 W_SIG, W_OUT = 0.3, 0.5   # Metal3 track widths: signals, phase outputs
 GAP = 0.3                 # Metal3 space between tracks
-OUTPUTS = ('P1', 'P1B', 'P1D', 'P1DB', 'P2', 'P2B', 'D2P', 'D2PB', 'D2N', 'D2NB')
+OUTPUTS = ('P1', 'P1B', 'P1D', 'P1DB', 'P2', 'P2B', 'D2P', 'D2PB', 'D2N', 'D2NB',
+           'CIS', 'CIX', 'COS', 'COX')
 
 # Via1 on each pin, cell coordinates: pin -> (x, y) or (x, y, x of the Metal2
 # vertical after a jog). All x of one cell at least 0.41 apart, so that every
@@ -55,17 +58,29 @@ PINS = {
     'sg13g2_dlygate4sd1_1': {'A': (0.54, 1.685), 'X': (3.555, 0.85)},
     'sg13g2_dlygate4sd2_1': {'A': (0.52, 1.685), 'X': (3.555, 0.85)},
     'sg13g2_dlygate4sd3_1': {'A': (0.6, 1.745), 'X': (3.815, 0.95)},
+    'sg13g2_nor2b_1': {'B_N': (0.445, 1.685), 'Y': (1.49, 0.95), 'A': (1.955, 1.685)},
+    'sg13g2_nand3b_1': {'A_N': (0.935, 1.685), 'C': (1.47, 1.685), 'B': (1.95, 1.685),
+                        'Y': (2.95, 0.93)},
+    'sg13g2_dfrbp_1': {'D': (0.43, 1.48), 'RESET_B': (2.45, 1.74), 'CLK': (6.72, 1.68),
+                       'Q_N': (11.53, 2.3), 'Q': (13.35, 2.6)},
 }
 WIDTH = {'sg13g2_inv_1': 1.44, 'sg13g2_inv_2': 1.92, 'sg13g2_or2_1': 2.4,
          'sg13g2_nor2_1': 1.92, 'sg13g2_nand2_1': 1.92, 'sg13g2_nand2_2': 2.88,
          'sg13g2_and2_1': 2.4, 'sg13g2_dlygate4sd1_1': 3.84,
-         'sg13g2_dlygate4sd2_1': 3.84, 'sg13g2_dlygate4sd3_1': 4.32}
-OUT = {'inv': 'Y', 'nor': 'Y', 'nan': 'Y', 'or2': 'X', 'and': 'X', 'dly': 'X'}
+         'sg13g2_dlygate4sd2_1': 3.84, 'sg13g2_dlygate4sd3_1': 4.32,
+         'sg13g2_nor2b_1': 2.4, 'sg13g2_nand3b_1': 3.36, 'sg13g2_dfrbp_1': 13.92}
+OUT = {'inv': 'Y', 'nor': 'Y', 'nan': 'Y', 'or2': 'X', 'and': 'X', 'dly': 'X', 'dfr': 'Q'}
+# inputs in the order of the instance lists where they are not A, B, and the
+# flip-flop's second output
+INPUTS = {'sg13g2_nor2b_1': ('A', 'B_N'), 'sg13g2_nand3b_1': ('A_N', 'B', 'C'),
+          'sg13g2_dfrbp_1': ('CLK', 'D', 'RESET_B')}
+SECOND_OUT = {'sg13g2_dfrbp_1': 'Q_N'}
 
 # Instances as in the schematic: name, cell, output net, input nets (A, B)
 INV1, INV2, OR2, NOR2 = 'sg13g2_inv_1', 'sg13g2_inv_2', 'sg13g2_or2_1', 'sg13g2_nor2_1'
 NAND1, NAND2, AND2 = 'sg13g2_nand2_1', 'sg13g2_nand2_2', 'sg13g2_and2_1'
 SD1, SD2, SD3 = 'sg13g2_dlygate4sd1_1', 'sg13g2_dlygate4sd2_1', 'sg13g2_dlygate4sd3_1'
+NOR2B, NAND3B, DFF = 'sg13g2_nor2b_1', 'sg13g2_nand3b_1', 'sg13g2_dfrbp_1'
 # row 0, left to right
 ROW0 = [('XPDB', INV1, 'pdb', 'PD'),
         ('XF1A', OR2, 'dany', 'D2P', 'D2N'),
@@ -79,7 +94,12 @@ ROW0 = [('XPDB', INV1, 'pdb', 'PD'),
         ('XD1C', SD3, 'ph1z', 'ph1y'), ('XD1D', SD1, 'ph1d', 'ph1z'),
         ('XQ1C', NAND2, 'P1DB', 'ph1d', 'pdb'), ('XQ1A', NAND1, 'p1dn', 'ph1d', 'pdb'),
         ('XQ1O', INV2, 'P1D', 'p1dn'),
-        ('XF2A', SD3, 'pfb1', 'P1D')]
+        ('XF2A', SD3, 'pfb1', 'P1D'),
+        ('XCEN', NOR2B, 'chen', 'RST', 'pdb'),
+        ('XCWB', NAND3B, 'chwb', 'P1', 'P1D', 'chen'),
+        ('XCWN', INV1, 'chw', 'chwb'),
+        ('XCIS', NOR2, 'CIS', 'chw', 'chq'), ('XCIX', NOR2, 'CIX', 'chw', 'chqn'),
+        ('XCOS', NAND1, 'COS', 'chwb', 'chq'), ('XCOX', NAND1, 'COX', 'chwb', 'chqn')]
 # row 1, left to right (the signal runs right to left)
 ROW1 = [('XDNO', INV2, 'D2N', 'dnn'),
         ('XDNA', NAND1, 'dnn', 'dn', 'pdb'), ('XDNC', NAND2, 'D2NB', 'dn', 'pdb'),
@@ -92,29 +112,33 @@ ROW1 = [('XDNO', INV2, 'D2N', 'dnn'),
         ('XP2A', NAND1, 'p2n', 'ph2', 'pdb'), ('XP2C', NAND2, 'P2B', 'ph2', 'pdb'),
         ('XNR2', NOR2, 'ph2', 'clki', 'pfb'),
         ('XF2D', SD1, 'pfb', 'pfb3'), ('XF2C', SD3, 'pfb3', 'pfb2'),
-        ('XF2B', SD3, 'pfb2', 'pfb1')]
+        ('XF2B', SD3, 'pfb2', 'pfb1'),
+        ('XCFF', DFF, ('chq', 'chqn'), 'chw', 'chqn', 'chen')]    # Q, Q_N; CLK, D, RESET_B
 
 # Metal3 tracks of each channel, nearest the row first; nets on one track
 # follow each other along x. Ports reach the left edge.
 TRACKS = {
     0: [['PD', 'dany', 'dfb1', 'dfb2', 'dfb3', 'dfb', 'p1n', 'ph1x', 'ph1y', 'ph1z',
-         'p1dn', 'pfb1'],
-        ['D2P', 'clkb', 'ph1d'],
-        ['D2N', 'clki', 'ph1'],
-        ['CLK'],
+         'p1dn', 'pfb1', 'chen'],
+        ['D2P', 'clkb', 'ph1d', 'chwb'],
+        ['D2N', 'clki', 'ph1', 'chw'],
+        ['CLK', 'chq'],
         ['pdb'],
-        ['P1B'], ['P1'], ['P1DB'], ['P1D']],
-    1: [['dnn', 'dpn', 'ph2d', 'ph2z', 'ph2y', 'ph2x', 'p2n', 'pfb', 'pfb3', 'pfb2', 'pfb1'],
-        ['dn', 'clki'],
-        ['dp', 'ph2'],
+        ['P1B', 'chqn'], ['P1'], ['P1DB'], ['P1D'],
+        ['RST'], ['CIS'], ['CIX'], ['COS'], ['COX']],
+    1: [['dnn', 'dpn', 'ph2d', 'ph2z', 'ph2y', 'ph2x', 'p2n', 'pfb', 'pfb3', 'pfb2', 'pfb1',
+         'chqn'],
+        ['dn', 'clki', 'chq', 'chen'],
+        ['dp', 'ph2', 'chw'],
         ['pdb'],
         ['YB'], ['Y'],
         ['D2N'], ['D2NB'], ['D2P'], ['D2PB'], ['P2'], ['P2B']],
 }
-PORTS = {0: ('PD', 'CLK', 'P1B', 'P1', 'P1DB', 'P1D'),
+PORTS = {0: ('PD', 'CLK', 'P1B', 'P1', 'P1DB', 'P1D', 'RST', 'CIS', 'CIX', 'COS', 'COX'),
          1: ('Y', 'YB', 'D2N', 'D2NB', 'D2P', 'D2PB', 'P2', 'P2B')}
 # Metal4 links between the two channels' tracks of a net: x
-LINKS = {'D2P': 2.9, 'D2N': 1.5, 'pdb': 3.5, 'clki': 23.6, 'pfb1': 57.0}
+LINKS = {'D2P': 2.9, 'D2N': 1.5, 'pdb': 3.5, 'clki': 23.6, 'pfb1': 57.0,
+         'chq': 57.7, 'chen': 62.5, 'chw': 64.0, 'chqn': 70.0}
 
 
 def layer(c, ln, dt=0):
@@ -143,9 +167,12 @@ def place(c, std, row):
             t = db.DTrans(db.DTrans.R180, x0 + w, 2 * H)
         c.insert(db.DCellInstArray(ci, t))
         table = PINS[cell]
-        nets = {OUT[cell[7:10]]: out, 'A': ins[0]}
-        if len(ins) > 1:
-            nets['B'] = ins[1]
+        if cell in SECOND_OUT:
+            nets = {OUT[cell[7:10]]: out[0], SECOND_OUT[cell]: out[1]}
+        else:
+            nets = {OUT[cell[7:10]]: out}
+        for pin, net in zip(INPUTS.get(cell, ('A', 'B')), ins):
+            nets[pin] = net
         for pin, net in nets.items():
             p = table[pin]
             vx, vy, lx = p[0], p[1], p[2] if len(p) > 2 else p[0]
@@ -182,7 +209,7 @@ def draw(ly):
     hline(c, 'M2', 0.2, min(len0, len1) - 0.2, H, 0.44)
     hline(c, 'M3', X_L, min(len0, len1) - 0.2, H, 1.0)
     xv = 0.48
-    while xv < min(len0, len1) - 0.4:
+    while xv + 0.48 < min(len0, len1) - 0.4:
         v1(c, xv, H)
         sq(c, 'V2', xv + 0.48, H, 0.19)
         xv += 0.96
