@@ -14,7 +14,6 @@ pumod offset: first integrator input offset, chopper held then running
 .param r0    = {tpd + th}
 .param trst  = {r0 + 2*tper + 50n}
 .param thold = {r0 + 10*tper + 50n}
-.param tend  = {r0 + 16*tper + 5n}
 
 .include benches/supply_release.inc
 .include benches/clock.inc
@@ -92,7 +91,8 @@ XWB2 ib2  0 cparasitic c=10f
 .options method=gear reltol=1e-4
 .control
 save v(clk) v(rst) v(hold) v(cis) v(outp) v(outn)
-tran 0.1n {tend} 0 2n uic
+* to 5 ns after the 17th CLK rising edge, r0 + 16 tper
+tran 0.1n 6.551u 0 2n uic
 write offset.raw v(clk) v(rst) v(hold) v(cis) v(outp) v(outn)
 .endc
 .end
