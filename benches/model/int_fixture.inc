@@ -13,13 +13,15 @@
 * (SP, SN, and BP, BN behind XMDP, XMDN) are ports too and each deck holds them
 * as it holds the others: a 1 GH inductor in a transient puts L/h = 1e22 into
 * the matrix at the first 0.1 ps steps, and the step deck then failed to
-* converge at its first time points (design notes, D6).
+* converge at its first time points (design notes, D6). The chopper's gates
+* (CIS CIX COS COX) are ports: VDDA VSS VDDA VSS hold it straight.
 
 .subckt int1_p2 VDDA VSS PD IB VCMI VREFP VREFN CM06 AP AN XP XN OP ON FP FN
-+ CMC VBPN SP SN BP BN
++ CMC VBPN SP SN BP BN CIS CIX COS COX
 
 * OTA, split at the CMFB control node
-XC    VDDA  VSS   PD    PDB   IB    XN    XP    OP    ON    CMC   VBPN  pumod_ota_core
+XC    VDDA  VSS   PD    PDB   IB    XN    XP    OP    ON    CMC   VBPN
++     CIS   CIX   COS   COX   pumod_ota_core
 XF    VDDA  VSS   PD    OP    ON    CMC   VBPN  VSS   VDDA  VDDA  VSS   VREFP VREFN pumod_ota_cmfb
 
 * wiring inside the drawn OTA, from its extraction

@@ -44,7 +44,8 @@ XM4N  an    vdda  srn   0     sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.6
 * Integrator, loop closed
 *-------------------------------------------------------------------------------
 XI    vdda  0     pd    ib1   vcmi  vrefp vrefn cm06  ap    an    xp    xn
-+     op    on    op    on    cmc   vbpn  sp    sn    bp    bn    int1_p2
++     op    on    op    on    cmc   vbpn  sp    sn    bp    bn
++     vdda  0     vdda  0     int1_p2
 
 * operating point: the integrator's reset devices hold the virtual grounds at
 * VCMI and short the outputs, and the bench's own gates hold the output common

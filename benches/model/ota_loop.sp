@@ -31,7 +31,8 @@ XB    vdda  0     pd    ib1   ib2   vcmi  pumod_bias
 XM3P  ap    0     vrefp vdda  sg13_lv_pmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u
 XM4N  an    vdda  vrefn 0     sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XI    vdda  0     pd    ib1   vcmi  vrefp vrefn cm06  ap    an    xp    xn
-+     op    on    fp    fn    cmc   vbpn  sp    sn    bp    bn    int1_p2
++     op    on    fp    fn    cmc   vbpn  sp    sn    bp    bn
++     vdda  0     vdda  0     int1_p2
 * the next stage's plates, held for the operating point as the fixture held them
 LSP   sp    cm06  1G
 LSN   sn    cm06  1G

@@ -10,7 +10,9 @@ pumod model: OTA DC transfer over the integrator's output range
 * is limited to +-150 mV a side, where the input pair is fully steered, so an
 * output that the OTA cannot reach shows as vid at that limit. The common-mode
 * current into the held outputs, which the CMFB would null, is left to the
-* sources.
+* sources. After the two sweeps the chopper is crossed and a short sweep about
+* the common mode gives the crossed state's offset: the chopped devices' part
+* changes sign there and the rest does not.
 
 .include @HEADER@
 .include @NETLIST@
@@ -35,7 +37,8 @@ XB    vdda  0     pd    ib1   ib2   vcmi  pumod_bias
 XM3P  ap    0     vrefp vdda  sg13_lv_pmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u
 XM4N  an    vdda  vrefn 0     sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XI    vdda  0     pd    ib1   vcmi  vrefp vrefn cm06  ap    an    xp    xn
-+     op    on    op    on    cmc   vbpn  sp    sn    bp    bn    int1_p2
++     op    on    op    on    cmc   vbpn  sp    sn    bp    bn
++     cis   cix   cos   cox   int1_p2
 * the next stage's plates, held for the operating point as the fixture held them
 LSP   sp    cm06  1G
 LSN   sn    cm06  1G
@@ -45,6 +48,12 @@ LBN   bn    vcmi  1G
 * CMFB control node for the operating point
 LCM   cmc   vbpn  1G
 
+* chopper, straight first
+VCIS  cis   0     {vdd}
+VCIX  cix   0     0
+VCOS  cos   0     {vdd}
+VCOX  cox   0     0
+
 * outputs: OP swept, ON its mirror about 0.6 V
 VOP   op    cm06  dc 0
 EON   on    cm06  op    cm06  -1
@@ -52,6 +61,11 @@ EON   on    cm06  op    cm06  -1
 * nulling loop, 1 GOhm: 1 nA of differential current moves vid by 1 V
 BXN   xn    vcmi  V = 0.15*tanh(-1e9*(i(vop) - i(eon))/0.3)
 BXP   xp    vcmi  V = -0.15*tanh(-1e9*(i(vop) - i(eon))/0.3)
+
+* The virtual grounds start near VCMI: with the chopper's switches between
+* them and the pair, every method of the operating point failed from 0 V at
+* tt -40 C.
+.nodeset v(xp)=0.25 v(xn)=0.25
 
 * 1 TOhm from every node to ground: without it the operating point of the
 * extracted bias failed at ss -40 C through every method ngspice has. It adds
@@ -64,5 +78,11 @@ dc vop 0 @VOD_HALF_MAX@ @VOD_HALF_STEP@
 write ota_transfer_up.raw v(op) v(on) v(xp) v(xn)
 dc vop 0 -@VOD_HALF_MAX@ -@VOD_HALF_STEP@
 write ota_transfer_down.raw v(op) v(on) v(xp) v(xn)
+alter vcis dc = 0
+alter vcix dc = @VDD@
+alter vcos dc = 0
+alter vcox dc = @VDD@
+dc vop -0.02 0.02 0.01
+write ota_transfer_crossed.raw v(op) v(on) v(xp) v(xn)
 .endc
 .end
