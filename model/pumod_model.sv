@@ -7,18 +7,29 @@
 // Integrator
 //------------------------------------------------------------------------------
 // Delaying SC integrator, differential voltages. In P2 the charge b*x moves
-// from Cs to Ci, b = Cs/Ci. The OTA needs an input e(v) for an output v, read
-// from its measured DC transfer, so charge conservation at the virtual ground
-// gives the settled output v+ of one integrate phase:
+// from Cs to Ci, b = Cs/Ci. The OTA needs an input e(v) for an output v: its
+// measured DC transfer e0(v), centred, plus its offset, of which the chopped
+// part changes sign with the chop state m (+1 straight, -1 crossed):
 //
-//     v+ + (1 + b) e(v+) = v + e(v) + b x
+//     e(v) = e0(v) + offset + m * offset_chopped
 //
-// g(v) = v + (1 + b) e(v) is inverted once, on a uniform grid, at the start.
-// The output then moves towards v+ for the integrate time, slewing at SR and
-// settling with time constant tau, and never leaves the measured swing.
+// The pair's gate capacitance Cg hangs on the virtual ground, c = Cg/Ci. A
+// toggle between P1 and P2 hands each virtual ground the other's gate charge.
+// Charge conservation at the virtual ground from the end of one P2 to the
+// end of the next gives the settled output v+:
+//
+//     v+ + (1 + b + c) e+(v+) = v + (1 + s c) e(v) + b x
+//
+// with s = +1 if the state held and -1 if it toggled. A toggle thus raises
+// the finite-gain leak from b/A to (b + 2c)/A and lets the unchopped offset
+// in with weight 1 + 2c/b. g(v) = v + (1 + b + c) e0(v) is inverted once, on
+// a uniform grid, at the start. The output then moves towards v+ for the
+// integrate time, slewing at SR and settling with time constant tau, and
+// never leaves the measured swing.
 module pumod_model_integrator (
   input  logic clk,
   input  logic rst,
+  input  logic crossed,
   input  real  x,
   output real  v
 );
@@ -26,6 +37,7 @@ module pumod_model_integrator (
   localparam int GRID = 4001;
 
   real b, tau, slew, swing, t_int;
+  real gate_ratio, offset, offset_chopped;
   real e_table[$];
   real v_table[$];
   real g_inverse[GRID];
@@ -58,7 +70,12 @@ module pumod_model_integrator (
   endfunction
 
   function automatic real g_of(real out);
-    return out + (1.0 + b) * error_of(out);
+    return out + (1.0 + b + gate_ratio) * error_of(out);
+  endfunction
+
+  // offset in one chop state
+  function automatic real offset_of(logic state);
+    return state ? offset - offset_chopped : offset + offset_chopped;
   endfunction
 
   // g(v) is monotonic over the swing: bisection for each grid point
@@ -106,11 +123,23 @@ module pumod_model_integrator (
     return final_value - (step > 0 ? 1.0 : -1.0) * slew * tau * $exp(-(t_int - t_slew) / tau);
   endfunction
 
-  // end of P2: one integrate phase
-  initial v = 0.0;
+  // end of P2: one integrate phase in the state that P2 ran in; held is the
+  // state of the phase before, in which the virtual ground's charge was left
+  logic held;
+  real carried;
+  initial begin
+    v = 0.0;
+    held = 1'b0;
+  end
   always @(posedge clk)
-    if (rst) v <= 0.0;
-    else     v <= transient(v, settled(v + error_of(v) + b * x));
+    if (rst) begin
+      v <= 0.0;
+      held <= 1'b0;
+    end else begin
+      carried = (1.0 + (crossed == held ? gate_ratio : -gate_ratio)) * (error_of(v) + offset_of(held));
+      v <= transient(v, settled(v + carried + b * x - (1.0 + b + gate_ratio) * offset_of(crossed)));
+      held <= crossed;
+    end
 
 endmodule
 
@@ -123,7 +152,9 @@ endmodule
 //     v1[n+1] = v1[n] + b (u[n]  + noise1 - d[n])
 //     v2[n+1] = v2[n] + b (v1[n] + noise2 - d[n]),   d[n] = +vref if y[n] else -vref
 //
-// with the integrators' own gain, settling, slew and swing. Parameters come
+// with the integrators' own gain, settling, slew, swing and offset. The first
+// integrator's chopper toggles on every fall of CLK (P1's fall) and is held
+// straight while RST is high; the second's is held straight. Parameters come
 // from a file (+params=FILE) of `name value` lines written from the block runs
 // at the corner; without one the loop is ideal and silent.
 module pumod_model (
@@ -144,11 +175,12 @@ module pumod_model (
 
   logic rst;
   logic y;
+  logic crossed;
   real u1, u2;
   real v1, v2;
 
-  pumod_model_integrator first  (.clk(CLK), .rst(rst), .x(u1), .v(v1));
-  pumod_model_integrator second (.clk(CLK), .rst(rst), .x(u2), .v(v2));
+  pumod_model_integrator first  (.clk(CLK), .rst(rst), .crossed(crossed), .x(u1), .v(v1));
+  pumod_model_integrator second (.clk(CLK), .rst(rst), .crossed(1'b0),    .x(u2), .v(v2));
 
   pumod_ctrl controller (.CLK(CLK), .PD(PD), .Y(y), .RST(rst), .DVALID(DVALID), .DOUT(DOUT));
 
@@ -162,6 +194,7 @@ module pumod_model (
     else if (name == "slew_v_s") begin first.slew = value;  second.slew = value;  end
     else if (name == "swing_v")  begin first.swing = value; second.swing = value; end
     else if (name == "t_int_s")  begin first.t_int = value; second.t_int = value; end
+    else if (name == "gate_ratio") begin first.gate_ratio = value; second.gate_ratio = value; end
     else $fatal(1, "pumod_model: unknown parameter %0s", name);
   endtask
 
@@ -188,6 +221,9 @@ module pumod_model (
         if      (name == "vref_v")         vref = value;
         else if (name == "noise1_v2")      noise1_v2 = value;
         else if (name == "noise2_v2")      noise2_v2 = value;
+        else if (name == "offset1_v")         first.offset = value;
+        else if (name == "offset1_chopped_v") first.offset_chopped = value;
+        else if (name == "offset2_v")         second.offset = value;
         else if (name == "cmp_offset_v")   cmp_offset = value;
         else if (name == "cmp_decision_s") cmp_decision_ns = value * 1e9;
         else if (name == "seed")           seed = int'(value);
@@ -212,6 +248,11 @@ module pumod_model (
     set_both("slew_v_s", 1e12);
     set_both("swing_v", 2.0);
     set_both("t_int_s", 190e-9);
+    set_both("gate_ratio", 0.0);
+    first.offset = 0.0;
+    first.offset_chopped = 0.0;
+    second.offset = 0.0;
+    second.offset_chopped = 0.0;
     first.v_table = '{-2.0, 2.0};  first.e_table = '{0.0, 0.0};
     second.v_table = '{-2.0, 2.0}; second.e_table = '{0.0, 0.0};
     if ($value$plusargs("params=%s", path)) load(path);
@@ -236,6 +277,13 @@ module pumod_model (
     #(cmp_decision_ns);
     y = (v2 + cmp_offset > 0.0);
   end
+
+  // chop state: toggled on P1's fall, straight through reset. The controller's
+  // RST is unknown until its register has seen a clock edge (PD high from time
+  // 0 gives Icarus no edge), so the state toggles only once RST is known low.
+  initial crossed = 1'b0;
+  always @(negedge CLK)
+    crossed <= (rst === 1'b0) ? ~crossed : 1'b0;
 
   // end of P1: each Cs holds its input, and the DAC level follows Y in P2
   always @(negedge CLK) begin

@@ -51,6 +51,10 @@ NOISE_LOW_HZ = 20.0
 NOISE_BLOCKS = ("xi.xc", "xi.xf", "xb")
 CURRENT_NOISE = ("_igs", "_igd", "_ibs", "_ibd")
 
+# Devices between the first OTA's choppers: the input pair and the folding sinks
+CHOPPED = ("xi.xc.xm1", "xi.xc.xm2", "xi.xc.xm3", "xi.xc.xm4")
+CHOP_HZ = SAMPLE_RATE_HZ / 2
+
 # Capacitor units are read at 1 MHz, far below their series resistance's corner
 CAP_FREQUENCY_HZ = 1e6
 
@@ -257,15 +261,18 @@ def _step_figures(time, vod, edges, end):
     return {"slew": min(slews), "tau": -1 / slope, "settle": max(settles)}
 
 
-def ota_contributions(names, columns, blocks=NOISE_BLOCKS):
-    """Output noise density of the OTA and its bias, whole and flicker alone.
+def ota_contributions(names, columns, blocks=NOISE_BLOCKS, chopped=CHOPPED):
+    """Output noise density of the OTA and its bias: whole, flicker alone, and the
+    flicker of the chopped devices alone.
 
     Each device counts with its total less its gate and junction current noise. Those
     currents flow into the floating virtual ground, where the static loop integrates
     them on Ci; the switched integrator turns them into a small white charge per
     sample instead, so the continuous-time figure would overstate them by orders of
-    magnitude at low frequency."""
-    whole, flicker = None, None
+    magnitude at low frequency. Every chopped device must show its flicker, so that a
+    renamed device is not silently counted as unchopped."""
+    whole, flicker, inside = None, None, None
+    found = set()
     for name, column in zip(names, columns):
         lower = name.lower()
         if not lower.startswith("onoise_") or lower == "onoise_spectrum":
@@ -280,13 +287,21 @@ def ota_contributions(names, columns, blocks=NOISE_BLOCKS):
             whole = -column if whole is None else whole - column
         elif leaf.endswith("_flicker"):
             flicker = column if flicker is None else flicker + column
+            # ngspice puts the device's letter in front of its path (n.xi.xc.xm1)
+            device = re.sub(r"^[a-z]\.", "", path.rsplit(".", 1)[0])
+            if device in chopped:
+                found.add(device)
+                inside = column if inside is None else inside + column
     if whole is None or flicker is None:
         raise BlockError("the noise run holds no contribution of the OTA's devices")
-    return whole, flicker
+    missing = sorted(set(chopped) - found)
+    if missing:
+        raise BlockError(f"the noise run holds no flicker of the chopped devices {', '.join(missing)}")
+    return whole, flicker, inside
 
 
-def noise_figures(frequency, whole, flicker, feedback, low=NOISE_LOW_HZ, band=BAND_HZ,
-                  osr=OSR):
+def noise_figures(frequency, whole, flicker, feedback, chopped=None, low=NOISE_LOW_HZ,
+                  band=BAND_HZ, osr=OSR, chop_hz=CHOP_HZ):
     """OTA noise from its output noise density in the closed loop of the integrate
     phase (V^2/Hz), whole and flicker alone; feedback is that loop's feedback factor.
 
@@ -302,12 +317,27 @@ def noise_figures(frequency, whole, flicker, feedback, low=NOISE_LOW_HZ, band=BA
     the coefficient. The P1 sample stays at the output, first-order shaped, and
     leaves the band. The sampled value per cycle is therefore the white part's
     variance at the virtual ground, plus OSR times the in-band flicker, which keeps
-    that at its continuous-time level in the band."""
+    that at its continuous-time level in the band.
+
+    With the chopped flicker density (chopped) the figures of the chopped first OTA
+    follow too. Its choppers turn the noise vc of the pair and the sinks into m(t) vc(t)
+    at the virtual ground, where m is the chop state and P2 runs in one state, so the
+    P2 samples are (-1)^n vc[n]. That moves the sampled spectrum of vc by fs/2: the
+    white part stays white, and the band receives vc's density at the odd multiples
+    of fs/2 in place of its own. The chopped devices' in-band flicker is dropped and
+    their flicker within the band's width of each odd multiple of fs/2 (folded) is
+    added, while the other devices keep all of theirs. ngspice cannot run .noise on a
+    circuit that switches, so this is an estimate from the straight state's
+    small-signal noise. It holds because the chopper only reverses the sign of the
+    chopped devices' contribution at the virtual ground, sample by sample, and the
+    loop's bandwidth, far above fs, lets each P2 sample settle in one state."""
     try:
         arrays = [np.asarray(a, dtype=float) for a in (frequency, whole, flicker)]
+        if chopped is not None:
+            arrays.append(np.asarray(chopped, dtype=float))
     except (TypeError, ValueError):
         raise BlockError("a noise sweep is not a list of numbers") from None
-    frequency, whole, flicker = arrays
+    frequency, whole, flicker = arrays[:3]
     if frequency.ndim != 1 or frequency.size < 16 or any(a.shape != frequency.shape for a in arrays) \
             or not all(np.all(np.isfinite(a)) for a in arrays) or np.any(np.diff(frequency) <= 0):
         raise BlockError("the noise sweep must be equal vectors of finite numbers over rising frequencies")
@@ -315,6 +345,10 @@ def noise_figures(frequency, whole, flicker, feedback, low=NOISE_LOW_HZ, band=BA
         raise BlockError("the noise sweep must run from the band's low edge to far beyond the clock")
     if np.any(whole < 0) or np.any(flicker < 0) or np.any(flicker > whole * (1 + 1e-9)):
         raise BlockError("a noise density is negative or the flicker exceeds the whole")
+    if chopped is not None:
+        chopped = arrays[3]
+        if np.any(chopped < 0) or np.any(chopped > flicker * (1 + 1e-9)):
+            raise BlockError("the chopped flicker is negative or exceeds the whole flicker")
     if not 0 < feedback <= 1:
         raise BlockError("the feedback factor must lie in (0, 1]")
     used = frequency >= low
@@ -323,8 +357,82 @@ def noise_figures(frequency, whole, flicker, feedback, low=NOISE_LOW_HZ, band=BA
     band_v2 = float(np.trapezoid(whole[inband], frequency[inband])) * feedback ** 2
     flicker_v2 = float(np.trapezoid(flicker[inband], frequency[inband])) * feedback ** 2
     white_v2 = float(np.trapezoid(whole - flicker, frequency)) * feedback ** 2
-    return {"density": band_v2 / (band - low), "band": band_v2,
-            "white": white_v2, "sampled": white_v2 + osr * flicker_v2}
+    result = {"density": band_v2 / (band - low), "band": band_v2, "flicker": flicker_v2,
+              "white": white_v2, "sampled": white_v2 + osr * flicker_v2}
+    if chopped is None:
+        return result
+
+    chopped = chopped[used]
+    inside_v2 = float(np.trapezoid(chopped[inband], frequency[inband])) * feedback ** 2
+    folded_v2 = 0.0
+    centre = chop_hz
+    while centre + band <= frequency[-1]:
+        folded_v2 += band_integral(frequency, chopped, centre - band, centre + band)
+        centre += 2 * chop_hz
+    folded_v2 *= feedback ** 2
+    result.update({"chopped": inside_v2, "folded": folded_v2,
+                   "sampled_chopped": white_v2 + osr * (flicker_v2 - inside_v2 + folded_v2)})
+    return result
+
+
+def band_integral(frequency, density, start, stop):
+    """Integral of a density from start to stop, linear between its points."""
+    inside = (frequency > start) & (frequency < stop)
+    points = np.concatenate(([start], frequency[inside], [stop]))
+    return float(np.trapezoid(np.interp(points, frequency, density), points))
+
+
+#-------------------------------------------------------------------------------
+# Chopper: offset parts, gate capacitance, leak
+#-------------------------------------------------------------------------------
+def chop_offsets(straight, crossed):
+    """Chopped and unchopped parts of the OTA's input offset from its offsets in the
+    straight and the crossed chopper state. The pair's and the sinks' offset changes
+    sign with the state at the virtual ground and the rest does not:
+
+        straight = unchopped + chopped,   crossed = unchopped - chopped"""
+    try:
+        values = [float(straight), float(crossed)]
+    except (TypeError, ValueError):
+        raise BlockError("an offset is not a number") from None
+    if not all(math.isfinite(v) for v in values):
+        raise BlockError("an offset is not a finite number")
+    return {"chopped": (values[0] - values[1]) / 2, "unchopped": (values[0] + values[1]) / 2}
+
+
+def gate_capacitance(frequency, current_p, current_n, at=CAP_FREQUENCY_HZ):
+    """Differential capacitance on each of the OTA's inputs, from the currents drawn
+    by the two input sources (ngspice's sign, into their positive node) of an AC run
+    driving the inputs with +0.5 and -0.5 V about their common mode."""
+    try:
+        frequency = np.asarray(frequency, dtype=float)
+        admittance = -(np.asarray(current_p, dtype=complex) - np.asarray(current_n, dtype=complex))
+    except (TypeError, ValueError):
+        raise BlockError("the input admittance run is not a list of numbers") from None
+    if frequency.ndim != 1 or frequency.size < 2 or admittance.shape != frequency.shape \
+            or not np.all(np.isfinite(admittance)) or np.any(np.diff(frequency) <= 0):
+        raise BlockError("the input admittance run must be equal vectors over rising frequencies")
+    if not frequency[0] <= at <= frequency[-1]:
+        raise BlockError(f"the input admittance run does not reach {at:g} Hz")
+    # each side takes w C times its 0.5 V, so the two currents differ by w C times 1 V
+    capacitance = np.interp(at, frequency, admittance.imag) / (2 * math.pi * at)
+    if not capacitance > 0:
+        raise BlockError("the OTA's input capacitance is not positive")
+    return capacitance
+
+
+def chop_leak(gain, gate_ratio):
+    """The first integrator's finite-gain leak with the chopper running, relative to
+    the static one. Each toggle hands XP the gate charge that XN held, so the
+    virtual ground's charge equation of one cycle becomes
+
+        v+ + (1 + b + c) e(v+) = v + (1 - c) e(v) + b x
+
+    with b = Cs/Ci and c = Cg/Ci; without a toggle the right side has (1 + c). For
+    e(v) = v/A the output keeps 1 - (b + 2c)/A of itself, against 1 - b/A."""
+    if not gain > 0 or not gate_ratio >= 0:
+        raise BlockError("the integrator's coefficient must be positive and its gate ratio not negative")
+    return (gain + 2 * gate_ratio) / gain
 
 
 #-------------------------------------------------------------------------------
@@ -493,9 +601,31 @@ def transfer_figures(folder, values):
     table, swing = transfer_table(vod, vid)
     near = np.abs(table[:, 0]) <= 0.1
     centre = np.polyfit(table[near, 0], table[near, 1], 1)[0] if np.count_nonzero(near) >= 3 else np.nan
+    straight = float(np.interp(0.0, table[:, 0], table[:, 1]))
+
+    plot = load(folder, "ota_transfer_crossed.raw")
+    crossed = crossed_offset(plot["v(op)"] - plot["v(on)"], plot["v(xn)"] - plot["v(xp)"])
+    parts = chop_offsets(straight, crossed)
     return {"ota_transfer": table.tolist(), "ota_swing_v": swing,
-            "ota_offset_v": float(np.interp(0.0, table[:, 0], table[:, 1])),
+            "ota_offset_v": straight, "ota_offset_crossed_v": crossed,
+            "ota_offset_chopped_v": parts["chopped"], "ota_offset_unchopped_v": parts["unchopped"],
             "ota_dc_gain_db": 20 * math.log10(1 / centre)}
+
+
+def crossed_offset(vod, vid, limit=NULL_LIMIT_V):
+    """Input at zero output from the crossed state's short sweep about the common mode."""
+    vod = np.asarray(vod, dtype=float)
+    vid = np.asarray(vid, dtype=float)
+    if vod.ndim != 1 or vid.shape != vod.shape:
+        raise BlockError("the crossed state's sweep must be two equal vectors")
+    order = np.argsort(vod)
+    vod, vid = vod[order], vid[order]
+    if vod.size < 3 or not np.all(np.isfinite(vid)) \
+            or np.any(np.diff(vod) <= 0) or not vod[0] < 0 < vod[-1]:
+        raise BlockError("the crossed state's sweep does not span the common mode")
+    if np.any(np.abs(vid) >= 0.9 * limit):
+        raise BlockError("the crossed state's nulling loop reached its limit")
+    return float(np.interp(0.0, vod, vid))
 
 
 def step_figures_run(folder, values):
@@ -512,10 +642,19 @@ def noise_run(folder, values, feedback):
     frequency = np.real(plot["frequency"])
     columns = [np.real(plot.data[:, k]) for k in range(len(plot.names))]
     check_resistor_noise(plot.names, columns)
-    whole, flicker = ota_contributions(plot.names, columns)
-    result = noise_figures(frequency, whole, flicker, feedback)
+    whole, flicker, chopped = ota_contributions(plot.names, columns)
+    result = noise_figures(frequency, whole, flicker, feedback, chopped)
     return {"ota_noise_v2_per_hz": result["density"], "ota_noise_band_v2": result["band"],
-            "ota_noise_white_v2": result["white"], "ota_noise_v2": result["sampled"]}
+            "ota_noise_white_v2": result["white"], "ota_noise_v2": result["sampled"],
+            "ota_flicker_band_v2": result["flicker"], "ota_flicker_chopped_v2": result["chopped"],
+            "ota_flicker_folded_v2": result["folded"], "ota_noise_chopped_v2": result["sampled_chopped"]}
+
+
+def input_figures(folder, values, cs, ci):
+    run_deck(folder, "ota_input.sp", values)
+    plot = load(folder, "ota_input.raw")
+    gate = gate_capacitance(np.real(plot["frequency"]), plot["i(vgp)"], plot["i(vgn)"])
+    return {"ota_gate_f": gate, "chop_leak_ratio": chop_leak(cs / ci, gate / ci)}
 
 
 def check_resistor_noise(names, columns):
@@ -577,6 +716,7 @@ def measure_blocks(folder, header, netlist, vdd, temp):
     figures.update(transfer_figures(folder, values))
     figures.update(step_figures_run(folder, values))
     figures.update(noise_run(folder, values, figures["ota_feedback"]))
+    figures.update(input_figures(folder, values, figures["cs_f"], figures["ci_f"]))
     figures.update(comparator_figures(folder, values))
     figures["ktc_v2"] = ktc_noise(figures["cs_f"], temp)
     return figures
@@ -585,7 +725,8 @@ def measure_blocks(folder, header, netlist, vdd, temp):
 REQUIRED = ["ota_gain_db", "ota_ugf_hz", "ota_pm_deg", "ota_transfer", "ota_swing_v",
             "int_slew_v_per_s", "int_tau_s", "int_settle_ns", "cmp_offset_v",
             "cmp_offset_sigma_v", "cmp_decision_s", "cs_f", "ci_f", "ktc_v2",
-            "ota_noise_v2_per_hz", "ota_noise_v2"]
+            "ota_noise_v2_per_hz", "ota_noise_v2", "ota_noise_chopped_v2", "ota_offset_v",
+            "ota_offset_chopped_v", "ota_offset_unchopped_v", "ota_gate_f"]
 
 
 def check(figures):

@@ -62,28 +62,35 @@ def parameters(figures):
     transfer = transfer[np.argsort(transfer[:, 0])]
     if np.any(np.diff(transfer[:, 0]) <= 0):
         raise ValueError("the OTA's DC transfer has repeated outputs")
+    # the table was measured straight: its offset goes to the integrators apart
+    centred = transfer.copy()
+    centred[:, 1] -= np.interp(0.0, transfer[:, 0], transfer[:, 1])
 
     offset = figures["cmp_offset_v"]
     offset += np.sign(offset or 1.0) * OFFSET_SIGMAS * figures["cmp_offset_sigma_v"]
     values = {
-        "gain":           figures["cs_f"] / figures["ci_f"],
-        "tau_s":          figures["int_tau_s"],
-        "slew_v_s":       figures["int_slew_v_per_s"],
-        "swing_v":        figures["ota_swing_v"],
-        "t_int_s":        PERIOD_S / 2 - DEAD_TIME_S,
-        "vref_v":         VREF_V,
-        "noise1_v2":      figures["ktc_v2"] + figures["ota_noise_v2"],
-        "noise2_v2":      figures["ktc_v2"] + figures["ota_noise_v2"],
-        "cmp_offset_v":   offset,
-        "cmp_decision_s": figures["cmp_decision_s"],
-        "seed":           SEED,
+        "gain":              figures["cs_f"] / figures["ci_f"],
+        "tau_s":             figures["int_tau_s"],
+        "slew_v_s":          figures["int_slew_v_per_s"],
+        "swing_v":           figures["ota_swing_v"],
+        "t_int_s":           PERIOD_S / 2 - DEAD_TIME_S,
+        "gate_ratio":        figures["ota_gate_f"] / figures["ci_f"],
+        "vref_v":            VREF_V,
+        "noise1_v2":         figures["ktc_v2"] + figures["ota_noise_chopped_v2"],
+        "noise2_v2":         figures["ktc_v2"] + figures["ota_noise_v2"],
+        "offset1_v":         figures["ota_offset_unchopped_v"],
+        "offset1_chopped_v": figures["ota_offset_chopped_v"],
+        "offset2_v":         figures["ota_offset_v"],
+        "cmp_offset_v":      offset,
+        "cmp_decision_s":    figures["cmp_decision_s"],
+        "seed":              SEED,
     }
     for name, value in values.items():
         if not np.isfinite(value):
             raise ValueError(f"model parameter {name} is not a finite number")
     lines = [f"{name} {value:.9g}" for name, value in values.items()]
-    lines.append(f"transfer {transfer.shape[0]}")
-    lines += [f"{out:.9g} {need:.9g}" for out, need in transfer]
+    lines.append(f"transfer {centred.shape[0]}")
+    lines += [f"{out:.9g} {need:.9g}" for out, need in centred]
     return "\n".join(lines) + "\n"
 
 

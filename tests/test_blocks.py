@@ -389,13 +389,180 @@ def test_ota_contributions_leave_out_current_noise():
              "onoise_n.xb.xm1.nsg13_lv_nmos"]
     values = [1.0, 9.0, 9.0, 10.0, 6.0, 3.0, 0.5, 2.0, 2.0, 100.0, 50.0, 1.0]
     columns = [np.array([v]) for v in values]
-    whole, flicker = blocks.ota_contributions(names, columns)
+    whole, flicker, chopped = blocks.ota_contributions(names, columns, chopped=("xi.xc.xm1",))
     # 10 - 3 - 0.5 for the input device, 2 for the resistor, 1 for the bias; the
     # integrator's switch is kT/C, not the OTA
     assert whole[0] == pytest.approx(9.5)
     assert flicker[0] == pytest.approx(6.0)
+    assert chopped[0] == pytest.approx(6.0)
     with pytest.raises(BlockError):
         blocks.ota_contributions(names[:3], columns[:3])
+
+
+def chop_columns(inside, outside):
+    """Noise columns with four chopped devices of flicker inside each and, beside
+    them, devices of flicker outside each whose names come close: XM10 of the
+    core, XM3 of the CMFB, XM1 of the bias. The PSP card lists its flicker twice,
+    once as zeros, as the kit's does."""
+    rows = [("frequency", 1.0)]
+    for device in ("xi.xc.xm1", "xi.xc.xm2", "xi.xc.xm3", "xi.xc.xm4"):
+        rows += [(f"onoise_n.{device}.nsg13_lv_pmos", inside + 1.0),
+                 (f"onoise_n.{device}.nsg13_lv_pmos_flicker", 0.0),
+                 (f"onoise_n.{device}.nsg13_lv_pmos_flicker", inside)]
+    for device in ("xi.xc.xm10", "xi.xf.xm3", "xb.xm1"):
+        rows += [(f"onoise_n.{device}.nsg13_lv_nmos", outside + 1.0),
+                 (f"onoise_n.{device}.nsg13_lv_nmos_flicker", outside)]
+    return [name for name, _ in rows], [np.array([value]) for _, value in rows]
+
+
+@pytest.mark.parametrize("inside, outside", [(5.0, 2.0), (2.0, 5.0)])
+def test_ota_contributions_split_the_chopped_flicker(inside, outside):
+    whole, flicker, chopped = blocks.ota_contributions(*chop_columns(inside, outside))
+    assert whole[0] == pytest.approx(4 * (inside + 1) + 3 * (outside + 1))
+    assert flicker[0] == pytest.approx(4 * inside + 3 * outside)
+    assert chopped[0] == pytest.approx(4 * inside)
+
+
+def test_ota_contributions_missing_chopped_device_fails():
+    names, columns = chop_columns(5.0, 2.0)
+    keep = [k for k, name in enumerate(names) if not name.startswith("onoise_n.xi.xc.xm4.")]
+    with pytest.raises(BlockError, match="xi.xc.xm4"):
+        blocks.ota_contributions([names[k] for k in keep], [columns[k] for k in keep])
+    renamed = [name.replace("xi.xc.xm2.", "xi.xc.xm2a.") for name in names]
+    with pytest.raises(BlockError, match="xi.xc.xm2"):
+        blocks.ota_contributions(renamed, columns)
+
+
+#-------------------------------------------------------------------------------
+# Chopped noise
+#-------------------------------------------------------------------------------
+def flicker_case(share):
+    """1/f flicker of which share is in chopped devices, and a white floor."""
+    frequency = np.logspace(0, 9.5, 20001)
+    flicker = 1e-12 / frequency
+    whole = flicker + 1e-18
+    return frequency, whole, flicker, share * flicker
+
+
+def folded_exact(feedback, coefficient):
+    """Integral of coefficient/f within the band's width of each odd multiple of
+    fs/2 up to the sweep's end, times feedback^2."""
+    total, centre = 0.0, blocks.CHOP_HZ
+    while centre + blocks.BAND_HZ <= 10 ** 9.5:
+        total += coefficient * np.log((centre + blocks.BAND_HZ) / (centre - blocks.BAND_HZ))
+        centre += 2 * blocks.CHOP_HZ
+    return total * feedback ** 2
+
+
+@pytest.mark.parametrize("share", [0.25, 0.75])
+def test_noise_figures_drop_the_chopped_flicker(share):
+    frequency, whole, flicker, chopped = flicker_case(share)
+    result = blocks.noise_figures(frequency, whole, flicker, 0.5, chopped)
+    band = 0.25e-12 * np.log(blocks.BAND_HZ / blocks.NOISE_LOW_HZ)
+    assert result["flicker"] == pytest.approx(band, rel=1e-3)
+    assert result["chopped"] == pytest.approx(share * band, rel=1e-3)
+    folded = folded_exact(0.5, share * 1e-12)
+    assert result["folded"] == pytest.approx(folded, rel=1e-3)
+    # 2 B / (k fs/2) of 1/f over the odd k: about a hundredth of the band's part
+    assert result["folded"] < 0.02 * result["chopped"]
+    white = 1e-18 * (frequency[-1] - blocks.NOISE_LOW_HZ) * 0.25
+    assert result["white"] == pytest.approx(white, rel=1e-3)
+    assert result["sampled"] == pytest.approx(white + blocks.OSR * band, rel=1e-3)
+    assert result["sampled_chopped"] == pytest.approx(
+        white + blocks.OSR * ((1 - share) * band + folded), rel=1e-3)
+
+
+def test_noise_figures_nothing_chopped_keeps_all():
+    frequency, whole, flicker, _ = flicker_case(0.0)
+    result = blocks.noise_figures(frequency, whole, flicker, 0.5, 0 * flicker)
+    assert result["sampled_chopped"] == pytest.approx(result["sampled"], rel=1e-12)
+    assert "sampled_chopped" not in blocks.noise_figures(frequency, whole, flicker, 0.5)
+
+
+def test_noise_figures_garbled_chopped_fails():
+    frequency, whole, flicker, chopped = flicker_case(0.5)
+    with pytest.raises(BlockError):
+        blocks.noise_figures(frequency, whole, flicker, 0.5, 2 * flicker)
+    with pytest.raises(BlockError):
+        blocks.noise_figures(frequency, whole, flicker, 0.5, -chopped)
+    with pytest.raises(BlockError):
+        blocks.noise_figures(frequency, whole, flicker, 0.5, chopped[:-1])
+    holed = chopped.copy()
+    holed[100] = np.nan
+    with pytest.raises(BlockError):
+        blocks.noise_figures(frequency, whole, flicker, 0.5, holed)
+    with pytest.raises(BlockError):
+        blocks.noise_figures(frequency, whole, flicker, 0.5, ["x"] * frequency.size)
+
+
+#-------------------------------------------------------------------------------
+# Chopper: offsets and gate capacitance
+#-------------------------------------------------------------------------------
+def test_chop_offsets_both_orders():
+    parts = blocks.chop_offsets(3e-3, -1e-3)
+    assert parts["chopped"] == pytest.approx(2e-3)
+    assert parts["unchopped"] == pytest.approx(1e-3)
+    parts = blocks.chop_offsets(-1e-3, 3e-3)
+    assert parts["chopped"] == pytest.approx(-2e-3)
+    assert parts["unchopped"] == pytest.approx(1e-3)
+
+
+@pytest.mark.parametrize("straight, crossed", [(float("nan"), 0.0), (0.0, float("inf")),
+                                               ("x", 0.0), (0.0, None)])
+def test_chop_offsets_garbled_fail(straight, crossed):
+    with pytest.raises(BlockError):
+        blocks.chop_offsets(straight, crossed)
+
+
+def test_crossed_offset_at_zero_output():
+    vod = np.array([0.04, -0.04, 0.0, 0.02, -0.02])
+    vid = -1.5e-3 + vod / 2000
+    assert blocks.crossed_offset(vod, vid) == pytest.approx(-1.5e-3, abs=1e-12)
+
+
+def test_crossed_offset_garbled_fails():
+    vod = np.array([-0.04, -0.02, 0.0, 0.02, 0.04])
+    vid = vod / 2000
+    with pytest.raises(BlockError):
+        blocks.crossed_offset(vod[2:], vid[2:])
+    with pytest.raises(BlockError):
+        blocks.crossed_offset(vod, np.where(vod > 0, blocks.NULL_LIMIT_V, vid))
+    with pytest.raises(BlockError):
+        blocks.crossed_offset(vod, np.where(vod > 0, np.nan, vid))
+    with pytest.raises(BlockError):
+        blocks.crossed_offset(vod, vid[:-1])
+
+
+def input_currents(capacitance, conductance=1e-6):
+    """Currents of the input deck's two sources (ngspice's sign: into their positive
+    node) with each input loaded by capacitance and conductance, at +0.5 and -0.5 V."""
+    frequency = np.logspace(5, 7, 41)
+    admittance = conductance + 2j * np.pi * frequency * capacitance
+    return frequency, -0.5 * admittance, 0.5 * admittance
+
+
+@pytest.mark.parametrize("capacitance", [80e-15, 160e-15])
+def test_gate_capacitance_known(capacitance):
+    frequency, current_p, current_n = input_currents(capacitance)
+    assert blocks.gate_capacitance(frequency, current_p, current_n) == \
+        pytest.approx(capacitance, rel=1e-9)
+
+
+def test_gate_capacitance_garbled_fails():
+    frequency, current_p, current_n = input_currents(100e-15)
+    # the sources swapped: a negative capacitance
+    with pytest.raises(BlockError):
+        blocks.gate_capacitance(frequency, current_n, current_p)
+    with pytest.raises(BlockError):
+        blocks.gate_capacitance(frequency[:10], current_p[:10], current_n[:10])
+    with pytest.raises(BlockError):
+        blocks.gate_capacitance(frequency, current_p[:-1], current_n)
+    holed = current_p.copy()
+    holed[20] = np.nan
+    with pytest.raises(BlockError):
+        blocks.gate_capacitance(frequency, holed, current_n)
+    with pytest.raises(BlockError):
+        blocks.gate_capacitance(frequency[::-1], current_p, current_n)
 
 
 def test_check_figures():
