@@ -603,8 +603,13 @@ def transfer_figures(folder, values):
     centre = np.polyfit(table[near, 0], table[near, 1], 1)[0] if np.count_nonzero(near) >= 3 else np.nan
     straight = float(np.interp(0.0, table[:, 0], table[:, 1]))
 
-    plot = load(folder, "ota_transfer_crossed.raw")
-    crossed = crossed_offset(plot["v(op)"] - plot["v(on)"], plot["v(xn)"] - plot["v(xp)"])
+    vod, vid = [], []
+    for name in ("ota_crossed_up.raw", "ota_crossed_down.raw"):
+        plot = load(folder, name)
+        vod.append(plot["v(op)"] - plot["v(on)"])
+        vid.append(plot["v(xn)"] - plot["v(xp)"])
+    crossed = crossed_offset(np.concatenate((vod[1][::-1], vod[0][1:])),
+                             np.concatenate((vid[1][::-1], vid[0][1:])))
     parts = chop_offsets(straight, crossed)
     return {"ota_transfer": table.tolist(), "ota_swing_v": swing,
             "ota_offset_v": straight, "ota_offset_crossed_v": crossed,
@@ -613,7 +618,7 @@ def transfer_figures(folder, values):
 
 
 def crossed_offset(vod, vid, limit=NULL_LIMIT_V):
-    """Input at zero output from the crossed state's short sweep about the common mode."""
+    """Input at zero output from the crossed state's short sweeps about the common mode."""
     vod = np.asarray(vod, dtype=float)
     vid = np.asarray(vid, dtype=float)
     if vod.ndim != 1 or vid.shape != vod.shape:

@@ -10,9 +10,11 @@ pumod model: OTA DC transfer over the integrator's output range
 * is limited to +-150 mV a side, where the input pair is fully steered, so an
 * output that the OTA cannot reach shows as vid at that limit. The common-mode
 * current into the held outputs, which the CMFB would null, is left to the
-* sources. After the two sweeps the chopper is crossed and a short sweep about
-* the common mode gives the crossed state's offset: the chopped devices' part
-* changes sign there and the rest does not.
+* sources. After the two sweeps the chopper is crossed and two short sweeps
+* out from the common mode give the crossed state's offset: the chopped
+* devices' part changes sign there and the rest does not. Every sweep starts
+* at the common mode, since the crossed state's operating point failed at
+* ss -40 C from an output 40 mV off it.
 
 .include @HEADER@
 .include @NETLIST@
@@ -82,7 +84,9 @@ alter vcis dc = 0
 alter vcix dc = @VDD@
 alter vcos dc = 0
 alter vcox dc = @VDD@
-dc vop -0.02 0.02 0.01
-write ota_transfer_crossed.raw v(op) v(on) v(xp) v(xn)
+dc vop 0 0.02 0.01
+write ota_crossed_up.raw v(op) v(on) v(xp) v(xn)
+dc vop 0 -0.02 -0.01
+write ota_crossed_down.raw v(op) v(on) v(xp) v(xn)
 .endc
 .end
