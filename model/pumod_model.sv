@@ -136,8 +136,10 @@ module pumod_model_integrator (
       v <= 0.0;
       held <= 1'b0;
     end else begin
-      carried = (1.0 + (crossed == held ? gate_ratio : -gate_ratio)) * (error_of(v) + offset_of(held));
-      v <= transient(v, settled(v + carried + b * x - (1.0 + b + gate_ratio) * offset_of(crossed)));
+      carried = (1.0 + (crossed == held ? gate_ratio : -gate_ratio))
+                * (error_of(v) + offset_of(held));
+      v <= transient(v, settled(v + carried + b * x
+                                - (1.0 + b + gate_ratio) * offset_of(crossed)));
       held <= crossed;
     end
 
@@ -189,11 +191,11 @@ module pumod_model (
   //----------------------------------------------------------------------------
   task automatic set_both(string name, real value);
     // Icarus compares strings in if, not in case
-    if      (name == "gain")     begin first.b = value;     second.b = value;     end
-    else if (name == "tau_s")    begin first.tau = value;   second.tau = value;   end
-    else if (name == "slew_v_s") begin first.slew = value;  second.slew = value;  end
-    else if (name == "swing_v")  begin first.swing = value; second.swing = value; end
-    else if (name == "t_int_s")  begin first.t_int = value; second.t_int = value; end
+    if      (name == "gain")       begin first.b = value;          second.b = value;          end
+    else if (name == "tau_s")      begin first.tau = value;        second.tau = value;        end
+    else if (name == "slew_v_s")   begin first.slew = value;       second.slew = value;       end
+    else if (name == "swing_v")    begin first.swing = value;      second.swing = value;      end
+    else if (name == "t_int_s")    begin first.t_int = value;      second.t_int = value;      end
     else if (name == "gate_ratio") begin first.gate_ratio = value; second.gate_ratio = value; end
     else $fatal(1, "pumod_model: unknown parameter %0s", name);
   endtask
@@ -218,16 +220,16 @@ module pumod_model (
         end
       end else begin
         if ($fscanf(fd, "%f", value) != 1) $fatal(1, "pumod_model: %0s has no value", name);
-        if      (name == "vref_v")         vref = value;
-        else if (name == "noise1_v2")      noise1_v2 = value;
-        else if (name == "noise2_v2")      noise2_v2 = value;
+        if      (name == "vref_v")            vref = value;
+        else if (name == "noise1_v2")         noise1_v2 = value;
+        else if (name == "noise2_v2")         noise2_v2 = value;
         else if (name == "offset1_v")         first.offset = value;
         else if (name == "offset1_chopped_v") first.offset_chopped = value;
         else if (name == "offset2_v")         second.offset = value;
-        else if (name == "cmp_offset_v")   cmp_offset = value;
-        else if (name == "cmp_decision_s") cmp_decision_ns = value * 1e9;
-        else if (name == "seed")           seed = int'(value);
-        else                               set_both(name, value);
+        else if (name == "cmp_offset_v")      cmp_offset = value;
+        else if (name == "cmp_decision_s")    cmp_decision_ns = value * 1e9;
+        else if (name == "seed")              seed = int'(value);
+        else                                  set_both(name, value);
       end
     end
     $fclose(fd);
