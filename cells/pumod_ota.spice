@@ -72,15 +72,15 @@ XM6   OUTP  GBP   CP    VSS   sg13_lv_nmos w=40u  l=0.5u ng=4  ad=7.6p   as=9.6p
 * Each holds its cascode's source at NR, the drain of the sink reference.
 XMA1  GBN   CN    SA    VDDA  sg13_lv_pmos w=8u   l=0.5u ng=2  ad=1.52p  as=2.32p  pd=0.76u  ps=17.16u $ bulk at VDDA:
 XMA2  DA    NR    SA    VDDA  sg13_lv_pmos w=8u   l=0.5u ng=2  ad=1.52p  as=2.32p  pd=0.76u  ps=17.16u $ Vsb adds headroom
-XMA3  GBN   DA    VSS   VSS   sg13_lv_nmos w=2u   l=1u   ng=1  ad=0.58p  as=0.58p  pd=4.58u  ps=4.58u
-XMA4  DA    DA    VSS   VSS   sg13_lv_nmos w=2u   l=1u   ng=1  ad=0.58p  as=0.58p  pd=4.58u  ps=4.58u
+XMA3  GBN   DA    VSS   VSS   sg13_lv_nmos w=8u   l=4u   ng=1  ad=2.32p  as=2.32p  pd=16.58u ps=16.58u $ area: their offset is not chopped
+XMA4  DA    DA    VSS   VSS   sg13_lv_nmos w=8u   l=4u   ng=1  ad=2.32p  as=2.32p  pd=16.58u ps=16.58u
 XMAT  SA1   IB    VDDA  VDDA  sg13_lv_pmos w=2.5u l=1u   ng=1  ad=0.725p as=0.725p pd=5.58u  ps=5.58u  $ 5 uA
 XMKA  SA    PD    SA1   VDDA  sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.58p  as=0.58p  pd=4.58u  ps=4.58u  $ PD cut
 XCA   GBN   VSS   cap_cmim w=11.5u l=11.5u                                                          $ 200 fF: booster UGF ~ 25 MHz, well damped
 XMD1  GBP   CP    SB    VDDA  sg13_lv_pmos w=8u   l=0.5u ng=2  ad=1.52p  as=2.32p  pd=0.76u  ps=17.16u
 XMD2  DB    NR    SB    VDDA  sg13_lv_pmos w=8u   l=0.5u ng=2  ad=1.52p  as=2.32p  pd=0.76u  ps=17.16u
-XMD3  GBP   DB    VSS   VSS   sg13_lv_nmos w=2u   l=1u   ng=1  ad=0.58p  as=0.58p  pd=4.58u  ps=4.58u
-XMD4  DB    DB    VSS   VSS   sg13_lv_nmos w=2u   l=1u   ng=1  ad=0.58p  as=0.58p  pd=4.58u  ps=4.58u
+XMD3  GBP   DB    VSS   VSS   sg13_lv_nmos w=8u   l=4u   ng=1  ad=2.32p  as=2.32p  pd=16.58u ps=16.58u
+XMD4  DB    DB    VSS   VSS   sg13_lv_nmos w=8u   l=4u   ng=1  ad=2.32p  as=2.32p  pd=16.58u ps=16.58u
 XMDT  SB1   IB    VDDA  VDDA  sg13_lv_pmos w=2.5u l=1u   ng=1  ad=0.725p as=0.725p pd=5.58u  ps=5.58u
 XMKD  SB    PD    SB1   VDDA  sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.58p  as=0.58p  pd=4.58u  ps=4.58u
 XCD   GBP   VSS   cap_cmim w=11.5u l=11.5u
@@ -90,8 +90,8 @@ XM7   OUTN  VCP   TN    VDDA  sg13_lv_pmos w=100u l=0.5u ng=8  ad=19p    as=21.5
 XM8   OUTP  VCP   TP    VDDA  sg13_lv_pmos w=100u l=0.5u ng=8  ad=19p    as=21.5p  pd=3.04u  ps=28.44u
 
 * Top sources, CMFB controlled
-XM9   TN    CMC   VDDA  VDDA  sg13_lv_pmos w=50u  l=1u   ng=4  ad=9.5p   as=12p    pd=1.52u  ps=26.92u  $ 25 uA; no wider: its gates load CMC; 12.5u fingers
-XM10  TP    CMC   VDDA  VDDA  sg13_lv_pmos w=50u  l=1u   ng=4  ad=9.5p   as=12p    pd=1.52u  ps=26.92u
+XM9   TN    CMC   VDDA  VDDA  sg13_lv_pmos w=100u l=2u   ng=8  ad=19p    as=21.5p  pd=3.04u  ps=28.44u  $ 25 uA; area: offset not chopped, gates still on CMC; 12.5u fingers
+XM10  TP    CMC   VDDA  VDDA  sg13_lv_pmos w=100u l=2u   ng=8  ad=19p    as=21.5p  pd=3.04u  ps=28.44u
 
 * Sink reference, wide-swing
 XMRB  NB1   IB    VDDA  VDDA  sg13_lv_pmos w=5u   l=1u   ng=1  ad=1.45p  as=1.45p  pd=10.58u ps=10.58u $ 10 uA; XMIB's 5u finger, as the tail's (R18)

@@ -8,11 +8,11 @@
 # Floorplan, bottom to top: booster caps; NMOS bias row; PMOS bias and PD row;
 # PMOS mirrors with the tail; the input chopper; the input pair (two rows,
 # AABB/BBAA, common centroid, one dummy at each end, own n-well on TAIL);
-# folding sinks with the output chopper at both ends; NMOS cascodes;
-# PMOS cascodes; top sources with the CMC and VBPN clamps (XMP3, XMP4), which
-# keeps CMC off the lower rows; CMFB switches (PMOS, NMOS); CMFB capacitors, the
-# two sense capacitors with mirrored leads. Each half of the amplifier sits
-# mirrored about x = 0.
+# folding sinks with the output chopper at both ends; NMOS cascodes with the
+# boosters' NMOS mirrors at both ends; PMOS cascodes; top sources with the CMC
+# and VBPN clamps (XMP3, XMP4), which keeps CMC off the lower rows; CMFB
+# switches (PMOS, NMOS); CMFB capacitors, the two sense capacitors with mirrored
+# leads. Each half of the amplifier sits mirrored about x = 0.
 #
 # Wiring: every transistor has its gates strapped in poly under a Metal1 bar above
 # the active, and every source/drain stripe reaches the channel above (drains) or
@@ -67,23 +67,23 @@ DEV = {
     # boosters of the NMOS cascodes
     'XMA1':  ('p', 8, 0.5, 2, 'GBN', 'CN', 'SA'),
     'XMA2':  ('p', 8, 0.5, 2, 'DA', 'NR', 'SA'),
-    'XMA3':  ('n', 2, 1, 1, 'GBN', 'DA', 'VSS'),
-    'XMA4':  ('n', 2, 1, 1, 'DA', 'DA', 'VSS'),
+    'XMA3':  ('n', 8, 4, 1, 'GBN', 'DA', 'VSS'),
+    'XMA4':  ('n', 8, 4, 1, 'DA', 'DA', 'VSS'),
     'XMAT':  ('p', 2.5, 1, 1, 'SA1', 'IB', 'VDDA'),
     'XMKA':  ('p', 2, 0.13, 1, 'SA', 'PD', 'SA1'),
     'XCA':   ('c', 11.5, 11.5, 'GBN', 'VSS'),
     'XMD1':  ('p', 8, 0.5, 2, 'GBP', 'CP', 'SB'),
     'XMD2':  ('p', 8, 0.5, 2, 'DB', 'NR', 'SB'),
-    'XMD3':  ('n', 2, 1, 1, 'GBP', 'DB', 'VSS'),
-    'XMD4':  ('n', 2, 1, 1, 'DB', 'DB', 'VSS'),
+    'XMD3':  ('n', 8, 4, 1, 'GBP', 'DB', 'VSS'),
+    'XMD4':  ('n', 8, 4, 1, 'DB', 'DB', 'VSS'),
     'XMDT':  ('p', 2.5, 1, 1, 'SB1', 'IB', 'VDDA'),
     'XMKD':  ('p', 2, 0.13, 1, 'SB', 'PD', 'SB1'),
     'XCD':   ('c', 11.5, 11.5, 'GBP', 'VSS'),
     # PMOS cascodes, top sources
     'XM7':   ('p', 100, 0.5, 8, 'OUTN', 'VCP', 'TN'),
     'XM8':   ('p', 100, 0.5, 8, 'OUTP', 'VCP', 'TP'),
-    'XM9':   ('p', 50, 1, 4, 'TN', 'CMC', 'VDDA'),
-    'XM10':  ('p', 50, 1, 4, 'TP', 'CMC', 'VDDA'),
+    'XM9':   ('p', 100, 2, 8, 'TN', 'CMC', 'VDDA'),
+    'XM10':  ('p', 100, 2, 8, 'TP', 'CMC', 'VDDA'),
     # sink reference
     'XMRB':  ('p', 5, 1, 1, 'NB1', 'IB', 'VDDA'),
     'XMKR':  ('p', 2, 0.13, 1, 'VBN', 'PD', 'NB1'),
@@ -187,8 +187,8 @@ _bB = ['B' + n for n in ('S2P', 'S1P', 'R1', 'R5P', 'S5P', 'R3', 'S4P', 'S3P')]
 # pair0/pair1: input pair rows; capu/capd: capacitors with plates led up/down.
 ROWS = [
     ('capu', ['XCA', 'XCD']),
-    ('n', ['XRCN', 'XMCN', 'XMN1', 'XMN2', 'XMKP', 'XMA4', 'XMA3',
-           'XMD3', 'XMD4', 'XMKQ', 'XMQN2', 'XMQN1', 'XRCP']),
+    ('n', ['XRCN', 'XMCN', 'XMN1', 'XMN2', 'XMKP', 'XMI2', 'XMP5',
+           'XMP6', 'XMKQ', 'XMQN2', 'XMQN1', 'XRCP']),
     ('p', ['XMI1', 'XMP1', 'XMKA', 'XMA1', 'XMA2', 'XMKR', 'XMKC',
            'XMD2', 'XMD1', 'XMKD', 'XMP2']),
     ('p', ['XMAT', 'XMRB', 'XMIB', 'XMT', 'XMB2', 'XMDT']),
@@ -196,8 +196,8 @@ ROWS = [
     ('pair0', []),
     ('pair1', []),
     ('n', ['XMOX1', 'XMOS1', 'XM3', 'XMR', 'XM4', 'XMOS2', 'XMOX2']),
-    ('n', ['XMI2', 'XMP5', 'XMP7', 'XMZN', 'XM5', 'XMRC', 'XM6', 'XMZP',
-           'XMP8', 'XMP6']),
+    ('n', ['XMA4', 'XMA3', 'XMP7', 'XMZN', 'XM5', 'XMRC', 'XM6', 'XMZP',
+           'XMP8', 'XMD3', 'XMD4']),
     ('p', ['XM7', 'XMCP', 'XMQC', 'XM8']),
     ('p', ['XM9', 'XMP3', 'XMQ', 'XMP4', 'XM10']),     # CMC and VBPN clamps beside their nets
     ('p', _bA + _bB),
@@ -306,9 +306,16 @@ def mos(ly, name, kind, w, l, ng, stripes, gates, top, bot=None):
         cand = [x for x, s in zip(sx, dirs) if s != side and
                 min(gx[ks[0]], gx[ks[-1]]) - 0.7 <= x <= max(gx[ks[0]], gx[ks[-1]]) + 0.7]
         mid = (gx[ks[0]] + gx[ks[-1]]) / 2
+        if not cand:
+            # a long single gate has no such stripe near it: the via sits on the
+            # gate's middle, at least l/2 clear of both stripes' stubs
+            assert l >= 2 * STUB_SP, (name, l)
+            cand = [gx[k] for k in ks]
         vx = min(cand, key=lambda x: (abs(x - mid), x))
         x0 = min(gx[ks[0]] - 0.13, vx - 0.15)
         x1 = max(gx[ks[-1]] + 0.13, vx + 0.15)
+        if x1 - x0 < 0.36:      # Metal1 area (M1.d)
+            x0, x1 = vx - 0.18, vx + 0.18
         d.rect('Metal1', x0, yc - 0.13, x1, yc + 0.13)
         d.via1(vx, yc)
         d.pins.append((net, vx, yc, side, 'M2'))
