@@ -202,12 +202,15 @@ def test_least_break_and_make_are_taken_from_any_toggle(toggle):
     assert out["chop_break_min_ns"] == pytest.approx(1.2, abs=0.02)
 
 
-def test_least_margins_are_taken_from_either_pair():
-    out = clkgap.figures(record(chop={**CHOP, "ci_off": 0.6}), VDD)
+@pytest.mark.parametrize("toggle", [0, 3])
+def test_least_margins_are_taken_from_any_toggle_and_either_pair(toggle):
+    out = clkgap.figures(record(chop_late=(toggle, "ci_off", -0.2)), VDD)
     assert out["chop_lead_min_ns"] == pytest.approx(0.1, abs=0.02)
-    out = clkgap.figures(record(chop_late=(2, "co_off", 0.4)), VDD)
+    assert out["chop_lag_min_ns"] == pytest.approx(0.9, abs=0.02)
+    out = clkgap.figures(record(chop_late=(toggle, "co_off", 0.4)), VDD)
     assert out["chop_lag_min_ns"] == pytest.approx(0.5, abs=0.02)
-    out = clkgap.figures(record(chop_late=(1, "ci_on", 0.6)), VDD)
+    assert out["chop_lead_min_ns"] == pytest.approx(0.2, abs=0.02)
+    out = clkgap.figures(record(chop_late=(toggle, "ci_on", 0.6)), VDD)
     assert out["chop_lag_min_ns"] == pytest.approx(0.4, abs=0.02)
 
 
