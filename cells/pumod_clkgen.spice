@@ -52,11 +52,11 @@ XAG2  dn     ph2d   YB            VDDA VSS sg13g2_and2_1
 XCEN  chen   RST    pdb           VDDA VSS sg13g2_nor2b_1       $ reset and window enable; pdb is routed here, PD is not
 XCWB  chwb   P1     P1D    chen   VDDA VSS sg13g2_nand3b_1      $ low from P1's fall to P1D's fall
 XCWN  chw    chwb                 VDDA VSS sg13g2_inv_1         $ opens the window before the flip-flop moves
-XCFF  chq    chqn   chw    chqn   chen   VDDA VSS sg13g2_dfrbp_1 $ toggle; 72 nA of the chop logic's 0.16 uA in sleep at ff 125 C
-XCIS  CIS    chw    chq           VDDA VSS sg13g2_nor2_1        $ 25 fF; nor2 leaks half an and2's
-XCIX  CIX    chw    chqn          VDDA VSS sg13g2_nor2_1
-XCOS  COS    chwb   chq           VDDA VSS sg13g2_nand2_1       $ 35 fF
-XCOX  COX    chwb   chqn          VDDA VSS sg13g2_nand2_1
+XCFF  chq    chqn   chw    chqn   chen   VDDA VSS sg13g2_dfrbp_1 $ toggle; 72 nA of the chop logic's 0.19 uA in sleep at ff 125 C
+XCIS  CIS    chwb   chqn          VDDA VSS sg13g2_and2_1        $ 80 to 100 fF with the integrator's drawn routes
+XCIX  CIX    chwb   chq           VDDA VSS sg13g2_and2_1
+XCOS  COS    chw    chqn          VDDA VSS sg13g2_or2_1         $ 100 to 120 fF, so no stacked output stage
+XCOX  COX    chw    chq           VDDA VSS sg13g2_or2_1
 
 * output stages
 * A complement is one stage ahead of its true output, so the true output

@@ -98,8 +98,8 @@ ROW0 = [('XPDB', INV1, 'pdb', 'PD'),
         ('XCEN', NOR2B, 'chen', 'RST', 'pdb'),
         ('XCWB', NAND3B, 'chwb', 'P1', 'P1D', 'chen'),
         ('XCWN', INV1, 'chw', 'chwb'),
-        ('XCIS', NOR2, 'CIS', 'chw', 'chq'), ('XCIX', NOR2, 'CIX', 'chw', 'chqn'),
-        ('XCOS', NAND1, 'COS', 'chwb', 'chq'), ('XCOX', NAND1, 'COX', 'chwb', 'chqn')]
+        ('XCIS', AND2, 'CIS', 'chwb', 'chqn'), ('XCIX', AND2, 'CIX', 'chwb', 'chq'),
+        ('XCOS', OR2, 'COS', 'chw', 'chqn'), ('XCOX', OR2, 'COX', 'chw', 'chq')]
 # row 1, left to right (the signal runs right to left)
 ROW1 = [('XDNO', INV2, 'D2N', 'dnn'),
         ('XDNA', NAND1, 'dnn', 'dn', 'pdb'), ('XDNC', NAND2, 'D2NB', 'dn', 'pdb'),
