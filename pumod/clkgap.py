@@ -15,9 +15,11 @@ follows no CLK edge at all.
 The chopper toggles once a period, between P1's fall and P2's rise. Its input
 pair (CIS, CIX) must break, both low, and its output pair (COS, COX) make,
 both high, at every toggle; the break and make are the times spent so, less
-any time spent the other way. The lead runs from P1's fall to the first chop
-edge and the lag from the last chop edge to P2's rise. While RST is asserted
-the chopper stays straight (CIS and COS high) with no edge at all.
+any time spent the other way. The lead runs from P1's fall to the moment the
+first chop gate leaves its rail (10 % of VDDA away from it), the lag from the
+moment the last one reaches its new rail (within 10 %) to P2's rise, so that
+the whole of every chop edge lies between them. While RST is asserted the
+chopper stays straight (CIS and COS high) with no edge at all.
 """
 
 import numpy as np
@@ -110,6 +112,30 @@ def _chop_edges(plot, level, start, stop):
     return out
 
 
+def _chop_span(plot, vdd, start, stop, edges):
+    """First departure from a rail and last arrival at one, of the gates that cross
+    half of VDD within [start, stop).
+
+    A gate that left before start counts as leaving at start; one that has not
+    arrived by stop counts as arriving at stop.
+    """
+    t = plot["time"]
+    first, last = np.inf, -np.inf
+    for name, middle in edges.items():
+        if middle.size == 0:
+            continue
+        wave = plot[name]
+        leave = np.concatenate([measure.crossings(t, wave, 0.9 * vdd, "fall"),
+                                measure.crossings(t, wave, 0.1 * vdd, "rise")])
+        reach = np.concatenate([measure.crossings(t, wave, 0.1 * vdd, "fall"),
+                                measure.crossings(t, wave, 0.9 * vdd, "rise")])
+        leave = leave[(leave >= start) & (leave <= middle[0])]
+        reach = reach[(reach >= middle[-1]) & (reach < stop)]
+        first = min(first, leave.min() if leave.size else start)
+        last = max(last, reach.max() if reach.size else stop)
+    return first, last
+
+
 def reset_faults(plot, vdd):
     """Chopper edges, and a state other than straight, while RST is asserted.
 
@@ -163,8 +189,9 @@ def toggles(plot, vdd, after):
                              - _time_spent(t, np.minimum(*inputs), level, start, stop, True))
             item["make"] = (_time_spent(t, np.minimum(*outputs), level, start, stop, True)
                             - _time_spent(t, np.maximum(*outputs), level, start, stop, False))
-            item["lead"] = every.min() - p1_off
-            item["lag"] = p2_on - every.max()
+            first, last = _chop_span(plot, vdd, start, stop, edges)
+            item["lead"] = first - p1_off
+            item["lag"] = p2_on - last
         out.append(item)
     return out
 

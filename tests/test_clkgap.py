@@ -181,11 +181,13 @@ def test_garbled_phase_fails():
 
 def test_chop_clean_toggles():
     out = clkgap.figures(record(), VDD)
-    # break 0.8 to 2.0, make 0.7 to 2.1; P1 falls at 0.5 and P2 rises at 3.0
+    # break 0.8 to 2.0, make 0.7 to 2.1; P1 falls at 0.5 and P2 rises at 3.0.
+    # A gate's edge leaves its rail 0.08 before its midpoint and reaches the
+    # other 0.08 after it: first departure 0.62, last arrival 2.18
     assert out["chop_break_min_ns"] == pytest.approx(1.2, abs=0.02)
     assert out["chop_make_min_ns"] == pytest.approx(1.4, abs=0.02)
-    assert out["chop_lead_min_ns"] == pytest.approx(0.2, abs=0.02)
-    assert out["chop_lag_min_ns"] == pytest.approx(0.9, abs=0.02)
+    assert out["chop_lead_min_ns"] == pytest.approx(0.12, abs=0.02)
+    assert out["chop_lag_min_ns"] == pytest.approx(0.82, abs=0.02)
     assert out["chop_faults"] == 0
     # falling CLK edges 0 to 4 each end at a later rising edge
     assert out["chop_toggles"] == 5
@@ -205,13 +207,13 @@ def test_least_break_and_make_are_taken_from_any_toggle(toggle):
 @pytest.mark.parametrize("toggle", [0, 3])
 def test_least_margins_are_taken_from_any_toggle_and_either_pair(toggle):
     out = clkgap.figures(record(chop_late=(toggle, "ci_off", -0.2)), VDD)
-    assert out["chop_lead_min_ns"] == pytest.approx(0.1, abs=0.02)
-    assert out["chop_lag_min_ns"] == pytest.approx(0.9, abs=0.02)
+    assert out["chop_lead_min_ns"] == pytest.approx(0.02, abs=0.02)
+    assert out["chop_lag_min_ns"] == pytest.approx(0.82, abs=0.02)
     out = clkgap.figures(record(chop_late=(toggle, "co_off", 0.4)), VDD)
-    assert out["chop_lag_min_ns"] == pytest.approx(0.5, abs=0.02)
-    assert out["chop_lead_min_ns"] == pytest.approx(0.2, abs=0.02)
+    assert out["chop_lag_min_ns"] == pytest.approx(0.42, abs=0.02)
+    assert out["chop_lead_min_ns"] == pytest.approx(0.12, abs=0.02)
     out = clkgap.figures(record(chop_late=(toggle, "ci_on", 0.6)), VDD)
-    assert out["chop_lag_min_ns"] == pytest.approx(0.4, abs=0.02)
+    assert out["chop_lag_min_ns"] == pytest.approx(0.32, abs=0.02)
 
 
 def test_input_overlap_and_output_gap_are_negative():
@@ -225,9 +227,24 @@ def test_input_overlap_and_output_gap_are_negative():
 
 def test_chop_edge_before_p1_or_after_p2_is_negative():
     out = clkgap.figures(record(chop_late=(4, "co_on", -0.5)), VDD)
-    assert out["chop_lead_min_ns"] == pytest.approx(-0.3, abs=0.02)
+    assert out["chop_lead_min_ns"] == pytest.approx(-0.38, abs=0.02)
     out = clkgap.figures(record(chop_late=(0, "co_off", 1.3)), VDD)
-    assert out["chop_lag_min_ns"] == pytest.approx(-0.4, abs=0.02)
+    assert out["chop_lag_min_ns"] == pytest.approx(-0.48, abs=0.02)
+
+
+def test_slow_edge_counts_from_its_rail_not_its_midpoint():
+    # the entering input gate rises over 2 ns instead of 0.2, midpoint still at 2.0
+    plot = record()
+    column = NAMES.index("v(xdut.cix)")
+    fall = 200e-9 + PERIOD / 2
+    t = plot.data[:, 0]
+    slow = np.clip((t - fall - 2.0e-9) / 2e-9 + 0.5, 0, 1) * VDD
+    window = (t > fall + 0.5e-9) & (t < fall + 3.5e-9)
+    plot.data[window, column] = slow[window]
+    out = clkgap.figures(plot, VDD)
+    # reaches 90 % at 2.8, P2 rises at 3.0
+    assert out["chop_lag_min_ns"] == pytest.approx(0.2, abs=0.02)
+    assert out["chop_faults"] == 0
 
 
 def test_pulse_while_reset_is_a_fault():
