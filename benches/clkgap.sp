@@ -33,7 +33,10 @@ CDV dvalid 0 20f
 XDUT vdda vddd 0 clk pd vinp vinn vrefp vrefn dout dvalid pumod
 
 * eight clock periods after the release
-.options method=trap reltol=1e-3
+* Gear integration, as in the powerup deck: under the trapezoidal rule the run
+* at ss 125 C stopped in the quiet high half of the first period, with PSP
+* iterates beyond 100 V in the bias's long start-up stack and then NaN.
+.options method=gear reltol=1e-3
 .control
 save v(clk) v(xdut.p1) v(xdut.p1b) v(xdut.p1d) v(xdut.p1db) v(xdut.p2) v(xdut.p2b) v(xdut.d2p) v(xdut.d2pb) v(xdut.d2n) v(xdut.d2nb) v(xdut.cis) v(xdut.cix) v(xdut.cos) v(xdut.cox) v(xdut.rst)
 tran 1n 3.3u 0 5n uic
