@@ -90,8 +90,8 @@ XM7   OUTN  VCP   TN    VDDA  sg13_lv_pmos w=100u l=0.5u ng=8  ad=19p    as=21.5
 XM8   OUTP  VCP   TP    VDDA  sg13_lv_pmos w=100u l=0.5u ng=8  ad=19p    as=21.5p  pd=3.04u  ps=28.44u
 
 * Top sources, CMFB controlled
-XM9   TN    CMC   VDDA  VDDA  sg13_lv_pmos w=100u l=2u   ng=8  ad=19p    as=21.5p  pd=3.04u  ps=28.44u  $ 25 uA; area: offset not chopped, gates still on CMC; 12.5u fingers
-XM10  TP    CMC   VDDA  VDDA  sg13_lv_pmos w=100u l=2u   ng=8  ad=19p    as=21.5p  pd=3.04u  ps=28.44u
+XM9   TN    CMC   VDDA  VDDA  sg13_lv_pmos w=50u  l=1u   ng=4  ad=9.5p   as=12p    pd=1.52u  ps=26.92u  $ 25 uA; no larger: its gates load CMC, which slows the wake-up common mode; 12.5u fingers
+XM10  TP    CMC   VDDA  VDDA  sg13_lv_pmos w=50u  l=1u   ng=4  ad=9.5p   as=12p    pd=1.52u  ps=26.92u
 
 * Sink reference, wide-swing
 XMRB  NB1   IB    VDDA  VDDA  sg13_lv_pmos w=5u   l=1u   ng=1  ad=1.45p  as=1.45p  pd=10.58u ps=10.58u $ 10 uA; XMIB's 5u finger, as the tail's (R18)

@@ -82,8 +82,8 @@ DEV = {
     # PMOS cascodes, top sources
     'XM7':   ('p', 100, 0.5, 8, 'OUTN', 'VCP', 'TN'),
     'XM8':   ('p', 100, 0.5, 8, 'OUTP', 'VCP', 'TP'),
-    'XM9':   ('p', 100, 2, 8, 'TN', 'CMC', 'VDDA'),
-    'XM10':  ('p', 100, 2, 8, 'TP', 'CMC', 'VDDA'),
+    'XM9':   ('p', 50, 1, 4, 'TN', 'CMC', 'VDDA'),
+    'XM10':  ('p', 50, 1, 4, 'TP', 'CMC', 'VDDA'),
     # sink reference
     'XMRB':  ('p', 5, 1, 1, 'NB1', 'IB', 'VDDA'),
     'XMKR':  ('p', 2, 0.13, 1, 'VBN', 'PD', 'NB1'),
