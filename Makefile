@@ -34,7 +34,7 @@ CTRL_SYNTH := read_liberty -lib $(LIBERTY); \
 SIGNOFF  ?= signoff
 CONFIG   := signoff/pumod.toml
 
-.PHONY: all ctrl venv test convert wake settle stab start switch powerup clkgap model ctrl-bench plots signoff clean
+.PHONY: all ctrl venv test convert wake settle stab start switch powerup clkgap offset model ctrl-bench plots signoff clean
 
 all: ctrl venv layout
 
@@ -63,7 +63,7 @@ test: venv
 convert: all
 	$(SIGNOFF) sim $(CONFIG) convert --corner tt --samples 0
 
-wake stab start switch powerup clkgap: all
+wake stab start switch powerup clkgap offset: all
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt
 
 # the settle row stands on the drawn integrator alone
