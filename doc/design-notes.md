@@ -345,3 +345,68 @@ transfer deck's operating point and the step deck's first time points (D4). A th
 transfer deck's operating point with a MIM across the outputs, failed through every method
 with the plate split in units and passed with one plate; it only matters once such a load is
 in the design.
+
+## 13. Chopped first integrator
+
+The first OTA is chopped at fs/2. An input chopper (four 4u/0.13u NMOS, XMIS1/2 on CIS and
+XMIX1/2 on CIX) sits between the virtual grounds and the input pair's gates, and an output
+chopper (four 10u/0.13u NMOS, XMOS1/2 on COS and XMOX1/2 on COX) between the folding nodes and
+the NMOS cascodes' sources, so the pair and the folding sinks are chopped together and the
+boosters sense the cascode side. The second integrator's chopper is tied straight. The clock
+generator makes the four gates from a toggle flip-flop clocked in the window between P1's and
+P1D's falls; inside that window both input-chopper gates are low and both output-chopper
+gates high, so the input chopper breaks before it makes and the output chopper makes before
+it breaks, and every edge is done before P2 rises. RST and power-down clear the flip-flop and
+close the window, so the chopper is static and straight through both.
+
+The offset bench (`benches/offset.sp`) runs the drawn first integrator with the clock
+generator, the bias and a second integrator as its load, at zero input, with Y toggled every
+period by a flip-flop clocked on P1 (after the gated reference phases have fallen, as the
+comparator's decision is). The chopper is held through the clock generator's RST pin for
+eight periods after the integrators' reset and then runs. The input-referred offset is the
+output's drift over an even number of periods, divided by Cs/Ci and the periods, so the
+reference steps and the chopper's alternation cancel.
+
+| # | failure | cause | fix |
+|---|---|---|---|
+| H1 | The integrator's layout script stopped with "no Metal5 path to the OTA port XP" | The OTA's input ports reached only the input chopper's row, so their stubs were 0.6 um long on neighbouring tracks, too close for two Metal5 exits | Every port stub of the OTA is at least 3 um long (`layout/pumod_ota.py`) |
+| H2 | The model's transfer deck found no operating point at tt -40 C once the input chopper sat between the virtual grounds and the pair; its crossed-state sweep found none at ss 27 C and -40 C | The floating virtual grounds behind the chopper's switches; the crossed sweep started 40 mV off the common mode | `.nodeset` of XP and XN at 0.25 V; the crossed sweeps start at the common mode, as the straight ones do |
+| H3 | The model's chop state stayed X | The model bench holds PD high from t = 0, so RST is X for the first edges | The model toggles only while RST is known low (`rst === 1'b0`) |
+| H4 | The clock generator's PD had no route to the chop logic's row | The chop logic sits at the rows' ends, away from PD's track | The chop enable is taken from RST and the cell's own pdb (nor2b) |
+| H5 | With nor2 and nand2 output stages the chop edges took up to 2.1 ns at ss | The drawn integrator loads each chop line with 80 to 120 fF | Output stages with an inverter (and2_1, or2_1); the chop logic then draws 0.192 uA in sleep at ff 125 C (block bench) |
+| H6 | The clkgap deck stopped with NaN at ss 125 C under the trapezoidal rule, in the quiet high half of the first period | PSP iterates beyond 100 V in the bias's long start-up stack (the mechanism of M2) | Gear integration, as in the powerup deck |
+| H7 | The offset deck's first version took its stop time from a parameter | `tran` in a control block takes no parameter expression | The stop time as a number |
+| H8 | With the chopper running the offset of five mismatch samples read 0.74 to 1.98 mV on the schematic (row at most 1.0 mV), against 0.49 to 2.41 mV held | What the chopper leaves is the unchopped devices' offset, and it enters with about 1.7 times its held weight: each toggle swaps the pair's gate capacitance (about 140 fF) across the fixed virtual-ground difference, which pumps charge in one direction. On the nominal schematic a 2 mV source at XM1's gate read 1.95 mV held and 0.007 mV more than nominal running; at a booster's input it read 0.19 mV held and 0.33 mV running. Y toggled every second period instead of every period moved sample 4 by under 0.2 mV | Attempts below; the boosters' NMOS mirrors are now 8u/4u |
+| H9 | With the first OTA's chopper run crossed as well as straight in the stab bench, its unity crossing in P2 read 0 MHz at tt | ngspice 45's `min(a, b)` returned 0 for two equal crossings (the crossed loop is the straight one mirrored, so the two are equal to the last digit) | The lesser of two figures is written (a + b - abs(a - b))/2 in the stab deck |
+| H10 | The planted fault ota_pair_width (one input device of the first OTA at a tenth of its width) no longer moves the model's ones density | The chopper takes the pair's offset to fs/2, and the model carries it so (design review, R27); what stays at DC is the unchopped devices' offset, which that fault does not touch | None yet: the fault stays in `signoff/pending` as a miss; a fault of an unchopped device large enough to move the ones density out of its row has not been found (a booster's offset enters the input at about a tenth of its size, H8) |
+
+Three attempts at the offset row were run on copies of the schematic, five mismatch samples at
+tt each (`signoff sim signoff/pumod.toml offset --corner tt --schematic --samples 5`). With a
+device's size changed the samples keep their random draws; `mm_ok=0` on some devices, tried
+first to split the offset by device, shifts every later draw and gave no usable split.
+
+| # | change | chop_offset, five samples | held | other rows |
+|---|---|---|---|---|
+| O0 | none (the chopper as first drawn) | 0.74 to 1.98 mV, two over | 0.49 to 2.41 mV | |
+| O1 | the boosters' NMOS mirrors (XMA3/4, XMD3/4) 2u/1u to 8u/4u | 0.05 to 1.17 mV, two over | 0.53 to 1.65 mV | stab as before |
+| O2 | O1 and the top sources XM9/XM10 50u/1u to 100u/2u | 0.03 to 0.91 mV, all met | 0.36 to 1.55 mV | stab met, but the wake bench's output common mode was 13 to 28 mV off at 2.0 us (limit 10 mV): the top sources' gates load CMC (A7) |
+| O3 | O1 and the input pair at half width (30u/0.3u) | 0.05 to 1.21 mV, one over | 0.50 to 2.13 mV | |
+
+O1 is in the design. On the drawn and extracted integrator, bias and clock generator (the
+offset bench as `signoff/pumod.toml` runs it, on 322afbc, outside CI) the five samples read
+0.26 to 0.91 mV running, all met, and 0.41 to 1.09 mV held; the schematic's two samples over
+the row were not repeated on the extraction. That the chopper gains so little against the
+held figure is H8's mechanism: the unchopped devices' offset, pumped by the swapped gate
+capacitance, is about as large as the pair's and the sinks' offset that the chopper removes.
+O1 also slows the boosters a little: the extracted settle bench reads 53.0 to 83.5 ns (worst
+at ss -40 C, limit 120 ns) against 28.1 to 70.2 ns on d2bcb5c (the chopper with the mirrors at 2u/1u, settle bench outside CI)
+and 35.7 to 68.6 ns before the chopper (CI run on 20c876a).
+
+With the chopper the model bench (on 322afbc, outside CI, tt and ss) gives a peak SNDR of
+78.66 dB at ss 125 C, 80.87 dB at ss -40 C, 79.32 dB at tt 125 C and 80.65 dB at tt -40 C,
+against 77.10, 78.66, 77.16 and 78.75 dB before it (model bench on 65fc26f). The estimate of
+79 to 80 dB at ss 125 C from N5's split is not reached there. The noise alone would allow
+more: the sweep's -40 dBFS point (42.88 dB) extrapolates to 80.9 dB at -2 dBFS, and the -6
+dBFS point (76.87 dB) lies on that line. At -2 dBFS the second integrator reaches the OTA's
+swing at ss 125 C (0.82 V), so distortion sets the peak, and at -1 dBFS the figure falls to
+75.0 dB. The OTA's gain at swing (A7, pending) is what limits the resolution now.
