@@ -11,13 +11,14 @@ stability and start-up at the worst corner with real loads, the logic's sequence
 CPU time of the longest run. A second review of the plan added one case (S1), and a review
 of the first cut (its netlists, decks and runs) added R15 to R18, and a review of the drawn
 core R19 to R22. N1 and N2 were found while the model was built. A check of the model's
-noise referral against the integrator's charge equations added R23. Every case below held for
+noise referral against the integrator's charge equations added R23, and a review of the
+plan's chopped first integrator R24 to R28. Every case below held for
 the plan, the first cut or the drawn core, except where its status says otherwise.
 
 This is the one review table of the project. For each finding it gives the case in brief,
 its severity, the fix, the test or run that covers it now with its figures, and its status;
 a finding that nothing covers yet says so plainly. The figures are those of the CI run named
-in the README, section 1 (20c876a), unless a row names another run.
+in the README, section 1 (a5651de), unless a row names another run.
 
 2. Findings
 ===========
@@ -37,7 +38,7 @@ in the README, section 1 (20c876a), unless a row names another run.
      - high
      - Cc preset in power-down, CMFB clocked from the first edge, Cr/Cc = 3
      - wake bench, common-mode errors as whole-period means at 2.0 us and 1.0 us after PD
-       falls: cm1_err_mv 0.1778 (tt), 1.791 (ss), 0.1454 (ff); cm2_err_mv 0.06982 (tt), 0.9985 (ss), 0.09365 (ff); at 1.0 us cm1 12.3 (tt), 17.56 (ss), 13.05 (ff)
+       falls: cm1_err_mv 0.03623 (tt), 1.797 (ss), 0.2858 (ff); cm2_err_mv 0.2359 (tt), 1.223 (ss), 0.1021 (ff); at 1.0 us cm1 12.38 (tt), 17.25 (ss), 13.00 (ff)
      - met; the 1.0 us stretch is missed at ss and ff
    * - R2
      - DVALID one period from the limit when the synchroniser resolves late
@@ -56,7 +57,7 @@ in the README, section 1 (20c876a), unless a row names another run.
      - OTA swing short of the integrators' need at 1.14 V; gain collapses before clipping
      - medium
      - Wide-swing cascode bias; gain judged with the outputs 0.3 V off the common mode
-     - stab bench (project row ota_swing_gain): ota_gain_swing_db 68.28 (tt temp=-40), 50.44 (tt temp=125), 65.56 (ss temp=-40), 43.37 (ss temp=125), 69.63 (ff temp=-40), 55.82 (ff temp=125); five attempts in the design notes (A7)
+     - stab bench (project row ota_swing_gain): ota_gain_swing_db 68.89 (tt temp=-40), 50.59 (tt temp=125), 66.03 (ss temp=-40), 43.40 (ss temp=125), 70.31 (ff temp=-40), 56.26 (ff temp=125); five attempts in the design notes (A7)
      - open, listed in the pending list
    * - R5
      - CMFB refresh from VREFP and VREFN on opposite sides injects differential charge
@@ -69,7 +70,7 @@ in the README, section 1 (20c876a), unless a row names another run.
      - Power-down clamps fight the bias start-up, or the kick never fires
      - high
      - Kick in series with a PD-off device; PD holds the sense node at 'not running'
-     - wake bench at ss -40 C (release with the kick, sleep current) and start bench: bias_err_pct 0.002625 % at ss -40 C; start bench ibias_ua 6.293 to 16.01 uA
+     - wake bench at ss -40 C (release with the kick, sleep current) and start bench: bias_err_pct 0.00266 % at ss; start bench ibias_ua 6.293 to 16.01 uA
      - met
    * - R7
      - Wake figures sampled at different clock phases
@@ -81,27 +82,27 @@ in the README, section 1 (20c876a), unless a row names another run.
      - Stability bench without a DC operating point
      - medium
      - 1 GH paths to the floating nodes, Tian probes
-     - stab bench: operating points valid at every corner and temperature (gains 65.54 to 71.92 dB)
+     - stab bench: operating points valid at every corner and temperature (gains 66.80 to 72.77 dB, each OTA with its chopper switches in the loop, the first one's in both chopper states)
      - met
    * - R9
      - Hold-phase loop of OTA2 not analysed
      - high
      - Both phase configurations, worse margin
-     - stab bench, each OTA in its hold and integrate configurations: ota2_pm_deg 73.85 to 81.93 deg, cmfb2_pm_deg 64.22 to 80.75 deg
+     - stab bench, each OTA in its hold and integrate configurations: ota2_pm_deg 70.44 to 77.96 deg, cmfb2_pm_deg 63.92 to 83.28 deg
      - met
    * - R10
      - Non-overlap taken between the wrong edges
      - medium
      - Gaps from the last delayed and gated edges
      - clkgap bench, the clock generator with its real loads in the whole modulator
-       (project rows clk_gap and clk_dead, both temperature ends): gap_min_ns 1.362 to 2.779, dead_max_ns 3.52 to 7.039
+       (project rows clk_gap and clk_dead, both temperature ends): gap_min_ns 1.378 to 2.816, dead_max_ns 3.475 to 7.047
      - met; a fourth delay stage in each non-overlap chain was needed at ff -40 C (design
        notes, K7)
    * - R11
      - Sleep budget mis-added and thin
      - medium
      - Each block's leakage measured at ff 125 C
-     - wake bench at ff, 1.26 V, 125 C: sleep_ua 1.677 uA at ff 125 C, 1.26 V
+     - wake bench at ff, 1.26 V, 125 C: sleep_ua 1.884 uA at ff 125 C, 1.26 V
      - met
    * - R12
      - CI run time over budget
@@ -118,7 +119,8 @@ in the README, section 1 (20c876a), unless a row names another run.
        OTA's currents x1.5 gives 73.0 dB at ss 125 C on the schematic (design notes, N2)
      - decided with the old referral of the OTA's noise (R23): Cs stays 1 pF. With the
        referral by charge conservation the model gives 77.10 dB at ss 125 C and 78.66 dB at
-       ss -40 C (model bench on 65fc26f); the stretch is missed and printed
+       ss -40 C (model bench on 65fc26f), and with the chopped first integrator 78.66 dB and
+       80.87 dB; the stretch is missed and printed
    * - R14
      - Settle bench needing ideal bias and Y sources
      - medium
@@ -141,7 +143,7 @@ in the README, section 1 (20c876a), unless a row names another run.
      - Wire load on the bootstrapped switch's node P (now its drawn wiring, about 6 fF);
        step-control corners on the decks' supply, PD and CLK sources
      - convert, wake and powerup benches at every corner, convert in the five mismatch
-       samples: every run completed: ones density 0.625 to 0.625 at tt, ss and ff, 0.6188 to 0.6312 in the samples; attempts and counts in the design notes (section 7)
+       samples: every run completed: ones density 0.6188 to 0.6312 at tt, ss and ff, 0.6188 to 0.6312 in the samples; attempts and counts in the design notes (section 7)
      - met
    * - R16
      - Settle margin of 13 % on the schematic before any layout parasitic
@@ -149,7 +151,7 @@ in the README, section 1 (20c876a), unless a row names another run.
      - At most 100 ns on the schematic: sinks equal to the tail so the output slews 25 uA
        both ways (design notes, A9); the drawn integrator judged on its extraction
      - settle bench of signoff/pumod_int.toml, on the extracted integrator, bias and clock
-       generator: t_settle_ns 36.00 to 67.69 ns, worst at ss -40 C; 59.5 ns worst on the
+       generator: t_settle_ns 53.03 to 83.55 ns, worst at ss -40 C, with the chopper; 59.5 ns worst on the
        schematic before the layout (ss -40 C, a run outside CI)
      - met
    * - R17
@@ -168,8 +170,9 @@ in the README, section 1 (20c876a), unless a row names another run.
        chgtol 1e-13, reltol 2e-3, a 10 ns maximum step, sparser corners, an RC-stage clock
        generator and a Johnson release count were tried and taken back (design notes,
        sections 3 and 9)
-     - README, section 5: 78.0 minutes of wall time on 8 cores and 546 CPU minutes in the CI
-       run on 20c876a (convert runs of 56 to 62 minutes each; 529 CPU minutes on 9590164)
+     - README, section 5: 81.6 minutes of wall time on 8 cores and 383 CPU minutes in the CI
+       run on a5651de (convert runs of 29 to 33 minutes each), against 78.0 minutes and 546
+       CPU minutes on 20c876a; the cause of the shorter convert runs was not examined
      - open: over 200 CPU minutes
    * - R19
      - The settle bench runs twice, on the same extraction in both configurations
@@ -177,7 +180,7 @@ in the README, section 1 (20c876a), unless a row names another run.
      - The settle row stands only on the drawn integrator; ``signoff/pumod.toml`` drops the
        bench
      - ``signoff/pumod_int.toml``, settle at every corner and both temperature ends on the
-       extracted integrator, bias and clock generator: t_settle_ns 36.00 to 67.69 ns, worst at ss -40 C; ``signoff/pumod.toml`` has no settle bench
+       extracted integrator, bias and clock generator: t_settle_ns 53.03 to 83.55 ns, worst at ss -40 C; ``signoff/pumod.toml`` has no settle bench
      - met
    * - R20
      - RST and DVALID bounded only from above: DVALID on the 2nd CLK edge passed every row
@@ -193,15 +196,15 @@ in the README, section 1 (20c876a), unless a row names another run.
      - medium
      - The model's integrators take their error from the OTA's DC transfer measured at the
        corner over the outputs' range, and the bench prints their largest outputs at the peak
-     - model bench: ota_gain_db 65.54 dB at the common mode at ss 125 C; at the peak amplitude
-       the first integrator reaches 0.781 V and the second 0.820 V differential against the
+     - model bench: ota_gain_db 66.80 dB at the common mode at ss 125 C; at the peak amplitude
+       the first integrator reaches 0.785 V and the second 0.820 V differential against the
        measured swing of 0.82 V (README, section 10)
      - met; the second integrator reaches the measured swing at ss 125 C
    * - R22
      - The crossings table describes an older circuit
      - low
      - Crossings run again on the commit that the README names
-     - README, section 8: ``make crossings`` on a clean clone of bd18bd1, its clkgap and powerup benches again on 20c876a, the commit that the README names (the two differ only in the controller): every row holds at the four crossings but the OTA's gain at swing, 42.87 dB at ff_hot_low (listed with R4); the switch's on-resistance is 962.8 Ohm at ss_passives_bcs; settle 37.90 to 59.19 ns, RST and DVALID on the 3rd and 4th edges
+     - README, section 8: ``make crossings`` on a clean clone of a5651de, the commit that the README names: every row holds at the four crossings but the OTA's gain at swing, 42.93 dB at ff_hot_low (listed with R4); the switch's on-resistance is 962.8 Ohm at ss_passives_bcs; settle 60.20 to 76.57 ns, the chop rows held (break 1.192 ns, make 1.102 ns least), RST and DVALID on the 3rd and 4th edges
      - met; the swing gain at ff_hot_low is listed, not mended
    * - R23
      - The model refers the OTA's white noise about 16 times too strongly: the virtual
@@ -217,6 +220,56 @@ in the README, section 1 (20c876a), unless a row names another run.
        variances in both orders (0.984 and 0.981 of it), a garbled or short sweep refused;
        model bench on 65fc26f (``signoff sim``, tt and ss): 77.10 dB at ss 125 C, 78.66 dB at
        ss -40 C, 77.67 dB at tt
+     - met
+   * - R24
+     - An output chopper at the pair's drains leaves the offset of the folding sinks
+       unchopped: with the top sources and boosters about 0.9 mV sigma at the input, so that
+       all five samples meet the 1 mV row with a probability of about 0.2
+     - high
+     - Output chopper between the folding nodes and the NMOS cascodes' sources (four 10u/0.13u
+       NMOS), so the pair and the sinks are chopped together; the top sources are not chopped
+       but kept at 50u/1u (their wider size loaded CMC, design notes, O2); the boosters' NMOS
+       mirrors widened to 8u/4u (O1)
+     - offset bench (``chop_offset`` row, five fixed-seed mismatch samples at tt, drawn and
+       extracted integrator): chop_offset_mv 0.375, 0.265, 0.304, 0.908 and 0.738 mV
+       running (at most 1.0 mV), 0.677, 1.094, 0.473, 0.414 and 0.781 mV held; the planted fault
+       chop_output_phase (one output-chopper switch on the wrong phase) is
+       caught by the row, 20.4 to 74.3 mV in the five samples
+     - met
+   * - R25
+     - Break before make on the output chopper cuts the tail every period
+     - high
+     - Output chopper make before break (both gates high through the toggle window), input
+       chopper break before make (both gates low)
+     - clkgap bench, every corner and both temperature ends: clk_chop_make 0.832 ns least (ff -40 C),
+       clk_chop_break 0.931 ns least (ff -40 C), clk_chop_faults 0; settle bench on the extraction
+       53.03 to 83.55 ns (at most 120 ns)
+     - met
+   * - R26
+     - New chop phases with delay chains overrun the sleep row
+     - medium
+     - No new delay chain: a toggle flip-flop clocked in the window between P1's and P1D's
+       falls, gates on that window, output stages and2_1 and or2_1
+     - block bench of the chop logic before it was drawn: 0.192 uA in sleep at ff 125 C
+       (design notes, H5); wake bench: sleep row 1.884 uA at ff 125 C (at most 2 uA), against 1.676 uA before the chopper (CI run on 20c876a)
+     - met
+   * - R27
+     - A model that drops all of the first OTA's flicker overstates the SNDR
+     - high
+     - The model drops the in-band flicker of the chopped devices only (input pair and
+       folding sinks, from the device-by-device sum of ``.noise``), keeps the rest, takes an
+       offset that alternates with the chopper plus the unchopped part, and the extra leak of
+       the pair's gate capacitance swapped at each toggle
+     - ``tests/test_blocks.py`` and ``tests/test_model.py`` (the chopped split, the leak, the
+       alternating offset); model bench in the CI run: peak SNDR 78.66 dB at ss 125 C, 80.87 dB at ss -40 C and 80.08 dB at tt, against 77.10, 78.66 and 77.67 dB before the chopper (model bench on 65fc26f)
+     - met
+   * - R28
+     - Chop edges after P2 rises fall outside the step-control window
+     - high
+     - Every chop edge between P1's fall and P2's rise, so P2 runs in one chopper state; no
+       step-control window widened
+     - clkgap bench: clk_chop_lead 0.231 ns and clk_chop_lag 0.654 ns, both least at ff -40 C (each at least 0.1 ns);
+       the convert runs complete at every corner and in the five mismatch samples
      - met
    * - N1
      - The model's peak SNDR is under the 76 dB row: the OTA's white noise, sampled over the

@@ -13,51 +13,55 @@ simulated as its gates at transistor level.
 ## 1. Results
 
 PUMOD is not signed off. The whole modulator, every analog block as transistors, the first
-integrator, the bias and the clock generator drawn and extracted, and the controller as its
-gates, converts +0.25 FS to a ones density of 0.625 at tt and ss, 0.63125 at ff and 0.61875 to 0.625
-in the five mismatch samples, drawing 311.3 uA at tt, and wakes with RST on the 3rd and DVALID on
-the 4th CLK edge at every corner. The real-number model, with its parameters from block runs
-at the corner, agrees with the transistors on the convert input (0.625 at tt) and, with the
-OTA's noise referred to the input by charge conservation (design review, R23), gives a peak
-SNDR of 77.10 dB at ss 125 C and 78.66 dB at ss -40 C against the 76 dB resolution row (model
-bench on 65fc26f, section 10). The OTA's gain at full swing (ss 125 C) and the power-on reset
-stand in `signoff/pending`. The datasheet is `doc/datasheet.md`.
+integrator (chopped at fs/2), the bias and the clock generator drawn and extracted, and the
+controller as its gates, converts +0.25 FS to a ones density of 0.625 at tt, 0.61875 at ss,
+0.63125 at ff and 0.61875 to 0.63125 in the five mismatch samples, drawing 311.9 uA at tt,
+and wakes with RST on the 3rd and DVALID on the 4th CLK edge at every corner. The chopped
+first integrator's input-referred offset is 0.26 to 0.91 mV in five mismatch samples at tt,
+against the 1.0 mV row (0.41 to 1.09 mV with the chopper held). The real-number model, with
+its parameters from block runs at the corner, agrees with the transistors on the convert
+input (0.625 at tt) and gives a peak SNDR of 78.66 dB at ss 125 C and 80.87 dB at ss -40 C
+against the 76 dB resolution row; before the chopper it gave 77.10 and 78.66 dB (model bench
+on 65fc26f, section 11). The OTA's gain at full swing (ss 125 C) and the power-on reset stand
+in `signoff/pending`, with the planted fault ota_pair_width as a listed miss. The datasheet
+is `doc/datasheet.md`.
 
-The table is the specification table of `signoff/pumod.toml` in the CI run of 2026-12-24 on
-a clean clone of commit 20c876a (`.ci/run` with an empty HOME, 8 cores, the shared lock
-beside the clone), which ended SIGNOFF OPEN for `signoff/pumod.toml` and SIGNOFF PASS for
-`signoff/pumod_int.toml`, exit 0; its three planted faults and the drawn cells' one were each caught. Since that run the model refers the
-OTA's noise by charge conservation (65fc26f), which moves only the model's rows: the
-resolution rows read 77.097 dB at ss 125 C (met; the stretch missed) and model_convert_tt
-0.625 in the model bench run on 65fc26f, where the table below still has 72.082 dB. 'met on the schematic' is signoff's word for a row whose bench holds
-some cell that is not drawn (the comparator, the OTA in the stab and model benches, the
-controller, or a kit cell that drives the bench); every bench runs the extraction of each
-drawn cell it instantiates (integrator, bootstrapped switch, bias, clock generator).
+The table is the specification table of `signoff/pumod.toml` in the CI run of 2026-12-25 on
+a clean clone of commit a5651de (`.ci/run` with an empty HOME, 8 cores, the shared lock
+beside the clone; 81.6 minutes of wall time, 383 CPU minutes), which ended SIGNOFF OPEN for
+`signoff/pumod.toml` and SIGNOFF PASS for `signoff/pumod_int.toml`, exit 0. Of the six
+planted faults five were caught: chop_output_phase by the offset row (20.4 to 74.3 mV),
+ota_pair_width_sndr by the resolution row (41.2 dB at ss 125 C), no_startup, ctrl_dvalid_early
+and, in the drawn cells, int_ci_swapped by LVS; ota_pair_width is the listed miss.
+'met on the schematic' is signoff's word for a row whose bench holds some cell that is not
+drawn (the comparator, the OTA in the stab and model benches, the controller, or a kit cell
+that drives the bench); every bench runs the extraction of each drawn cell it instantiates
+(integrator, bootstrapped switch, bias, clock generator).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Wake: bias current 2.0 us after PD falls, off its final value | at most 2 | 0.0026281 | % | ss | 0.0001058 | 0.0026281 | met on the schematic |
-| Wake: first integrator output common mode 2.0 us after PD falls, off its final value | at most 10 | 1.8015 | mV | ss | 0.12181 | 1.8015 | met on the schematic |
-| Wake: second integrator output common mode 2.0 us after PD falls, off its final value | at most 10 | 1.0027 | mV | ss | 0.056311 | 1.0027 | met on the schematic |
+| Wake: bias current 2.0 us after PD falls, off its final value | at most 2 | 0.0026596 | % | ss | 0.00010826 | 0.0026596 | met on the schematic |
+| Wake: first integrator output common mode 2.0 us after PD falls, off its final value | at most 10 | 1.7967 | mV | ss | 0.036234 | 1.7967 | met on the schematic |
+| Wake: second integrator output common mode 2.0 us after PD falls, off its final value | at most 10 | 1.2231 | mV | ss | 0.10214 | 1.2231 | met on the schematic |
 | Wake: DVALID rises within 2.0 us of PD falling (converting within 2 us) | at most 2 | 1.3679 | us | ss | 1.3675 | 1.3679 | met on the schematic |
-| Wake within 1.0 us (stretch): bias current 1.0 us after PD falls, off its final value | at most 2 | 0.0313 | % | ss | 0.020325 | 0.0313 | met on the schematic (stretch) |
-| Wake within 1.0 us (stretch): first integrator output common mode 1.0 us after PD falls | at most 10 | 17.489 | mV | ss | 12.616 | 17.489 | missed on the schematic (stretch) |
-| Wake within 1.0 us (stretch): second integrator output common mode 1.0 us after PD falls | at most 10 | 18.145 | mV | ss | 13.019 | 18.145 | missed on the schematic (stretch) |
+| Wake within 1.0 us (stretch): bias current 1.0 us after PD falls, off its final value | at most 2 | 0.031186 | % | ss | 0.020224 | 0.031186 | met on the schematic (stretch) |
+| Wake within 1.0 us (stretch): first integrator output common mode 1.0 us after PD falls | at most 10 | 17.255 | mV | ss | 12.381 | 17.255 | missed on the schematic (stretch) |
+| Wake within 1.0 us (stretch): second integrator output common mode 1.0 us after PD falls | at most 10 | 17.88 | mV | ss | 12.784 | 17.88 | missed on the schematic (stretch) |
 | Convert at typical: ones density at +0.25 FS over 160 cycles after DVALID | at least 0.6, at most 0.65 | 0.625 |  | tt | 0.625 | 0.625 | met on the schematic |
-| Convert at every corner: ones density at +0.25 FS over 160 cycles after DVALID | at least 0.6, at most 0.65 | 0.63125 |  | ff | 0.625 | 0.63125 | met on the schematic |
-| Convert under mismatch: five fixed-seed samples at typical, each within the limits | at least 0.6, at most 0.65 | 0.61875 |  | tt sample 4 | 0.61875 | 0.625 | met on the schematic |
-| Stability: DC gain of the first integrator's OTA | at least 50 | 65.687 | dB | ss temp=125 | 65.687 | 71.904 | met on the schematic |
-| Stability: DC gain of the second integrator's OTA | at least 50 | 65.687 | dB | ss temp=125 | 65.687 | 71.904 | met on the schematic |
-| Stability: loaded phase margin of the first integrator's OTA | at least 60 | 92.795 | deg | ff temp=-40 | 92.795 | 100.93 | met on the schematic |
-| Stability: loaded phase margin of the second integrator's OTA | at least 60 | 73.72 | deg | ss temp=-40 | 73.72 | 81.746 | met on the schematic |
-| Stability: phase margin of the first OTA's common-mode loop | at least 45 | 70.427 | deg | ss temp=-40 | 70.427 | 87.225 | met on the schematic |
-| Stability: phase margin of the second OTA's common-mode loop | at least 45 | 63.929 | deg | ss temp=-40 | 63.929 | 80.371 | met on the schematic |
+| Convert at every corner: ones density at +0.25 FS over 160 cycles after DVALID | at least 0.6, at most 0.65 | 0.61875 |  | ss | 0.61875 | 0.63125 | met on the schematic |
+| Convert under mismatch: five fixed-seed samples at typical, each within the limits | at least 0.6, at most 0.65 | 0.63125 |  | tt sample 1 | 0.61875 | 0.63125 | met on the schematic |
+| Stability: DC gain of the first integrator's OTA | at least 50 | 66.804 | dB | ss temp=125 | 66.804 | 72.771 | met on the schematic |
+| Stability: DC gain of the second integrator's OTA | at least 50 | 66.804 | dB | ss temp=125 | 66.804 | 72.771 | met on the schematic |
+| Stability: loaded phase margin of the first integrator's OTA | at least 60 | 90.998 | deg | ff temp=-40 | 90.998 | 98.698 | met on the schematic |
+| Stability: loaded phase margin of the second integrator's OTA | at least 60 | 70.444 | deg | ss temp=-40 | 70.444 | 77.959 | met on the schematic |
+| Stability: phase margin of the first OTA's common-mode loop | at least 45 | 70.161 | deg | ss temp=-40 | 70.161 | 86.622 | met on the schematic |
+| Stability: phase margin of the second OTA's common-mode loop | at least 45 | 63.916 | deg | ss temp=-40 | 63.916 | 83.282 | met on the schematic |
 | Start-up: bias reference current 30 us after a 10 us supply ramp (a zero-current state reads near 0) | at least 1 | 6.2927 | uA | ss temp=-40 | 6.2927 | 16.014 | met |
 | Start-up: bias reference current 10 us after the ramp, off its value at 30 us | at most 2 | 0 | % | tt temp=-40 | 0 | 0 | met |
-| Sleep: VDDA current with PD high and the clock low, from a transient | at most 2 | 1.6759 | uA | ff | 1.6759 | 1.6759 | met on the schematic |
-| Power: active supply current, VDDA plus VDDD, averaged over the convert record | at most 700 | 311.27 | uA | tt | 311.27 | 311.27 | met on the schematic |
-| Resolution: peak SNDR of the model in the 10 kHz band | at least 76 | 72.082 | dB | ss temp=125 | 72.082 | 74.129 | missed on the schematic |
-| Resolution (stretch): peak SNDR of the model in the 10 kHz band | at least 82 | 72.082 | dB | ss temp=125 | 72.082 | 74.129 | missed on the schematic (stretch) |
+| Sleep: VDDA current with PD high and the clock low, from a transient | at most 2 | 1.8843 | uA | ff | 1.8843 | 1.8843 | met on the schematic |
+| Power: active supply current, VDDA plus VDDD, averaged over the convert record | at most 700 | 311.92 | uA | tt | 311.92 | 311.92 | met on the schematic |
+| Resolution: peak SNDR of the model in the 10 kHz band | at least 76 | 78.66 | dB | ss temp=125 | 78.66 | 80.871 | met on the schematic |
+| Resolution (stretch): peak SNDR of the model in the 10 kHz band | at least 82 | 78.66 | dB | ss temp=125 | 78.66 | 80.871 | missed on the schematic (stretch) |
 | Model: ones density at +0.25 FS over 160 cycles after DVALID, at typical | at least 0.6, at most 0.65 | 0.625 |  | tt | 0.625 | 0.625 | met on the schematic |
 | Controller: failed checks of the self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Controller: outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -65,7 +69,7 @@ drawn cell it instantiates (integrator, bootstrapped switch, bias, clock generat
 | Controller: worst setup slack at the slow and fast corners, 5 % derate | at least 0 | 155.3 | ns | tt | 155.3 | 155.3 | met |
 | Controller: worst hold slack at the slow and fast corners, 5 % derate | at least 0 | 0.1221 | ns | tt | 0.1221 | 0.1221 | met |
 | Sampling switch: worst bootstrapped on-resistance over 0.3 to 0.9 V input | at most 1000 | 814.74 | Ohm | ss | 580.9 | 814.74 | met on the schematic |
-| OTA: DC gain with the outputs 0.3 V per side off the common mode | at least 50 | 43.296 | dB | ss temp=125 | 43.296 | 69.622 | missed on the schematic |
+| OTA: DC gain with the outputs 0.3 V per side off the common mode | at least 50 | 43.401 | dB | ss temp=125 | 43.401 | 70.314 | missed on the schematic |
 | Power-up: DVALID stays low through a 10 us supply ramp with PD high | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Power-up: DOUT stays low through a 10 us supply ramp with PD high | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Power-up: RST stays asserted from 90 % of VDDD until PD falls | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
@@ -74,30 +78,37 @@ drawn cell it instantiates (integrator, bootstrapped switch, bias, clock generat
 | Wake: DVALID rises on the 4th CLK rising edge after PD falls | at least 4, at most 4 | 4 |  | tt | 4 | 4 | met on the schematic |
 | Power-up: RST falls on the 3rd CLK rising edge after PD falls | at least 3, at most 3 | 3 |  | tt | 3 | 3 | met on the schematic |
 | Power-up: DVALID rises on the 4th CLK rising edge after PD falls | at least 4, at most 4 | 4 |  | tt | 4 | 4 | met on the schematic |
-| Clock: least non-overlap gap between the phase groups' last edges, at 50 % of VDDA | at least 1 | 1.3559 | ns | ff temp=-40 | 1.3559 | 2.7735 | met on the schematic |
-| Clock: longest dead time from a group's first turn-off to the other's last turn-on | at most 8 | 6.9984 | ns | ss temp=125 | 3.52 | 6.9984 | met on the schematic |
+| Clock: least non-overlap gap between the phase groups' last edges, at 50 % of VDDA | at least 1 | 1.378 | ns | ff temp=-40 | 1.378 | 2.816 | met on the schematic |
+| Clock: longest dead time from a group's first turn-off to the other's last turn-on | at most 8 | 7.0467 | ns | ss temp=125 | 3.4747 | 7.0467 | met on the schematic |
+| Clock: chopper edges while RST is asserted, and toggles missed or not clean after it falls | at most 0 | 0 |  | tt temp=-40 | 0 | 0 | met on the schematic |
+| Clock: least time both input chopper gates are low at a toggle, at 50 % of VDDA | at least 0.5 | 0.93117 | ns | ff temp=-40 | 0.93117 | 1.9081 | met on the schematic |
+| Clock: least time both output chopper gates are high at a toggle, at 50 % of VDDA | at least 0.5 | 0.83176 | ns | ff temp=-40 | 0.83176 | 1.6952 | met on the schematic |
+| Clock: least time from P1's fall to the first chopper gate leaving its rail, at a toggle | at least 0.1 | 0.23122 | ns | ff temp=-40 | 0.23122 | 0.49176 | met on the schematic |
+| Clock: least time from the last chopper gate reaching its rail, at a toggle, to P2's rise | at least 0.1 | 0.65377 | ns | ff temp=-40 | 0.65377 | 1.3611 | met on the schematic |
+| Chopped first integrator: input-referred offset with the chopper running, in each mismatch sample | at most 1 | 0.90847 | mV | tt sample 4 | 0.26451 | 0.90847 | met on the schematic |
 
 The settle row stands on the drawn integrator alone, in `signoff/pumod_int.toml` (section 9);
 its table in the same run is:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Settle: extracted first integrator, full-scale step to 0.1 %, worse of both step directions | at most 120 | 68.619 | ns | ss temp=-40 | 35.732 | 68.619 | met |
+| Settle: extracted first integrator, full-scale step to 0.1 %, worse of both step directions | at most 120 | 83.546 | ns | ss temp=-40 | 53.026 | 83.546 | met |
 
 The OTA's gain at full swing is judged with each output 0.3 V off the common mode, 0.6 V
 differential. The model bench prints the largest differential output of each integrator at
-the amplitude of the peak SNDR (-2 dBFS) beside the OTA's measured swing, where its gain falls
-to 20 dB:
+the amplitude of the peak SNDR beside the OTA's measured swing, where its gain falls to 20 dB
+(same CI run):
 
-| corner | ota_swing_gain (0.3 V a side) | first integrator's largest output | second integrator's largest output | OTA swing (model) |
-|---|---|---|---|---|
-| ss -40 C | 65.64 dB | 0.824 V (0.41 V a side) | 0.960 V (0.48 V a side) | 0.96 V |
-| ss 125 C | 43.30 dB (missed) | 0.774 V (0.39 V a side) | 0.812 V (0.41 V a side), at the swing | 0.82 V |
-| tt 27 C | (tt -40 C 68.31 dB, tt 125 C 50.26 dB) | 0.812 V (0.41 V a side) | 0.940 V (0.47 V a side), at the swing | 0.94 V |
+| corner | ota_swing_gain (0.3 V a side) | amplitude of the peak | first integrator's largest output | second integrator's largest output | OTA swing (model) |
+|---|---|---|---|---|---|
+| ss -40 C | 66.03 dB | -4 dBFS | 0.754 V (0.38 V a side) | 0.656 V (0.33 V a side) | 0.96 V |
+| ss 125 C | 43.40 dB (missed) | -2 dBFS | 0.785 V (0.39 V a side) | 0.820 V (0.41 V a side), at the swing | 0.82 V |
+| tt 27 C | (tt -40 C 68.89 dB, tt 125 C 50.59 dB) | -3 dBFS | 0.764 V (0.38 V a side) | 0.709 V (0.35 V a side) | 0.94 V |
 
 Both integrators swing beyond the 0.3 V a side of the row, and at ss 125 C the second reaches
-the OTA's swing at -2 dBFS: the model carries the gain that the OTA has there through its
-measured transfer (design review, R21).
+the OTA's swing at the peak: the model carries the gain that the OTA has there through its
+measured transfer (design review, R21), and that distortion, not the noise, sets the peak
+SNDR at ss 125 C (section 11).
 
 ## 2. Block diagram
 
@@ -106,11 +117,15 @@ measured transfer (design review, R21).
             |     |                        |     |
  VINP --[ pumod_int ]--OUT1P/N--------[ pumod_int ]--OUT2P/N--[ pumod_cmp ]--Y/YB--+
  VINN --[  x1/2     ]                 [  x1/2     ]           StrongARM + SR       |
+        [ chopped   ]                 [ chopper   ]                                |
+        [ at fs/2   ]                 [ straight  ]                                |
           ^  DAC from Y/YB              ^  DAC from Y/YB          ^ P1             |
           +-----------------------------+-------------------------+----------------+
+          ^ CIS CIX COS COX
  PD ---->[ pumod_bias ]     beta multiplier, rppd, start-up: IB1, IB2, VCMI
- CLK --->[ pumod_clkgen ]   P1 P1D P2 and the gated DAC phases D2P, D2N
- CLK,PD,Y->[ pumod_ctrl ]   RST to both integrators, DVALID, DOUT
+ CLK --->[ pumod_clkgen ]   P1 P1D P2, the gated DAC phases D2P, D2N, and the
+                            chop phases CIS, CIX (input) and COS, COX (output)
+ CLK,PD,Y->[ pumod_ctrl ]   RST to both integrators and the chop flip-flop, DVALID, DOUT
 ```
 
 Each integrator (`pumod_int`) samples its input on Cs = 1 pF through a bootstrapped switch
@@ -118,6 +133,11 @@ Each integrator (`pumod_int`) samples its input on Cs = 1 pF through a bootstrap
 while the top plate goes to VREFP or VREFN as Y selects. The OTA (`pumod_ota`) is a
 PMOS-input folded cascode with gain-boosted NMOS cascodes and switched-capacitor
 common-mode feedback that refreshes from VREFP and VREFN, so the block has no VCM pin.
+The first integrator's OTA is chopped at fs/2 (section 11): an input chopper between the
+virtual grounds and the input pair's gates and an output chopper between the folding nodes
+and the NMOS cascodes' sources swap the pair and the folding sinks together once a period,
+between P1's and P1D's falls, so that their offset and flicker noise leave the band. The
+second integrator uses the same OTA cell with its chopper tied straight.
 
 ## 3. Ports
 
@@ -165,11 +185,11 @@ system's packages, where pip finds or installs the pinned packages of `requireme
 (NumPy for the measurement code in `pumod/`, pytest for its tests, matplotlib for the
 datasheet's plots); the controller's gate
 netlist under `build/ctrl`; and the drawn cells under `build/layout` (KLayout's Python,
-`$PYTHON_EXE`, with IHP's PCells). The convert run takes 53 minutes on one
+`$PYTHON_EXE`, with IHP's PCells). The convert run takes 29 minutes on one
 core in the CI run of section 1 and prints `ones_density` (0.625 at tt, section 1) with the mean supply current `idd_ua`.
 
 Other targets: `make all` (everything above), `make layout`, `make wake`, `make settle`,
-`make stab`, `make start`, `make switch`, `make powerup`, `make clkgap` (one bench at tt),
+`make stab`, `make start`, `make switch`, `make powerup`, `make clkgap`, `make offset` (one bench at tt; offset in its five mismatch samples),
 `make model` (the model bench at tt and ss), `make ctrl-bench` (the controller's bench and
 reset test), `make flow` (the controller through the stock OpenROAD flow), `make signoff`
 (every check at every corner), and, outside CI, `make crossings` (section 8), `make
@@ -185,22 +205,24 @@ raw files. Every input comes through a real source impedance (inputs 1 kOhm, ref
 100 Ohm, CLK and PD 50 Ohm with 1 ns edges), and DOUT and DVALID are loaded with 20 fF.
 
 The benches of `signoff/pumod.toml` are listed below with what they run and the wall time of
-one run at tt in the CI run named in section 1, one ngspice thread a run, with eight runs
-sharing the 8 cores of this build machine. Every bench that instantiates the integrator runs
+one run at tt in the CI run named in section 1 (from the times of the first and last files
+that the run wrote in its folder), one ngspice thread a run, with eight runs sharing the 8
+cores of this build machine. Every bench that instantiates the integrator runs
 its extraction.
 
 | bench | what it runs | figures | time at tt |
 |---|---|---|---|
-| wake | whole modulator, PD high for 2 us, then released, to 14 us; input at zero | sleep_ua, dvalid_us, rst_edges, dvalid_edges, bias_err_pct, cm1/cm2_err_mv at 2.0 us and 1.0 us | 11.2 min |
-| convert | whole modulator, PD released at 0.1 us, +0.25 FS DC, 160 cycles after DVALID (64.3 us) | ones_density, idd_ua | 56.9 min |
-| stab | pumod_ota in both phase configurations of each integrator, Tian probes, 1 GH operating-point paths | ota1/2_gain_db, ota1/2_pm_deg, cmfb1/2_pm_deg, ota_gain_swing_db | 47 and 33 s (-40 C and 125 C) |
-| start | pumod_bias alone, VDDA ramped 0 to vdd in 10 us with PD low, to 40 us | ibias_ua, ibias_err_pct | 6 and 5 s (-40 C and 125 C) |
-| switch | the bootstrapped switch holding 10 mV at inputs 0.3 to 0.9 V | ron_max_ohm | 4 s |
-| powerup | whole modulator, VDDA and VDDD ramped in 10 us with PD high, released at 12 us | dvalid_early, dout_early, rst_low_early, dvalid_us, rst_edges, dvalid_edges | 3.3 min |
-| clkgap | whole modulator, a few clock periods after the release: the clock generator with its real loads | gap_min_ns, dead_max_ns (both temperature ends) | 3.5 and 3.1 min (-40 C and 125 C) |
-| model (command) | block runs of the OTA, integrator and comparator at the corner, then the real-number model in Icarus on the convert input and a tone sweep, sinc3 and FFT (section 10) | sndr_peak_db, ones_density, int1/int2_peak_v, the block figures | 2.7 min |
-| ctrl (command) | the controller's self-checking bench around the model (1,395 checks) and its reset test on the RTL and the gate netlist, in Icarus | failures, unknown_outputs | 5 s |
-| flow (command) | the controller through the stock OpenROAD flow for sg13g2, then OpenSTA at the slow and fast corners with a 5 % derate | route_violations, setup_slack_ns, hold_slack_ns | 1.7 min |
+| wake | whole modulator, PD high for 2 us, then released, to 14 us; input at zero | sleep_ua, dvalid_us, rst_edges, dvalid_edges, bias_err_pct, cm1/cm2_err_mv at 2.0 us and 1.0 us | 6.1 min |
+| convert | whole modulator, PD released at 0.1 us, +0.25 FS DC, 160 cycles after DVALID (64.3 us) | ones_density, idd_ua | 29.3 min |
+| stab | pumod_ota with its chopper switches in both phase configurations of each integrator, the first OTA in both chopper states, Tian probes, 1 GH operating-point paths | ota1/2_gain_db, ota1/2_pm_deg, cmfb1/2_pm_deg, ota_gain_swing_db | 64 and 36 s (-40 C and 125 C) |
+| start | pumod_bias alone, VDDA ramped 0 to vdd in 10 us with PD low, to 40 us | ibias_ua, ibias_err_pct | 3 and 3 s (-40 C and 125 C) |
+| switch | the bootstrapped switch holding 10 mV at inputs 0.3 to 0.9 V | ron_max_ohm | 1 s |
+| powerup | whole modulator, VDDA and VDDD ramped in 10 us with PD high, released at 12 us | dvalid_early, dout_early, rst_low_early, dvalid_us, rst_edges, dvalid_edges | 2.1 min |
+| offset | the drawn first integrator with the clock generator, the bias and a second integrator as its load, at zero input, Y toggled every period by a flip-flop; the chopper held through the clock generator's RST for eight periods, then running; five fixed-seed mismatch samples at tt | chop_offset_mv, held_offset_mv (input-referred, from the output's drift over an even number of periods) | 6.0 to 6.4 min a sample |
+| clkgap | whole modulator, a few clock periods after the release: the clock generator with its real loads | gap_min_ns, dead_max_ns, and at each of five chop toggles chop_break_min_ns, chop_make_min_ns, chop_lead_min_ns, chop_lag_min_ns, chop_faults (both temperature ends) | 2.3 and 2.1 min (-40 C and 125 C) |
+| model (command) | block runs of the OTA, integrator and comparator at the corner, then the real-number model in Icarus on the convert input and a tone sweep, sinc3 and FFT (section 10) | sndr_peak_db, ones_density, int1/int2_peak_v, the block figures | 1.3 min |
+| ctrl (command) | the controller's self-checking bench around the model (1,395 checks) and its reset test on the RTL and the gate netlist, in Icarus | failures, unknown_outputs | 2 s |
+| flow (command) | the controller through the stock OpenROAD flow for sg13g2, then OpenSTA at the slow and fast corners with a 5 % derate | route_violations, setup_slack_ns, hold_slack_ns | 48 s |
 
 Whole-circuit decks ramp the supplies from 0 in 20 ns with PD high and start with `uic`, so
 every run starts from a known state. Their supply, PD and CLK sources
@@ -215,14 +237,22 @@ The settle bench (gear at reltol 1e-4, a 1 ns maximum step and step-control corn
 apart through each 1 ns edge of its sources and the 8 ns after it) runs in
 `signoff/pumod_int.toml` alone, on the drawn integrator (section 9).
 
-The CI run named in section 1 took 78.0 minutes of wall time on 8 cores and 546 CPU minutes
-in all (user and system time of `.ci/run` and everything it started, from `/usr/bin/time`);
-the eight convert runs took 56 to 62 minutes each. The CI run on 9590164 took 73.2 minutes and
-529 CPU minutes, its convert runs 49 to 57 minutes each. Since then the OTA's tail,
-references and input pair have fewer, wider fingers (183 PSP instances an integrator in
-place of 202) and the settle deck has step-control corners on every edge with a 1 ns maximum
-step (design notes, section 9, S13 and S14). This is still far over the 200 CPU minutes that
-review finding R18 asks for; a 2-core machine of this speed would need about 4.6 hours.
+The CI run named in section 1 took 81.6 minutes of wall time on 8 cores and 383 CPU minutes
+in all (user and system time of `.ci/run` and everything it started, from `/usr/bin/time`):
+43 minutes for the rows of `signoff/pumod.toml`, 34 for its planted faults and 4 for
+`signoff/pumod_int.toml`. The eight convert runs took 29 to 33 minutes each. The planted fault
+chop_output_phase reruns the offset row's five mismatch samples, two at a time, and they took
+13 to 14 minutes each with the fault in (the clean runs 6.0 to 6.4 minutes), so that fault
+sets the faults check's wall time. From 05:42 to 05:51 UTC, the end of the faults check and
+the start of `signoff/pumod_int.toml`, the run shared the machine with the crossings run of
+section 8. The CI run on 20c876a, before the
+chopper, took 78.0 minutes and 546 CPU minutes, its convert runs 56 to 62 minutes each, and
+the CI run on 9590164 73.2 minutes and 529 CPU minutes. The convert decks' step control is the
+same in all three and the chopper adds eight transistors to the first OTA; why the convert
+runs took about half as long in this run was not examined, so the drop in CPU minutes is not
+claimed for the design. This build machine reads 8 cores (`nproc`), so CI finishes within 120
+minutes; 383 CPU minutes are still far over the 200 that review finding R18 asks for, and a
+2-core machine of this speed would need at least 3.2 hours.
 Tried and taken back (design notes, sections 3 and 9): chgtol 1e-13, which once moved the
 controller two stages on one clock edge; a 10 ns maximum step and reltol 2e-3, each of which
 changed a ones density; corners 0.5 ns apart after each clock edge, which stopped at the first
@@ -240,10 +270,10 @@ configuration at the corner given; the others name their bench of `signoff/pumod
 
 | block | budget | first cut | run |
 |---|---|---|---|
-| pumod_ota | DC gain >= 60 dB at tt, >= 50 dB at every corner | 65.69 (ss temp=125) worst | stab bench, every corner and both temperature ends |
-| pumod_ota | gain >= 50 dB with outputs 0.3 V per side off the common mode | 43.30 (ss temp=125) worst (open; design notes, A7) | stab bench |
+| pumod_ota | DC gain >= 60 dB at tt, >= 50 dB at every corner | 66.80 (ss temp=125) worst | stab bench, every corner and both temperature ends |
+| pumod_ota | gain >= 50 dB with outputs 0.3 V per side off the common mode | 43.40 (ss temp=125) worst (open; design notes, A7) | stab bench |
 | pumod_ota | loaded unity-gain frequency >= 40 MHz at tt | 52.6 MHz (integrate phase, beta about 0.6), first cut before the sinks were raised to the tail (A9); 40.5 to 45.5 MHz at ss after it | stab bench |
-| pumod_ota | phase margin >= 65 deg, CMFB >= 55 deg | 73.72 (ss temp=-40) deg and CMFB 63.93 (ss temp=-40) deg worst (OTA2) | stab bench |
+| pumod_ota | phase margin >= 65 deg, CMFB >= 55 deg | 70.44 (ss temp=-40) deg and CMFB 63.92 (ss temp=-40) deg worst (OTA2) | stab bench |
 | pumod_ota | tail about 50 uA, <= 150 uA per OTA | 50 uA tail; 126 uA per OTA at tt in the first cut, about 20 uA more since the sinks equal the tail (A9; not measured on the OTA alone) | block bench of the first cut |
 | pumod_ota | sleep <= 0.3 uA per OTA | 0.117 uA at ff 125 C | block bench |
 | pumod_bias | <= 60 uA, within 2 % 0.6 us after PD falls | 33.3 uA at tt (53.5 uA at ff 125 C); 0.07 % at 0.6 us | start bench; block bench for the wake |
@@ -251,11 +281,12 @@ configuration at the corner given; the others name their bench of `signoff/pumod
 | pumod_cmp | decision <= 20 ns for 1 mV at ss -40 C | 1.31 ns | block bench |
 | pumod_cmp | offset sigma <= 10 mV, untrimmed | 4.9 mV (10 samples at tt) | block bench |
 | pumod_cmp | sleep <= 0.15 uA | 0.091 uA at ff 125 C | block bench |
-| pumod_clkgen | gap >= 1 ns at ff, dead time <= 8 ns at ss | gap 1.356 (ff temp=-40) ns least, dead time 6.998 (ss temp=125) ns most | clkgap bench, in the whole modulator |
+| pumod_clkgen | gap >= 1 ns at ff, dead time <= 8 ns at ss | gap 1.378 (ff temp=-40) ns least, dead time 7.047 (ss temp=125) ns most | clkgap bench, in the whole modulator |
+| pumod_clkgen | chop logic: sleep <= 0.2 uA at ff 125 C; every chop edge between P1's fall and P2's rise | 0.192 uA at ff 125 C; break 0.931 ns, make 0.832 ns, lead 0.231 ns, lag 0.654 ns least (ff temp=-40) | block bench of the chop logic before it was drawn; clkgap bench |
 | pumod_clkgen | sleep <= 0.3 uA | about 0.5 uA at ff 125 C without the header rail (over) | block bench of the first cut |
-| pumod_int | settle to 0.1 % in 120 ns | 59.5 ns at ss -40 C on the schematic (design notes, A9); 35.73 to 68.62 ns on the extracted integrator, bias and clock generator, worst at ss -40 C | settle bench, schematic (block bench) and extracted (`signoff/pumod_int.toml`) |
+| pumod_int | settle to 0.1 % in 120 ns | 59.5 ns at ss -40 C on the schematic (design notes, A9); 53.03 to 83.55 ns on the extracted integrator (chopped), bias and clock generator, worst at ss -40 C (35.73 to 68.62 ns before the chopper, CI run on 20c876a) | settle bench, schematic (block bench) and extracted (`signoff/pumod_int.toml`) |
 | pumod_bootsw | (no budget; project row <= 1 kOhm) | 601.9 (tt), 814.7 (ss), 580.9 (ff) Ohm | switch bench, drawn and extracted |
-| whole | 440 uA in all, against the 700 uA row | 311.3 (tt) uA, VDDA plus VDDD, at +0.25 FS | convert bench at tt, ss and ff |
+| whole | 440 uA in all, against the 700 uA row | 311.9 (tt) uA, VDDA plus VDDD, at +0.25 FS | convert bench at tt, ss and ff |
 
 ## 7. Files
 
@@ -296,32 +327,34 @@ modulator). The command is
 
 which runs `scripts/crossings.py`, three runs at a time, and prints the table below. Each
 figure is held to its row of `signoff/pumod.toml`, and the settle figure to the drawn
-integrator's row. The run was made on 2026-12-24 from 18:59 to 19:36 UTC on a clean clone of
-commit bd18bd1, with two runs at a time (`make crossings CROSSINGS_JOBS=2`), while a CI run
-shared the machine. bd18bd1 differs from the commit of section 1 only in the controller's RTL
-(a three-bit Johnson count, taken back in the next commit; design notes, section 9, S18), so
-the clkgap and powerup rows, whose benches hold the whole modulator with its controller, were
-run again on a clean clone of the commit of section 1, 20c876a (`signoff sim
-benches/outside/crossings.toml clkgap powerup -j 1`, 20:41 to 21:17 UTC, beside its CI run);
-the table gives those figures. The other benches' circuits are the same in both commits. Every bench that instantiates a drawn cell simulates its extraction (the
-integrator, the bootstrapped switch, the bias and the clock generator); the stab bench and the
-comparator and controller in the powerup bench are schematics.
+integrator's row. The run was made on 2026-12-25 from 05:42 to 05:51 UTC on a clean clone of
+commit a5651de, the commit of section 1, with six runs at a time (`make crossings
+CROSSINGS_JOBS=6`), while the last part of its CI run shared the machine. Every bench that
+instantiates a drawn cell simulates its extraction (the integrator, the bootstrapped switch,
+the bias and the clock generator); the stab bench and the comparator and controller in the
+powerup bench are schematics. The first OTA's chopper runs in the clkgap, settle and powerup
+benches; the stab bench runs it in both states.
 
 | bench | figure | ss_cold_high | ff_hot_low | ff_passives_wcs | ss_passives_bcs | row's limit |
 |---|---|---|---|---|---|---|
 | start | ibias_ua | 6.951 | 15.22 | 12.79 | 7.816 | at least 1 uA |
 | start | ibias_err_pct | 0 | 0 | 0 | 0 | at most 2 % |
 | switch | ron_max_ohm | 560.6 | 716.3 | 544.7 | 962.8 | at most 1000 Ohm |
-| stab | ota1_gain_db | 72.43 | 64.69 | 66.57 | 68.85 | at least 50 dB |
-| stab | ota2_gain_db | 72.43 | 64.69 | 66.57 | 68.85 | at least 50 dB |
-| stab | ota1_pm_deg | 96.3 | 95.51 | 93.82 | 100.1 | at least 60 deg |
-| stab | ota2_pm_deg | 78.6 | 76.3 | 77.53 | 71.63 | at least 60 deg |
-| stab | cmfb1_pm_deg | 80.55 | 87.31 | 87.38 | 69.3 | at least 45 deg |
-| stab | cmfb2_pm_deg | 67.63 | 80.07 | 79.18 | 64.54 | at least 45 deg |
-| stab | ota_gain_swing_db | 70.3 | 42.87 (missed) | 57.89 | 63.66 | at least 50 dB |
-| settle | t_settle_ns | 59.19 | 37.9 | 50.55 | 50.59 | at most 120 ns |
-| clkgap | gap_min_ns | 1.94 | 1.932 | 1.677 | 2.403 | at least 1 ns |
-| clkgap | dead_max_ns | 4.798 | 5.069 | 4.466 | 5.919 | at most 8 ns |
+| stab | ota1_gain_db | 73.3 | 65.66 | 67.9 | 69.4 | at least 50 dB |
+| stab | ota2_gain_db | 73.3 | 65.66 | 67.9 | 69.4 | at least 50 dB |
+| stab | ota1_pm_deg | 94.39 | 93.77 | 92.45 | 97.64 | at least 60 deg |
+| stab | ota2_pm_deg | 75.7 | 73.21 | 74.96 | 68.2 | at least 60 deg |
+| stab | cmfb1_pm_deg | 80.26 | 86.71 | 87.02 | 68.95 | at least 45 deg |
+| stab | cmfb2_pm_deg | 69.18 | 83.04 | 80.98 | 63.5 | at least 45 deg |
+| stab | ota_gain_swing_db | 71.01 | 42.93 (missed) | 58.62 | 63.96 | at least 50 dB |
+| settle | t_settle_ns | 76.57 | 60.2 | 72.05 | 64.39 | at most 120 ns |
+| clkgap | gap_min_ns | 1.936 | 1.94 | 1.664 | 2.439 | at least 1 ns |
+| clkgap | dead_max_ns | 4.798 | 5.042 | 4.41 | 5.917 | at most 8 ns |
+| clkgap | chop_faults | 0 | 0 | 0 | 0 | at most 0 |
+| clkgap | chop_break_min_ns | 1.253 | 1.344 | 1.192 | 1.569 | at least 0.5 ns |
+| clkgap | chop_make_min_ns | 1.102 | 1.246 | 1.115 | 1.375 | at least 0.5 ns |
+| clkgap | chop_lead_min_ns | 0.3688 | 0.2979 | 0.2441 | 0.4911 | at least 0.1 ns |
+| clkgap | chop_lag_min_ns | 0.8698 | 0.9576 | 0.8112 | 1.108 | at least 0.1 ns |
 | powerup | dvalid_early | 0 | 0 | 0 | 0 | at most 0 |
 | powerup | dout_early | 0 | 0 | 0 | 0 | at most 0 |
 | powerup | rst_low_early | 0 | 0 | 0 | 0 | at most 0 |
@@ -330,7 +363,7 @@ comparator and controller in the powerup bench are schematics.
 | powerup | dvalid_edges | 4 | 4 | 4 | 4 | at least 4, at most 4 |
 
 Every block works at every crossing. One row is missed: the OTA's gain with the outputs 0.3 V
-per side off the common mode is 42.87 dB at ff_hot_low, against 50 dB. It is the case that
+per side off the common mode is 42.93 dB at ff_hot_low, against 50 dB. It is the case that
 stands in `signoff/pending` for ss at 125 C (design notes, A7), where an output at 0.9 V leaves
 the PMOS stack too little voltage when hot, made worse by the 1.14 V supply. The crossing is
 listed here and is not mended. The bootstrapped switch's on-resistance is closest to its row
@@ -338,16 +371,19 @@ at ss_passives_bcs, 962.8 Ohm of 1 kOhm. No figure of the powerup bench judges t
 comparator's decisions, so the comparator is only exercised at the crossings, through the few
 clock periods after the release.
 
-The runs of `make crossings` took 8 to 17 s each for start and switch, 40 to 55 s for stab, 500 to 519 s for
-settle, 230 to 307 s for clkgap and 261 to 287 s for powerup, one ngspice thread a run, on a
-machine loaded by the CI run, 37 minutes of wall time in all.
+The runs of `make crossings` took 3 to 5 s each for start and switch, 34 to 62 s for stab,
+212 to 245 s for settle, 114 to 130 s for clkgap and 136 to 143 s for powerup, one ngspice
+thread a run, about 9 minutes of wall time in all. The chopper's rows hold at every crossing:
+break 1.19 ns and make 1.10 ns least, lead 0.24 ns and lag 0.81 ns least, no chop fault; the
+settle figure is 60.2 to 76.6 ns, against 37.9 to 59.2 ns before the chopper (crossings on
+bd18bd1). The offset bench runs at tt alone, so the crossings do not judge the offset.
 
 ## 9. Drawn cells
 
 <img src="doc/img/pumod_int_layout.png" alt="layout of pumod_int" align="right" width="124">
 
 `pumod_int` is drawn by `layout/pumod_int.py` with `klayout.db` and IHP's PCells; `make
-layout` writes `build/layout/pumod_int.gds`. It is 120.22 x 492.10 um, 59,163 um² (signoff's
+layout` writes `build/layout/pumod_int.gds`. It is 120.22 x 508.66 um, 61,154 um² (signoff's
 figure pumod_int.area_um2). From the top: the two bootstrapped switches and the reference
 switches; the Cs array (4 x 6 units of 250 fF, the 8 active ones in a checkerboard inside a
 ring of dummies); the Ci array (6 x 6 units, 16 active, same ring); the virtual-ground
@@ -357,7 +393,11 @@ two rows of common-centroid fingers with end dummies, each half mirrored about t
 line, the CMFB banks below the capacitors. The MIM top plates face the OTA; every port is
 labelled on metal. The OTA's cascodes and top sources have 4 or 8 fingers of 10 to 12.5 um,
 its tail 5 of 5 um, its input pair 4 of 15 um a side as a cross-coupled quad (rows AABB over
-BBAA), and its mirrors the unit finger of their references (design notes, S11 and S14). The bootstrapped switch
+BBAA), and its mirrors the unit finger of their references (design notes, S11 and S14). The
+input chopper's four switches sit in one row just below the pair, in the order XMIX2, XMIS1,
+XMIS2, XMIX1, each half the mirror image of the other about the centre line; the output
+chopper's four switches sit at both ends of the folding sinks' row (XMOX1, XMOS1, sinks,
+XMOS2, XMOX2), and the boosters' NMOS mirrors at both ends of the NMOS cascodes' row. The bootstrapped switch
 (`layout/pumod_bootsw.py`, 579.6 um² with its 200 fF boost capacitor) is drawn alone too, so
 that the switch bench of `signoff/pumod.toml` runs its extraction.
 
@@ -372,10 +412,12 @@ at the right.
 
 <img src="doc/img/pumod_clkgen_layout.png" alt="layout of pumod_clkgen" width="405">
 
-`pumod_clkgen` (`layout/pumod_clkgen.py`, 63.60 x 23.82 um, 1,515 um²): the 39 kit standard
+`pumod_clkgen` (`layout/pumod_clkgen.py`, 80.40 x 27.62 um, 2,221 um²): the 47 kit standard
 cells in two abutted rows that share the VDDA rail, placed along the signal loop
-(P1D, F2 chain, P2, D2 chain, D2P/D2N, F1 chain, P1, D1 chain), each pin on a Metal2 drop to
-its net's Metal3 track in the channel on its row's VSS side, the ten phase outputs on 0.5 um
+(P1D, F2 chain, P2, D2 chain, D2P/D2N, F1 chain, P1, D1 chain), with the chop logic at the
+rows' right ends (the toggle flip-flop in the upper row; the window gates and the four
+chopper drivers in the lower), each pin on a Metal2 drop to its net's Metal3 track in the
+channel on its row's VSS side, the ten phase outputs and the four chopper outputs on 0.5 um
 tracks to the left edge.
 
 `signoff/pumod_int.toml` (kind analog, with the locked settle row) checks the drawn cells:
@@ -407,31 +449,100 @@ the SNDR taken in 0 to 10 kHz from a 4096-point FFT with a 7-term Blackman-Harri
 (`pumod/spectrum.py`). Record lengths, amplitudes and the seed are constants of
 `pumod/model.py`.
 
-The model's figures in the model bench run on 65fc26f (`signoff sim signoff/pumod.toml model
---corner tt,ss -j 3`, the first commit with the referral of R23) are listed below; the block
-runs' figures other than the noise are those of the CI run named in section 1.
+The model's figures in the CI run named in section 1 are listed below, with the first
+integrator chopped (section 11); the model bench run on 65fc26f (`signoff sim
+signoff/pumod.toml model --corner tt,ss -j 3`, the first commit with the referral of R23)
+gives those before the chopper.
 
 | figure (model) | ss -40 C | ss 125 C | tt 27 C |
 |---|---|---|---|
-| peak SNDR in 0 to 10 kHz (resolution row, at least 76 dB, at ss) | 78.66 dB (met) | 77.10 dB (met) | 77.67 dB |
-| amplitude of the peak | -3 dBFS | -2 dBFS | -3 dBFS |
-| ones density at +0.25 FS (model_convert_tt, 0.600 to 0.650, at tt) | 0.625 | 0.61875 | 0.625 (met) |
-| OTA's DC gain at the common mode | 70.43 dB | 65.66 dB | 69.67 dB |
-| integrator settling to 0.1 % (block run, schematic OTA) | 64.9 ns | 45.4 ns | 38.6 ns |
-| OTA noise per sample, against kT/C (input-referred) | 6.92e-8 against 1.17e-8 V^2 | 1.35e-7 against 2.00e-8 V^2 | 9.16e-8 against 1.66e-8 V^2 |
+| peak SNDR in 0 to 10 kHz (resolution row, at least 76 dB, at ss) | 80.87 dB (met) | 78.66 dB (met) | 80.08 dB |
+| the same before the chopper (65fc26f) | 78.66 dB | 77.10 dB | 77.67 dB |
+| amplitude of the peak | -4 dBFS | -2 dBFS | -3 dBFS |
+| ones density at +0.25 FS (model_convert_tt, 0.600 to 0.650, at tt) | 0.625 | 0.625 | 0.625 (met) |
+| OTA's DC gain at the common mode | 71.10 dB | 66.78 dB | 70.75 dB |
+| integrator settling to 0.1 % (block run, schematic OTA) | 78.5 ns | 71.7 ns | 59.0 ns |
+| OTA noise per sample, chopped (first integrator) and straight (second), against kT/C (input-referred) | 2.52e-8 and 6.87e-8 against 1.17e-8 V^2 | 5.04e-8 and 1.35e-7 against 2.00e-8 V^2 | 3.41e-8 and 9.44e-8 against 1.66e-8 V^2 |
 | comparator offset sigma (10 samples), decision time at 1 mV | 2.77 mV, 1.30 ns | 2.58 mV, 1.48 ns | 2.69 mV, 0.98 ns |
 
 The model agrees with the transistors on the convert input at tt: 0.625 against 0.625, a
-difference of 0 against the goal of at most 0.019. The resolution row is met with 1.1 dB to
-spare at ss 125 C. The OTA's noise per sample is its white part at the virtual ground plus 128
-times its in-band flicker; at ss 125 C the in-band noise is about 69 % the OTA's flicker, 18 %
-its white part and 13 % kT/C (design notes, section 12). The 82 dB stretch is missed.
+difference of 0 against the goal of at most 0.019. The resolution row is met with 2.66 dB to
+spare at ss 125 C. The OTA's noise per sample is its white part at the virtual ground plus
+128 times its in-band flicker; for the chopped first integrator only the flicker of the
+devices that the chopper does not swap stays in band. At ss 125 C the first integrator's
+in-band noise is about 43 % the OTA's white part, 29 % its remaining flicker and 28 % kT/C,
+where it was 69 % flicker before the chopper (datasheet, sections 8 and 12). The 82 dB
+stretch is missed.
 
 The model leaves out charge injection and clock feedthrough, the bootstrapped switch's
 on-resistance and distortion, the common mode of every node, the references' settling and
 ripple, supply noise and clock jitter, the mismatch of Cs against Ci, the second OTA's own
-load and noise (both integrators take the first one's figures), the hold phase's own noise and
+load and noise (the second integrator takes the first OTA's figures with its chopper straight),
+the hold phase's own noise and
 settling, the comparator's hysteresis, metastability and kickback, and the drawn OTA's wiring
 beyond the block decks' estimated loads (the block runs use the OTA's schematic, with Cs and
-Ci from the drawn integrator's extraction). Its noise is an estimate: ngspice's devices are
-silent in a transient and it has no periodic noise analysis (datasheet, section 8).
+Ci from the drawn integrator's extraction), and the chopper switches' charge injection at
+each toggle and the ripple at fs/2 (datasheet, section 12). Its noise is an estimate:
+ngspice's devices are silent in a transient and it has no periodic noise analysis
+(datasheet, section 8).
+
+## 11. Chopped first integrator
+
+The first integrator's OTA is chopped at fs/2, so that the input pair's and the folding
+sinks' offset and flicker noise, about two thirds of the in-band noise at ss 125 C before it
+(section 10), leave the band for fs/2, a zero of the sinc3 filter by 32.
+
+- **Input chopper** (`cells/pumod_ota.spice`): four 4u/0.13u NMOS at VCMI between the
+  virtual grounds and the pair's gates, XMIS1/2 on CIS (straight) and XMIX1/2 on CIX
+  (crossed). It breaks before it makes: an overlap would short XP to XN.
+- **Output chopper**: four 10u/0.13u NMOS (two fingers) between the folding nodes and the
+  NMOS cascodes' sources, XMOS1/2 on COS and XMOX1/2 on COX, so that the pair and the sinks
+  are swapped together; the boosters sense the cascode side. It makes before it breaks, so
+  the tail is never cut (design review, R25). The output nodes carry no chopper switch.
+- **Top sources** are not chopped: they stay 50u/1u, since at 100u/2u their gates loaded the
+  common-mode feedback node and the wake bench's output common mode missed its row (design
+  notes, O2). The boosters' NMOS mirrors are 8u/4u for matching (O1); what the chopper leaves
+  is the offset of these unchopped devices.
+- **Chop phases** (`cells/pumod_clkgen.spice`): a toggle flip-flop (dfrbp) clocked in the
+  window between P1's fall and P1D's fall (nand3b), with no new delay chain; inside the window
+  both input-chopper gates are low and both output-chopper gates high, and every chop edge is
+  done before P2 rises, so P2 runs in one chopper state and all switching stays inside the
+  step-control window of the decks (R26, R28). RST and power-down clear the flip-flop and
+  close the window (nor2b on RST and the cell's pdb): the chopper is static and straight
+  through both. The output stages are and2_1 and or2_1, since the drawn integrator loads each
+  chop line with 80 to 120 fF. The chop logic draws 0.192 uA in sleep at ff 125 C on its
+  block bench (design notes, H5).
+- The second integrator's chopper is tied straight (`cells/pumod.spice`).
+
+The chopper's figures are listed below beside those before it. 'With' is the CI run named in
+section 1; 'before' is the CI run on 20c876a unless the row names another run.
+
+| figure | before the chopper | with the chopper | bench |
+|---|---|---|---|
+| input-referred offset, five mismatch samples at tt, chopper running (row chop_offset, at most 1.0 mV) | (no chopper) | 0.375, 0.265, 0.304, 0.908, 0.738 mV (met) | offset |
+| the same with the chopper held straight | | 0.677, 1.094, 0.473, 0.414, 0.781 mV | offset |
+| model's peak SNDR at ss 125 C / ss -40 C / tt | 77.10 / 78.66 / 77.67 dB (model bench on 65fc26f) | 78.66 / 80.87 / 80.08 dB | model |
+| first integrator's in-band noise at ss 125 C (estimate) | 1.21e-9 V^2, 68 % flicker (chopper held straight, same run) | 5.50e-10 V^2, 29 % flicker | model |
+| settle, extracted integrator, worst (ss -40 C) | 68.62 ns | 83.55 ns | settle (`signoff/pumod_int.toml`) |
+| OTA DC gain least; first OTA's phase margin least | 65.69 dB; 92.80 deg | 66.80 dB; 91.00 deg (both chopper states) | stab |
+| clock gap least / dead time most | 1.356 / 6.998 ns | 1.378 / 7.047 ns | clkgap |
+| chop break / make / lead / lag, least (ff -40 C) | | 0.931 / 0.832 / 0.231 / 0.654 ns | clkgap |
+| sleep current, ff 125 C | 1.676 uA | 1.884 uA | wake |
+| active current, tt | 311.3 uA | 311.9 uA | convert |
+| pumod_int, drawn | 120.22 x 492.10 um | 120.22 x 508.66 um | layout |
+| pumod_clkgen, drawn | 63.60 x 23.82 um | 80.40 x 27.62 um | layout |
+| CI wall time, CPU time | 78.0 min, 546 CPU min | 81.6 min, 383 CPU min | `.ci/run` |
+
+The offset row is met in all five samples, but the chopper gains little against the held
+figure: what it leaves is the offset of the devices that it does not swap (the boosters,
+their mirrors and the top sources), and each toggle swaps the pair's gate capacitance, about
+140 fF, across the virtual grounds, which pumps that difference into the integrator with
+about 1.7 times its held weight (design notes, H8). The model's peak SNDR at ss 125 C rose
+1.56 dB, short of the 79 to 80 dB that the plan estimated from the flicker split of the
+attempt N5: the noise alone would allow about 80.9 dB at -2 dBFS, but there the second
+integrator reaches the OTA's swing (0.82 V), so distortion sets the peak. The OTA's gain at
+full swing (pending, design notes A7) is what limits the resolution at ss 125 C now. The
+planted fault chop_output_phase (one output-chopper switch on the wrong phase) is caught by
+the offset row; ota_pair_width no longer moves the ones density (design notes, H10) and
+stands as a listed miss, and the same patch is caught by the resolution row
+(ota_pair_width_sndr).

@@ -410,3 +410,10 @@ more: the sweep's -40 dBFS point (42.88 dB) extrapolates to 80.9 dB at -2 dBFS, 
 dBFS point (76.87 dB) lies on that line. At -2 dBFS the second integrator reaches the OTA's
 swing at ss 125 C (0.82 V), so distortion sets the peak, and at -1 dBFS the figure falls to
 75.0 dB. The OTA's gain at swing (A7, pending) is what limits the resolution now.
+
+In the CI run of 2026-12-25 on a clean clone of a5651de (README, section 1) the offset row
+reads 0.26 to 0.91 mV running in the five samples and 0.41 to 1.09 mV held, the figures of
+the run on 322afbc; the extracted settle bench reads 53.03 to 83.55 ns (worst at ss -40 C);
+the model gives 78.66 dB at ss 125 C, 80.87 dB at ss -40 C and 80.08 dB at tt; the planted
+fault chop_output_phase is caught by the offset row (20.4 to 74.3 mV) and ota_pair_width_sndr
+by the resolution row (41.2 dB at ss 125 C); ota_pair_width stays the listed miss.
