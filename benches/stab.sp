@@ -400,9 +400,9 @@ foreach t td11 td12 td13 td14 td21 td22 tc11 tc12 tc13 tc14 tc21 tc22
 end
 
 * open-loop gain at 100 Hz: worse phase at the common mode; swung for the record;
-* the first OTA's figures are the worse of its two chopper states; the lesser of
-* two is written (a + b - |a - b|)/2, since ngspice 45's min(a, b) read 0 for two
-* equal unity crossings
+* the first OTA's figures are the worse of its two chopper states. lesser() is
+* written out, since ngspice 45's min(a, b) read 0 for two equal unity crossings
+define lesser(a, b) (a + b - abs(a - b))/2
 let g11 = db(mag(ac1.a11[0]))
 let g12 = db(mag(ac1.a12[0]))
 let g13 = db(mag(ac1.a13[0]))
@@ -413,33 +413,23 @@ let gs1 = db(mag(ac1.as1[0]))
 let gs2 = db(mag(ac1.as2[0]))
 let gs3 = db(mag(ac1.as3[0]))
 let gs4 = db(mag(ac1.as4[0]))
-let ota_gain_swing_db_a = (gs1 + gs2 - abs(gs1 - gs2))/2
-let ota_gain_swing_db_b = (gs3 + gs4 - abs(gs3 - gs4))/2
-let ota_gain_swing_db = (ota_gain_swing_db_a + ota_gain_swing_db_b - abs(ota_gain_swing_db_a - ota_gain_swing_db_b))/2
-let ota1_gain_db_a = (g11 + g12 - abs(g11 - g12))/2
-let ota1_gain_db_b = (g13 + g14 - abs(g13 - g14))/2
-let ota1_gain_db = (ota1_gain_db_a + ota1_gain_db_b - abs(ota1_gain_db_a - ota1_gain_db_b))/2
-let ota2_gain_db = (g21 + g22 - abs(g21 - g22))/2
-let ota1_pm_p1_deg = (m_td11 + m_td13 - abs(m_td11 - m_td13))/2
-let ota1_pm_p2_deg = (m_td12 + m_td14 - abs(m_td12 - m_td14))/2
+let ota_gain_swing_db = lesser(lesser(gs1, gs2), lesser(gs3, gs4))
+let ota1_gain_db = lesser(lesser(g11, g12), lesser(g13, g14))
+let ota2_gain_db = lesser(g21, g22)
+let ota1_pm_p1_deg = lesser(m_td11, m_td13)
+let ota1_pm_p2_deg = lesser(m_td12, m_td14)
 let ota2_pm_p1_deg = m_td21
 let ota2_pm_p2_deg = m_td22
-let ota1_pm_deg_a = (m_td11 + m_td12 - abs(m_td11 - m_td12))/2
-let ota1_pm_deg_b = (m_td13 + m_td14 - abs(m_td13 - m_td14))/2
-let ota1_pm_deg = (ota1_pm_deg_a + ota1_pm_deg_b - abs(ota1_pm_deg_a - ota1_pm_deg_b))/2
-let ota2_pm_deg = (m_td21 + m_td22 - abs(m_td21 - m_td22))/2
-let cmfb1_pm_deg_a = (m_tc11 + m_tc12 - abs(m_tc11 - m_tc12))/2
-let cmfb1_pm_deg_b = (m_tc13 + m_tc14 - abs(m_tc13 - m_tc14))/2
-let cmfb1_pm_deg = (cmfb1_pm_deg_a + cmfb1_pm_deg_b - abs(cmfb1_pm_deg_a - cmfb1_pm_deg_b))/2
-let cmfb2_pm_deg = (m_tc21 + m_tc22 - abs(m_tc21 - m_tc22))/2
-let ota1_ugf_p1_mhz = (u_td11 + u_td13 - abs(u_td11 - u_td13))/2/1e6
-let ota1_ugf_mhz = (u_td12 + u_td14 - abs(u_td12 - u_td14))/2/1e6
+let ota1_pm_deg = lesser(lesser(m_td11, m_td12), lesser(m_td13, m_td14))
+let ota2_pm_deg = lesser(m_td21, m_td22)
+let cmfb1_pm_deg = lesser(lesser(m_tc11, m_tc12), lesser(m_tc13, m_tc14))
+let cmfb2_pm_deg = lesser(m_tc21, m_tc22)
+let ota1_ugf_p1_mhz = lesser(u_td11, u_td13)/1e6
+let ota1_ugf_mhz = lesser(u_td12, u_td14)/1e6
 let ota2_ugf_p1_mhz = u_td21/1e6
 let ota2_ugf_mhz = u_td22/1e6
-let cmfb1_ugf_mhz_a = (u_tc11 + u_tc12 - abs(u_tc11 - u_tc12))/2
-let cmfb1_ugf_mhz_b = (u_tc13 + u_tc14 - abs(u_tc13 - u_tc14))/2
-let cmfb1_ugf_mhz = (cmfb1_ugf_mhz_a + cmfb1_ugf_mhz_b - abs(cmfb1_ugf_mhz_a - cmfb1_ugf_mhz_b))/2/1e6
-let cmfb2_ugf_mhz = (u_tc21 + u_tc22 - abs(u_tc21 - u_tc22))/2/1e6
+let cmfb1_ugf_mhz = lesser(lesser(u_tc11, u_tc12), lesser(u_tc13, u_tc14))/1e6
+let cmfb2_ugf_mhz = lesser(u_tc21, u_tc22)/1e6
 echo "ota1_gain_db = $&ota1_gain_db"
 echo "ota2_gain_db = $&ota2_gain_db"
 echo "ota1_pm_deg = $&ota1_pm_deg"
