@@ -268,7 +268,7 @@ in the README, section 1 (a5651de), unless a row names another run.
      - high
      - Every chop edge between P1's fall and P2's rise, so P2 runs in one chopper state; no
        step-control window widened
-     - clkgap bench: clk_chop_lead 0.231 ns and clk_chop_lag 0.654 ns, both least at ff -40 C (each at least 0.1 ns);
+     - clkgap bench: clk_chop_lead 0.231 ns and clk_chop_lag 0.654 ns, both least at ff -40 C (at least 0.1 ns and 0.5 ns);
        the convert runs complete at every corner and in the five mismatch samples
      - met
    * - N1

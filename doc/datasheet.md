@@ -332,7 +332,7 @@ ends) are listed below.
 | both input-chopper gates low at a toggle (break before make), at 50 % of VDDA | 0.931 ns | ff -40 C | 1.908 ns | at least 0.5 ns |
 | both output-chopper gates high at a toggle (make before break), at 50 % of VDDA | 0.832 ns | ff -40 C | 1.695 ns | at least 0.5 ns |
 | P1's fall to the first chopper gate leaving its rail | 0.231 ns | ff -40 C | 0.492 ns | at least 0.1 ns |
-| last chopper gate at its rail to P2's rise | 0.654 ns | ff -40 C | 1.361 ns | at least 0.1 ns |
+| last chopper gate at its rail to P2's rise | 0.654 ns | ff -40 C | 1.361 ns | at least 0.5 ns |
 | chopper edges during RST, toggles missed or not clean (five toggles a run) | 0 | every run | 0 | at most 0 |
 
 The first integrator's input-referred offset at zero input, drawn and extracted with the bias

@@ -379,6 +379,7 @@ reference steps and the chopper's alternation cancel.
 | H8 | With the chopper running the offset of five mismatch samples read 0.74 to 1.98 mV on the schematic (row at most 1.0 mV), against 0.49 to 2.41 mV held | What the chopper leaves is the unchopped devices' offset, and it enters with about 1.7 times its held weight: each toggle swaps the pair's gate capacitance (about 140 fF) across the fixed virtual-ground difference, which pumps charge in one direction. On the nominal schematic a 2 mV source at XM1's gate read 1.95 mV held and 0.007 mV more than nominal running; at a booster's input it read 0.19 mV held and 0.33 mV running. Y toggled every second period instead of every period moved sample 4 by under 0.2 mV | Attempts below; the boosters' NMOS mirrors are now 8u/4u |
 | H9 | With the first OTA's chopper run crossed as well as straight in the stab bench, its unity crossing in P2 read 0 MHz at tt | ngspice 45's `min(a, b)` returned 0 for two equal crossings (the crossed loop is the straight one mirrored, so the two are equal to the last digit) | The lesser of two figures is written (a + b - abs(a - b))/2 in the stab deck |
 | H10 | The planted fault ota_pair_width (one input device of the first OTA at a tenth of its width) no longer moves the model's ones density | The chopper takes the pair's offset to fs/2, and the model carries it so (design review, R27); what stays at DC is the unchopped devices' offset, which that fault does not touch | The entry stays in `signoff/pending` as a listed miss. The unbalanced pair also raises the OTA's noise (the model's peak SNDR falls to 55.6 dB at tt, 62.6 dB at ss -40 C and 41.2 dB at ss 125 C in trial runs on copies of 322afbc and 7bfc6b6), so the same patch has a second entry, ota_pair_width_sndr, judged on the resolution row. No fault of an unchopped device that moves the ones density out of its row was found: a booster's offset enters the input at about a tenth of its size (H8) |
+| H11 | The chop lag row was first judged from the last chop edge's midpoint (at least 0.5 ns); when the measure was moved to the moment the last gate reaches its rail (d98c319), a stricter figure, its limit was lowered to 0.1 ns with the lead's | A bound eased along with a stricter measure: at ff -40 C, where the edges are fastest, the new measure's 0.1 ns allowed less margin to P2's rise than the old 0.5 ns | The lag row is at least 0.5 ns again on the stricter measure: the CI run on a5651de reads 0.654 ns least (ff -40 C), 0.811 ns at the crossings; the lead stays at least 0.1 ns, now from the first gate leaving its rail, stricter than from its midpoint |
 
 Three attempts at the offset row were run on copies of the schematic, five mismatch samples at
 tt each (`signoff sim signoff/pumod.toml offset --corner tt --schematic --samples 5`). With a
