@@ -18,7 +18,7 @@ the plan, the first cut or the drawn core, except where its status says otherwis
 This is the one review table of the project. For each finding it gives the case in brief,
 its severity, the fix, the test or run that covers it now with its figures, and its status;
 a finding that nothing covers yet says so plainly. The figures are those of the CI run named
-in the README, section 1 (a5651de), unless a row names another run.
+in the README, section 1 (002fab7), unless a row names another run.
 
 2. Findings
 ===========
@@ -170,8 +170,8 @@ in the README, section 1 (a5651de), unless a row names another run.
        chgtol 1e-13, reltol 2e-3, a 10 ns maximum step, sparser corners, an RC-stage clock
        generator and a Johnson release count were tried and taken back (design notes,
        sections 3 and 9)
-     - README, section 5: 81.6 minutes of wall time on 8 cores and 383 CPU minutes in the CI
-       run on a5651de (convert runs of 29 to 33 minutes each), against 78.0 minutes and 546
+     - README, section 5: 82.0 minutes of wall time on 8 cores and 385 CPU minutes in the CI
+       run on 002fab7 (convert runs of 29 to 34 minutes each), against 78.0 minutes and 546
        CPU minutes on 20c876a; the cause of the shorter convert runs was not examined
      - open: over 200 CPU minutes
    * - R19
@@ -204,7 +204,7 @@ in the README, section 1 (a5651de), unless a row names another run.
      - The crossings table describes an older circuit
      - low
      - Crossings run again on the commit that the README names
-     - README, section 8: ``make crossings`` on a clean clone of a5651de, the commit that the README names: every row holds at the four crossings but the OTA's gain at swing, 42.93 dB at ff_hot_low (listed with R4); the switch's on-resistance is 962.8 Ohm at ss_passives_bcs; settle 60.20 to 76.57 ns, the chop rows held (break 1.192 ns, make 1.102 ns least), RST and DVALID on the 3rd and 4th edges
+     - README, section 8: ``make crossings`` on a clean clone of 002fab7, the commit that the README names: every row holds at the four crossings but the OTA's gain at swing, 42.93 dB at ff_hot_low (listed with R4); the switch's on-resistance is 962.8 Ohm at ss_passives_bcs; settle 60.20 to 76.57 ns, the chop rows held (break 1.192 ns, make 1.102 ns least), RST and DVALID on the 3rd and 4th edges
      - met; the swing gain at ff_hot_low is listed, not mended
    * - R23
      - The model refers the OTA's white noise about 16 times too strongly: the virtual

@@ -27,12 +27,15 @@ in `signoff/pending`, with the planted fault ota_pair_width as a listed miss. Th
 is `doc/datasheet.md`.
 
 The table is the specification table of `signoff/pumod.toml` in the CI run of 2026-12-25 on
-a clean clone of commit a5651de (`.ci/run` with an empty HOME, 8 cores, the shared lock
-beside the clone; 81.6 minutes of wall time, 383 CPU minutes), which ended SIGNOFF OPEN for
+a clean clone of commit 002fab7 (`.ci/run` with an empty HOME, 8 cores, the shared lock
+beside the clone; 82.0 minutes of wall time, 385 CPU minutes), which ended SIGNOFF OPEN for
 `signoff/pumod.toml` and SIGNOFF PASS for `signoff/pumod_int.toml`, exit 0. Of the six
 planted faults five were caught: chop_output_phase by the offset row (20.4 to 74.3 mV),
 ota_pair_width_sndr by the resolution row (41.2 dB at ss 125 C), no_startup, ctrl_dvalid_early
-and, in the drawn cells, int_ci_swapped by LVS; ota_pair_width is the listed miss.
+and, in the drawn cells, int_ci_swapped by LVS; ota_pair_width is the listed miss. The CI run
+of the same day on a5651de, which differs only in how the stab deck writes the lesser of two
+figures and in the chop lag row's limit (0.1 ns there, 0.5 ns here; design notes, H11), gave
+every figure the same to the last printed digit (81.6 minutes, 383 CPU minutes).
 'met on the schematic' is signoff's word for a row whose bench holds some cell that is not
 drawn (the comparator, the OTA in the stab and model benches, the controller, or a kit cell
 that drives the bench); every bench runs the extraction of each drawn cell it instantiates
@@ -84,7 +87,7 @@ that drives the bench); every bench runs the extraction of each drawn cell it in
 | Clock: least time both input chopper gates are low at a toggle, at 50 % of VDDA | at least 0.5 | 0.93117 | ns | ff temp=-40 | 0.93117 | 1.9081 | met on the schematic |
 | Clock: least time both output chopper gates are high at a toggle, at 50 % of VDDA | at least 0.5 | 0.83176 | ns | ff temp=-40 | 0.83176 | 1.6952 | met on the schematic |
 | Clock: least time from P1's fall to the first chopper gate leaving its rail, at a toggle | at least 0.1 | 0.23122 | ns | ff temp=-40 | 0.23122 | 0.49176 | met on the schematic |
-| Clock: least time from the last chopper gate reaching its rail, at a toggle, to P2's rise | at least 0.1 | 0.65377 | ns | ff temp=-40 | 0.65377 | 1.3611 | met on the schematic |
+| Clock: least time from the last chopper gate reaching its rail, at a toggle, to P2's rise | at least 0.5 | 0.65377 | ns | ff temp=-40 | 0.65377 | 1.3611 | met on the schematic |
 | Chopped first integrator: input-referred offset with the chopper running, in each mismatch sample | at most 1 | 0.90847 | mV | tt sample 4 | 0.26451 | 0.90847 | met on the schematic |
 
 The settle row stands on the drawn integrator alone, in `signoff/pumod_int.toml` (section 9);
@@ -185,7 +188,7 @@ system's packages, where pip finds or installs the pinned packages of `requireme
 (NumPy for the measurement code in `pumod/`, pytest for its tests, matplotlib for the
 datasheet's plots); the controller's gate
 netlist under `build/ctrl`; and the drawn cells under `build/layout` (KLayout's Python,
-`$PYTHON_EXE`, with IHP's PCells). The convert run takes 29 minutes on one
+`$PYTHON_EXE`, with IHP's PCells). The convert run takes 30 minutes on one
 core in the CI run of section 1 and prints `ones_density` (0.625 at tt, section 1) with the mean supply current `idd_ua`.
 
 Other targets: `make all` (everything above), `make layout`, `make wake`, `make settle`,
@@ -212,17 +215,17 @@ its extraction.
 
 | bench | what it runs | figures | time at tt |
 |---|---|---|---|
-| wake | whole modulator, PD high for 2 us, then released, to 14 us; input at zero | sleep_ua, dvalid_us, rst_edges, dvalid_edges, bias_err_pct, cm1/cm2_err_mv at 2.0 us and 1.0 us | 6.1 min |
-| convert | whole modulator, PD released at 0.1 us, +0.25 FS DC, 160 cycles after DVALID (64.3 us) | ones_density, idd_ua | 29.3 min |
-| stab | pumod_ota with its chopper switches in both phase configurations of each integrator, the first OTA in both chopper states, Tian probes, 1 GH operating-point paths | ota1/2_gain_db, ota1/2_pm_deg, cmfb1/2_pm_deg, ota_gain_swing_db | 64 and 36 s (-40 C and 125 C) |
+| wake | whole modulator, PD high for 2 us, then released, to 14 us; input at zero | sleep_ua, dvalid_us, rst_edges, dvalid_edges, bias_err_pct, cm1/cm2_err_mv at 2.0 us and 1.0 us | 6.8 min |
+| convert | whole modulator, PD released at 0.1 us, +0.25 FS DC, 160 cycles after DVALID (64.3 us) | ones_density, idd_ua | 30.3 min |
+| stab | pumod_ota with its chopper switches in both phase configurations of each integrator, the first OTA in both chopper states, Tian probes, 1 GH operating-point paths | ota1/2_gain_db, ota1/2_pm_deg, cmfb1/2_pm_deg, ota_gain_swing_db | 71 and 43 s (-40 C and 125 C) |
 | start | pumod_bias alone, VDDA ramped 0 to vdd in 10 us with PD low, to 40 us | ibias_ua, ibias_err_pct | 3 and 3 s (-40 C and 125 C) |
-| switch | the bootstrapped switch holding 10 mV at inputs 0.3 to 0.9 V | ron_max_ohm | 1 s |
-| powerup | whole modulator, VDDA and VDDD ramped in 10 us with PD high, released at 12 us | dvalid_early, dout_early, rst_low_early, dvalid_us, rst_edges, dvalid_edges | 2.1 min |
-| offset | the drawn first integrator with the clock generator, the bias and a second integrator as its load, at zero input, Y toggled every period by a flip-flop; the chopper held through the clock generator's RST for eight periods, then running; five fixed-seed mismatch samples at tt | chop_offset_mv, held_offset_mv (input-referred, from the output's drift over an even number of periods) | 6.0 to 6.4 min a sample |
-| clkgap | whole modulator, a few clock periods after the release: the clock generator with its real loads | gap_min_ns, dead_max_ns, and at each of five chop toggles chop_break_min_ns, chop_make_min_ns, chop_lead_min_ns, chop_lag_min_ns, chop_faults (both temperature ends) | 2.3 and 2.1 min (-40 C and 125 C) |
-| model (command) | block runs of the OTA, integrator and comparator at the corner, then the real-number model in Icarus on the convert input and a tone sweep, sinc3 and FFT (section 10) | sndr_peak_db, ones_density, int1/int2_peak_v, the block figures | 1.3 min |
-| ctrl (command) | the controller's self-checking bench around the model (1,395 checks) and its reset test on the RTL and the gate netlist, in Icarus | failures, unknown_outputs | 2 s |
-| flow (command) | the controller through the stock OpenROAD flow for sg13g2, then OpenSTA at the slow and fast corners with a 5 % derate | route_violations, setup_slack_ns, hold_slack_ns | 48 s |
+| switch | the bootstrapped switch holding 10 mV at inputs 0.3 to 0.9 V | ron_max_ohm | 2 s |
+| powerup | whole modulator, VDDA and VDDD ramped in 10 us with PD high, released at 12 us | dvalid_early, dout_early, rst_low_early, dvalid_us, rst_edges, dvalid_edges | 2.0 min |
+| offset | the drawn first integrator with the clock generator, the bias and a second integrator as its load, at zero input, Y toggled every period by a flip-flop; the chopper held through the clock generator's RST for eight periods, then running; five fixed-seed mismatch samples at tt | chop_offset_mv, held_offset_mv (input-referred, from the output's drift over an even number of periods) | 6.2 to 6.3 min a sample |
+| clkgap | whole modulator, a few clock periods after the release: the clock generator with its real loads | gap_min_ns, dead_max_ns, and at each of five chop toggles chop_break_min_ns, chop_make_min_ns, chop_lead_min_ns, chop_lag_min_ns, chop_faults (both temperature ends) | 2.1 and 2.0 min (-40 C and 125 C) |
+| model (command) | block runs of the OTA, integrator and comparator at the corner, then the real-number model in Icarus on the convert input and a tone sweep, sinc3 and FFT (section 10) | sndr_peak_db, ones_density, int1/int2_peak_v, the block figures | 1.2 min |
+| ctrl (command) | the controller's self-checking bench around the model (1,395 checks) and its reset test on the RTL and the gate netlist, in Icarus | failures, unknown_outputs | 1 s |
+| flow (command) | the controller through the stock OpenROAD flow for sg13g2, then OpenSTA at the slow and fast corners with a 5 % derate | route_violations, setup_slack_ns, hold_slack_ns | 44 s |
 
 Whole-circuit decks ramp the supplies from 0 in 20 ns with PD high and start with `uic`, so
 every run starts from a known state. Their supply, PD and CLK sources
@@ -237,22 +240,21 @@ The settle bench (gear at reltol 1e-4, a 1 ns maximum step and step-control corn
 apart through each 1 ns edge of its sources and the 8 ns after it) runs in
 `signoff/pumod_int.toml` alone, on the drawn integrator (section 9).
 
-The CI run named in section 1 took 81.6 minutes of wall time on 8 cores and 383 CPU minutes
+The CI run named in section 1 took 82.0 minutes of wall time on 8 cores and 385 CPU minutes
 in all (user and system time of `.ci/run` and everything it started, from `/usr/bin/time`):
 43 minutes for the rows of `signoff/pumod.toml`, 34 for its planted faults and 4 for
-`signoff/pumod_int.toml`. The eight convert runs took 29 to 33 minutes each. The planted fault
+`signoff/pumod_int.toml`. The eight convert runs took 29 to 34 minutes each. The planted fault
 chop_output_phase reruns the offset row's five mismatch samples, two at a time, and they took
-13 to 14 minutes each with the fault in (the clean runs 6.0 to 6.4 minutes), so that fault
-sets the faults check's wall time. From 05:42 to 05:51 UTC, the end of the faults check and
-the start of `signoff/pumod_int.toml`, the run shared the machine with the crossings run of
-section 8. The CI run on 20c876a, before the
-chopper, took 78.0 minutes and 546 CPU minutes, its convert runs 56 to 62 minutes each, and
-the CI run on 9590164 73.2 minutes and 529 CPU minutes. The convert decks' step control is the
-same in all three and the chopper adds eight transistors to the first OTA; why the convert
-runs took about half as long in this run was not examined, so the drop in CPU minutes is not
-claimed for the design. This build machine reads 8 cores (`nproc`), so CI finishes within 120
-minutes; 383 CPU minutes are still far over the 200 that review finding R18 asks for, and a
-2-core machine of this speed would need at least 3.2 hours.
+13 to 13.5 minutes each with the fault in (the clean runs 6.2 to 6.3 minutes), so that fault
+sets the faults check's wall time. The CI run on a5651de took 81.6 minutes and 383 CPU
+minutes; in its last minutes it shared the machine with a crossings run. The CI run on
+20c876a, before the chopper, took 78.0 minutes and 546 CPU minutes, its convert runs 56 to 62
+minutes each, and the CI run on 9590164 73.2 minutes and 529 CPU minutes. The convert decks'
+step control is the same in all of them and the chopper adds eight transistors to the first
+OTA; why the convert runs took about half as long since the chopper was not examined, so the
+drop in CPU minutes is not claimed for the design. This build machine reads 8 cores
+(`nproc`), so CI finishes within 120 minutes; 385 CPU minutes are still far over the 200 that
+review finding R18 asks for, and a 2-core machine of this speed would need at least 3.2 hours.
 Tried and taken back (design notes, sections 3 and 9): chgtol 1e-13, which once moved the
 controller two stages on one clock edge; a 10 ns maximum step and reltol 2e-3, each of which
 changed a ones density; corners 0.5 ns apart after each clock edge, which stopped at the first
@@ -327,9 +329,11 @@ modulator). The command is
 
 which runs `scripts/crossings.py`, three runs at a time, and prints the table below. Each
 figure is held to its row of `signoff/pumod.toml`, and the settle figure to the drawn
-integrator's row. The run was made on 2026-12-25 from 05:42 to 05:51 UTC on a clean clone of
-commit a5651de, the commit of section 1, with six runs at a time (`make crossings
-CROSSINGS_JOBS=6`), while the last part of its CI run shared the machine. Every bench that
+integrator's row. The run was made on 2026-12-25 from 07:30 to 07:40 UTC on a clean clone of
+commit 002fab7, the commit of section 1, with six runs at a time (`make crossings
+CROSSINGS_JOBS=6`), after its CI run. Its figures are those of the crossings run on a5651de
+(05:42 to 05:51 UTC, beside that commit's CI run) to the last printed digit; only the chop lag
+row's limit differs. Every bench that
 instantiates a drawn cell simulates its extraction (the integrator, the bootstrapped switch,
 the bias and the clock generator); the stab bench and the comparator and controller in the
 powerup bench are schematics. The first OTA's chopper runs in the clkgap, settle and powerup
@@ -354,7 +358,7 @@ benches; the stab bench runs it in both states.
 | clkgap | chop_break_min_ns | 1.253 | 1.344 | 1.192 | 1.569 | at least 0.5 ns |
 | clkgap | chop_make_min_ns | 1.102 | 1.246 | 1.115 | 1.375 | at least 0.5 ns |
 | clkgap | chop_lead_min_ns | 0.3688 | 0.2979 | 0.2441 | 0.4911 | at least 0.1 ns |
-| clkgap | chop_lag_min_ns | 0.8698 | 0.9576 | 0.8112 | 1.108 | at least 0.1 ns |
+| clkgap | chop_lag_min_ns | 0.8698 | 0.9576 | 0.8112 | 1.108 | at least 0.5 ns |
 | powerup | dvalid_early | 0 | 0 | 0 | 0 | at most 0 |
 | powerup | dout_early | 0 | 0 | 0 | 0 | at most 0 |
 | powerup | rst_low_early | 0 | 0 | 0 | 0 | at most 0 |
@@ -371,9 +375,9 @@ at ss_passives_bcs, 962.8 Ohm of 1 kOhm. No figure of the powerup bench judges t
 comparator's decisions, so the comparator is only exercised at the crossings, through the few
 clock periods after the release.
 
-The runs of `make crossings` took 3 to 5 s each for start and switch, 34 to 62 s for stab,
-212 to 245 s for settle, 114 to 130 s for clkgap and 136 to 143 s for powerup, one ngspice
-thread a run, about 9 minutes of wall time in all. The chopper's rows hold at every crossing:
+The runs of `make crossings` took 3 to 6 s each for start and switch, 35 to 68 s for stab,
+196 to 226 s for settle, 118 to 123 s for clkgap and 99 to 114 s for powerup, one ngspice
+thread a run, about 10 minutes of wall time in all. The chopper's rows hold at every crossing:
 break 1.19 ns and make 1.10 ns least, lead 0.24 ns and lag 0.81 ns least, no chop fault; the
 settle figure is 60.2 to 76.6 ns, against 37.9 to 59.2 ns before the chopper (crossings on
 bd18bd1). The offset bench runs at tt alone, so the crossings do not judge the offset.
@@ -531,7 +535,7 @@ section 1; 'before' is the CI run on 20c876a unless the row names another run.
 | active current, tt | 311.3 uA | 311.9 uA | convert |
 | pumod_int, drawn | 120.22 x 492.10 um | 120.22 x 508.66 um | layout |
 | pumod_clkgen, drawn | 63.60 x 23.82 um | 80.40 x 27.62 um | layout |
-| CI wall time, CPU time | 78.0 min, 546 CPU min | 81.6 min, 383 CPU min | `.ci/run` |
+| CI wall time, CPU time | 78.0 min, 546 CPU min | 82.0 min, 385 CPU min | `.ci/run` |
 
 The offset row is met in all five samples, but the chopper gains little against the held
 figure: what it leaves is the offset of the devices that it does not swap (the boosters,

@@ -136,7 +136,7 @@ are whole-circuit transients. The settle row is judged on the drawn integrator a
 | Clock: least time both input chopper gates are low at a toggle, at 50 % of VDDA | at least 0.5 | 0.93117 | ns | ff temp=-40 | mixed | met |
 | Clock: least time both output chopper gates are high at a toggle, at 50 % of VDDA | at least 0.5 | 0.83176 | ns | ff temp=-40 | mixed | met |
 | Clock: least time from P1's fall to the first chopper gate leaving its rail, at a toggle | at least 0.1 | 0.23122 | ns | ff temp=-40 | mixed | met |
-| Clock: least time from the last chopper gate reaching its rail, at a toggle, to P2's rise | at least 0.1 | 0.65377 | ns | ff temp=-40 | mixed | met |
+| Clock: least time from the last chopper gate reaching its rail, at a toggle, to P2's rise | at least 0.5 | 0.65377 | ns | ff temp=-40 | mixed | met |
 | Chopped first integrator: input-referred offset with the chopper running, in each mismatch sample | at most 1 | 0.90847 | mV | tt sample 4 | extracted integrator, bias and clock generator | met |
 | Settle: extracted first integrator, full-scale step to 0.1 %, worse of both step directions | at most 120 | 83.546 | ns | ss temp=-40 | extracted | met |
 
@@ -400,10 +400,11 @@ Every figure of this datasheet comes from one of the runs below.
 
 | run | what it gives |
 |---|---|
-| CI run of 2026-12-25 on a clean clone of a5651de (`.ci/run`, empty HOME, 8 cores): `signoff run signoff/pumod.toml` and `signoff run signoff/pumod_int.toml` | sections 5 to 12: every row, the power figures, the model's figures with the chopped first integrator, the chopper's figures, the areas of the drawn cells, and the spectrum, SNDR and wake plots (`scripts/plots.py` on that run's model folder at ss 125 C and its wake bench's raw file at tt) |
+| CI run of 2026-12-25 on a clean clone of 002fab7 (`.ci/run`, empty HOME, 8 cores): `signoff run signoff/pumod.toml` and `signoff run signoff/pumod_int.toml` | sections 5 to 12: every row, the power figures, the model's figures with the chopped first integrator, the chopper's figures, the areas of the drawn cells |
+| CI run of 2026-12-25 on a clean clone of a5651de, with the same figures to the last printed digit | the spectrum, SNDR and wake plots (`scripts/plots.py` on that run's model folder at ss 125 C and its wake bench's raw file at tt) |
 | model bench on 65fc26f (`signoff sim signoff/pumod.toml model --corner tt,ss -j 3`), the first commit that refers the OTA's noise by charge conservation | sections 8 and 12: the model's figures before the chopper |
 | CI run of 2026-12-24 on a clean clone of 20c876a (`.ci/run`, empty HOME, 8 cores) | sections 7 and 12: the figures before the chopper (sleep current) |
-| `make crossings` on a clean clone of a5651de | the README, section 8 |
+| `make crossings` on a clean clone of 002fab7 | the README, section 8 |
 | block bench of the chop logic before it was drawn (design notes, H5) | section 7: the chop logic's sleep current |
 | model bench on copies of the cells, on the schematic at ss (design notes, section 12) | the attempts at the resolution row |
 | synthesis of `rtl/pumod_ctrl.sv` (`make ctrl`) | the controller's cell area |

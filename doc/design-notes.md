@@ -417,4 +417,5 @@ reads 0.26 to 0.91 mV running in the five samples and 0.41 to 1.09 mV held, the 
 the run on 322afbc; the extracted settle bench reads 53.03 to 83.55 ns (worst at ss -40 C);
 the model gives 78.66 dB at ss 125 C, 80.87 dB at ss -40 C and 80.08 dB at tt; the planted
 fault chop_output_phase is caught by the offset row (20.4 to 74.3 mV) and ota_pair_width_sndr
-by the resolution row (41.2 dB at ss 125 C); ota_pair_width stays the listed miss.
+by the resolution row (41.2 dB at ss 125 C); ota_pair_width stays the listed miss. The CI run
+on 002fab7, after H11, gave the same figures to the last printed digit.
