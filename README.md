@@ -531,7 +531,7 @@ section 1; 'before' is the CI run on 20c876a unless the row names another run.
 | OTA DC gain least; first OTA's phase margin least | 65.69 dB; 92.80 deg | 66.80 dB; 91.00 deg (both chopper states) | stab |
 | clock gap least / dead time most | 1.356 / 6.998 ns | 1.378 / 7.047 ns | clkgap |
 | chop break / make / lead / lag, least (ff -40 C) | | 0.931 / 0.832 / 0.231 / 0.654 ns | clkgap |
-| sleep current, ff 125 C | 1.676 uA | 1.884 uA | wake |
+| sleep current of VDDA, ff 125 C | 1.676 uA | 1.884 uA | wake |
 | active current, tt | 311.3 uA | 311.9 uA | convert |
 | pumod_int, drawn | 120.22 x 492.10 um | 120.22 x 508.66 um | layout |
 | pumod_clkgen, drawn | 63.60 x 23.82 um | 80.40 x 27.62 um | layout |

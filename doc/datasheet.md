@@ -6,9 +6,9 @@ PUMOD is a duty-cycled, second-order, fully differential switched-capacitor delt
 modulator for the sensor front end of an industrial or automotive monitoring chip, a hard
 macro in IHP SG13G2 (sg13_lv MOS, cap_cmim, rppd, sg13g2_stdcell). It converts a ±0.5 V
 differential input about 0.6 V into a 1-bit stream at 2.56 MHz, an oversampling ratio of 128
-over a 10 kHz band, and is converting 1.37 us after power-down is released. In power-down it
-draws under 2 uA. Its first integrator is chopped, so its input-referred offset is under
-1 mV (0.26 to 0.91 mV in five mismatch samples at tt, section 12).
+over a 10 kHz band, and is converting 1.37 us after power-down is released. In power-down its
+analog supply (VDDA) draws under 2 uA. Its first integrator is chopped, so its input-referred
+offset is under 1 mV (0.26 to 0.91 mV in five mismatch samples at tt, section 12).
 
 Two identical delaying integrators with coefficients of 1/2 (Cs = 1 pF, Ci = 2 pF) use one
 folded-cascode OTA cell with gain-boosted cascodes and switched-capacitor common-mode
@@ -185,8 +185,8 @@ The supply currents are listed below (mixed: whole-circuit transients).
 On the blocks' own benches, each OTA drew 126 uA in its first cut, about 20 uA more since its
 sinks were raised to the tail (not measured on the OTA alone), and the bias 33.3 uA at tt; the
 comparator, clock generator and controller take the rest. In power-down every analog current
-path is cut by PD. The sleep current was 1.676 uA before the chopper (CI run on 20c876a); the
-chop logic draws 0.192 uA of it at ff 125 C on its own block bench.
+path is cut by PD. The VDDA sleep current was 1.676 uA before the chopper (CI run on
+20c876a); the chop logic draws 0.192 uA of it at ff 125 C on its own block bench.
 
 ## 8. Resolution and noise
 
