@@ -23,8 +23,9 @@ its parameters from block runs at the corner, agrees with the transistors on the
 input (0.625 at tt) and gives a peak SNDR of 78.66 dB at ss 125 C and 80.87 dB at ss -40 C
 against the 76 dB resolution row; before the chopper it gave 77.10 and 78.66 dB (model bench
 on 65fc26f, section 11). The OTA's gain at full swing (ss 125 C) and the power-on reset stand
-in `signoff/pending`, with the planted fault ota_pair_width as a listed miss. The datasheet
-is `doc/datasheet.md`.
+in `signoff/pending`, with the planted fault ota_pair_width as a listed miss; so does the
+on-chip sinc3 decimator, later work of the specification, which is not built, with its five
+rows (its bench, reset test and stock-flow run). The datasheet is `doc/datasheet.md`.
 
 The table is the specification table of `signoff/pumod.toml` in the CI run of 2026-12-25 on
 a clean clone of commit 002fab7 (`.ci/run` with an empty HOME, 8 cores, the shared lock
