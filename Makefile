@@ -99,23 +99,30 @@ clean:
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 LAYOUT_DIR := build/layout
 
+# IHP's PCell library writes each preprocessed module to a fixed name in the temporary
+# folder and deletes it after the import, so layout builds that share that folder (the
+# planted faults' copies, built side by side) can delete each other's file mid-import
+# (design review, R34): each run gets a temporary folder of its own, removed after it.
+KLAYOUT_RUN = tmp=$$(mktemp -d) && PDK_ROOT=$(PDK_ROOT) TMPDIR=$$tmp $(KLAYOUT_PY) $(1); \
+	rc=$$?; rm -rf $$tmp; exit $$rc
+
 .PHONY: layout
 layout: $(LAYOUT_DIR)/pumod_int.gds $(LAYOUT_DIR)/pumod_bootsw.gds $(LAYOUT_DIR)/pumod_clkgen.gds \
         $(LAYOUT_DIR)/pumod_bias.gds
 
 $(LAYOUT_DIR)/pumod_int.gds: layout/pumod_int.py layout/pumod_bootsw.py layout/pumod_ota.py
-	PDK_ROOT=$(PDK_ROOT) $(KLAYOUT_PY) layout/pumod_int.py
+	$(call KLAYOUT_RUN,layout/pumod_int.py)
 
 $(LAYOUT_DIR)/pumod_bootsw.gds: layout/pumod_bootsw.py
-	PDK_ROOT=$(PDK_ROOT) $(KLAYOUT_PY) layout/pumod_bootsw.py
+	$(call KLAYOUT_RUN,layout/pumod_bootsw.py)
 
 # the clock generator: the kit's standard cells in two rows, wired on Metal2 to Metal4
 $(LAYOUT_DIR)/pumod_clkgen.gds: layout/pumod_clkgen.py layout/pumod_bootsw.py
-	PDK_ROOT=$(PDK_ROOT) $(KLAYOUT_PY) layout/pumod_clkgen.py
+	$(call KLAYOUT_RUN,layout/pumod_clkgen.py)
 
 # the bias: mirror units in common-centroid rows, rppd segments, the 2 pF MIM
 $(LAYOUT_DIR)/pumod_bias.gds: layout/pumod_bias.py layout/pumod_bootsw.py
-	PDK_ROOT=$(PDK_ROOT) $(KLAYOUT_PY) layout/pumod_bias.py
+	$(call KLAYOUT_RUN,layout/pumod_bias.py)
 
 # block benches at the crossing corners, outside CI; the table goes to the README
 CROSSINGS_JOBS ?= 3

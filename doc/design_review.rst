@@ -12,7 +12,9 @@ CPU time of the longest run. A second review of the plan added one case (S1), an
 of the first cut (its netlists, decks and runs) added R15 to R18, and a review of the drawn
 core R19 to R22. N1 and N2 were found while the model was built. A check of the model's
 noise referral against the integrator's charge equations added R23, and a review of the
-plan's chopped first integrator R24 to R28. Every case below held for
+plan's chopped first integrator R24 to R28. A review of the plan for the on-chip sinc3
+decimator and the whole macro added R29 to R33, and a review of the chopped integrator's
+landing R34 and R35. Every case below held for
 the plan, the first cut or the drawn core, except where its status says otherwise.
 
 This is the one review table of the project. For each finding it gives the case in brief,
@@ -271,6 +273,56 @@ in the README, section 1 (002fab7), unless a row names another run.
      - clkgap bench: clk_chop_lead 0.231 ns and clk_chop_lag 0.654 ns, both least at ff -40 C (at least 0.1 ns and 0.5 ns);
        the convert runs complete at every corner and in the five mismatch samples
      - met
+   * - R29
+     - No switching run of the flat macro with the decimator fits CI
+     - high
+     - (plan) the macro's own row from a short transient with PD high; the decimator's RTL in
+       the convert deck through d_cosim, or left out and said why
+     - nothing yet: the decimator and the whole macro drawn are not built
+     - open; pending row pumod_sinc3
+   * - R30
+     - The decimator's words sit two bits away from the reference's windows
+     - high
+     - (plan) the phase stated: flagged word m is the reference's output m on the stream
+       from its first bit after DVALID; a lone one at each ratio among the cases
+     - nothing yet: the decimator is not built
+     - open; pending row pumod_sinc3
+   * - R31
+     - LVS of the whole macro against the pre-layout netlists fails
+     - medium
+     - (plan) the macro's schematic takes each routed block from its final netlist
+     - nothing yet: the whole macro is not drawn
+     - open
+   * - R32
+     - CI within 200 CPU minutes has no lever that reaches it
+     - medium
+     - each new check's CPU minutes measured before it lands; R18 stays open with its figure
+     - the layout build test of R34: about 19 CPU seconds (``make test``, nine runs)
+     - open, with R18
+   * - R33
+     - The flow cannot give the decimator's area and current budgets as written
+     - medium
+     - (plan) 0.02 mm^2 is a cell-area budget; the VDDD current at tt from OpenSTA with the
+       routed netlist, its SPEF and a VCD of the bench
+     - nothing yet: the decimator is not built
+     - open; pending row pumod_sinc3
+   * - R34
+     - Layout builds that run at the same time delete each other's PCell module file in the
+       shared temporary folder, so a planted fault's build can stop at random
+     - high
+     - Each KLayout run of the Makefile gets a temporary folder of its own (``mktemp -d``),
+       removed after it
+     - ``tests/test_layout_build.py``: six builds at once under one TMPDIR, five rounds,
+       every GDS written and the shared folder left empty; it failed in each of three runs
+       on a clone of ee9f60b and passed in each of nine with the change
+     - met
+   * - R35
+     - The chopper fault takes most of CI's fault time: it reruns the offset row's five
+       mismatch samples, about 13 minutes each
+     - low
+     - (proposed) aim the fault chop_output_phase at the stab bench
+     - nothing yet: the fault still reruns the offset row's five samples
+     - open
    * - N1
      - The model's peak SNDR is under the 76 dB row: the OTA's white noise, sampled over the
        closed loop's bandwidth and referred with the coefficient of 1/2, is about 28 times

@@ -175,7 +175,8 @@ from `signoff run` is signed off; SIGNOFF OPEN means that every failing item sta
 `signoff/pending` with its reason.
 
 On a machine with those tools and nothing else set up, a clean clone needs two commands. The
-tests of the measurement code:
+tests of the measurement code and of the layout build (six builds at once, each in a
+temporary folder of its own):
 
     make test
 
@@ -303,7 +304,7 @@ configuration at the corner given; the others name their bench of `signoff/pumod
 | scripts/ | the writer of the controller's SPICE gate netlist; `crossings.py`, the crossings run of section 8; `ctrl_bench.sh` and `ctrl_flow.sh`, the controller's command benches; `plots.py`, the datasheet's plots |
 | benches/ | ngspice decks; `benches/model/` holds the model bench's block decks, `benches/outside/` the configurations of the runs outside CI (crossings, convert at -0.25 and 0 FS) |
 | pumod/ | measurement code: raw-file reader, edges, ones density, settling, clock gaps, the block runs and the model bench, sinc3 and SNDR |
-| tests/ | tests of the measurement code; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
+| tests/ | tests of the measurement code and of the layout build (`test_layout_build.py`); `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
 | signoff/ | the sign-off configurations (`pumod.toml`, the whole modulator; `pumod_int.toml`, the drawn integrator), the locked limits and the pending list |
 | doc/ | the datasheet, design notes, the design review with its coverage, and the plots |
 | requirements.txt | the Python packages that `make venv` installs |

@@ -115,7 +115,8 @@ instead of the estimate, and the boost capacitor is 200 fF (section 8, L1).
 ## 8. Drawn cells (layout/pumod_int.py, pumod_ota.py, pumod_bootsw.py, pumod_clkgen.py, pumod_bias.py)
 
 Failures met while drawing the integrator, each found on the extracted netlist with the
-settle bench of `signoff/pumod_int.toml` or the switch bench, and the fix now drawn.
+settle bench of `signoff/pumod_int.toml` or the switch bench, and the fix now drawn; L13 is a
+failure of the layout build itself.
 
 | # | failure | cause | fix |
 |---|---|---|---|
@@ -131,6 +132,7 @@ settle bench of `signoff/pumod_int.toml` or the switch bench, and the fix now dr
 | L10 | Once the clock generator was drawn, the settle bench lost the 20 fF route of each clock phase | The estimate stood inside the clock generator's schematic, which a drawn cell may not hold | The route estimates of the level above (as in `cells/pumod.spice`) stand in the settle bench |
 | L11 | The first DRC of the OTA with fewer fingers (S14) failed Cnt.b (contact spacing, 0.18 um) at four places, on the top and bottom edges of the tap rings of the tail's row and of the sinks' row (then drawn with 10 um fingers, A10) | The ring's contacts along an edge stopped only at the ring's inner corner, so the last one could lie 0.12 to 0.16 um from the corner contact, depending on the ring's length; the old lengths happened to clear it | The script stops 0.34 um (centre to centre) short of the corner contact: DRC clean, LVS matched |
 | L12 | After S14, OUTP carried 151.5 fF of extracted wiring against 147.2 fF on OUTN (146.5 and 147.3 fF before) | The integrator's script gives the OTA's side exits in the order of the port trunks' lengths; PD's trunk grew from 71.7 to 97.2 um and passed OUTP's, so OUTP lost the outermost slot on its side and gained a second VSS shield, while OUTN kept the outermost slot on the other side | The outputs take the outermost slots on both sides whatever the other trunks' lengths (`layout/pumod_int.py`): 146.5 and 147.3 fF |
+| L13 | In a CI run on a clean clone of ee9f60b (design review, R34) the planted fault no_startup's build of the bias stopped with FileNotFoundError while another fault's copy built its layout, and the fault counted as an error: SIGNOFF FAIL | IHP's PCell library writes each preprocessed module to a fixed name in the temporary folder and deletes it after the import; every KLayout run shared TMPDIR=/tmp | Each KLayout run of the Makefile gets a temporary folder of its own (`mktemp -d`), removed after it; `tests/test_layout_build.py` builds six copies at once, five rounds: it failed in each of three runs on a clone of ee9f60b and passed in each of nine with the fix |
 
 ## 9. CI time (review finding R18)
 
