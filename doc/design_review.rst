@@ -20,7 +20,8 @@ the plan, the first cut or the drawn core, except where its status says otherwis
 This is the one review table of the project. For each finding it gives the case in brief,
 its severity, the fix, the test or run that covers it now with its figures, and its status;
 a finding that nothing covers yet says so plainly. The figures are those of the CI run named
-in the README, section 1 (002fab7), unless a row names another run.
+in the README, section 1 (28473fb; the same figures to the last printed digit as on 002fab7),
+unless a row names another run.
 
 2. Findings
 ===========
@@ -172,10 +173,12 @@ in the README, section 1 (002fab7), unless a row names another run.
        chgtol 1e-13, reltol 2e-3, a 10 ns maximum step, sparser corners, an RC-stage clock
        generator and a Johnson release count were tried and taken back (design notes,
        sections 3 and 9)
-     - README, section 5: 82.0 minutes of wall time on 8 cores and 385 CPU minutes in the CI
-       run on 002fab7 (convert runs of 29 to 34 minutes each), against 78.0 minutes and 546
-       CPU minutes on 20c876a; the cause of the shorter convert runs was not examined
-     - open: over 200 CPU minutes
+     - README, section 5: 114.5 minutes of wall time on 8 cores and 547 CPU minutes in the CI
+       run on 28473fb (convert runs of 43 to 50 minutes each, the same decks and figures as
+       002fab7), 82.0 minutes and 385 CPU minutes on 002fab7 (convert runs of 29 to 34
+       minutes), 78.0 minutes and 546 CPU minutes on 20c876a; the cause of either change in
+       run time was not examined
+     - open: over 200 CPU minutes, and 5.5 minutes to spare of 120 in the last run
    * - R19
      - The settle bench runs twice, on the same extraction in both configurations
      - low

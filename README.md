@@ -28,9 +28,13 @@ on-chip sinc3 decimator, later work of the specification, which is not built, wi
 rows (its bench, reset test and stock-flow run). The datasheet is `doc/datasheet.md`.
 
 The table is the specification table of `signoff/pumod.toml` in the CI run of 2026-12-25 on
-a clean clone of commit 002fab7 (`.ci/run` with an empty HOME, 8 cores, the shared lock
-beside the clone; 82.0 minutes of wall time, 385 CPU minutes), which ended SIGNOFF OPEN for
-`signoff/pumod.toml` and SIGNOFF PASS for `signoff/pumod_int.toml`, exit 0. Of the six
+a clean clone of commit 28473fb (`.ci/run` with an empty HOME, 8 cores, the shared lock
+beside the clone; 114.5 minutes of wall time, 547 CPU minutes, section 5), which ended
+SIGNOFF OPEN for `signoff/pumod.toml` and SIGNOFF PASS for `signoff/pumod_int.toml`, exit 0.
+Every figure in it is the same to the last printed digit as in the CI run of the same day on
+002fab7 (82.0 minutes, 385 CPU minutes), which the other sections name; 28473fb adds the
+decimator's five rows, not measured since the decimator is not built, and gives each layout
+build a temporary folder of its own (design review, R34). In both runs, of the six
 planted faults five were caught: chop_output_phase by the offset row (20.4 to 74.3 mV),
 ota_pair_width_sndr by the resolution row (41.2 dB at ss 125 C), no_startup, ctrl_dvalid_early
 and, in the drawn cells, int_ci_swapped by LVS; ota_pair_width is the listed miss. The CI run
@@ -72,6 +76,11 @@ that drives the bench); every bench runs the extraction of each drawn cell it in
 | Controller: violations after detailed routing in the stock sg13g2 flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Controller: worst setup slack at the slow and fast corners, 5 % derate | at least 0 | 155.3 | ns | tt | 155.3 | 155.3 | met |
 | Controller: worst hold slack at the slow and fast corners, 5 % derate | at least 0 | 0.1221 | ns | tt | 0.1221 | 0.1221 | met |
+| Decimator: flagged words that differ from the reference sinc3, words missing and strobes extra, in the self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
+| Decimator: outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| Decimator: violations after detailed routing in the stock sg13g2 flow | at most 0 |  |  |  |  |  | not measured |
+| Decimator: worst setup slack at the slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| Decimator: worst hold slack at the slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Sampling switch: worst bootstrapped on-resistance over 0.3 to 0.9 V input | at most 1000 | 814.74 | Ohm | ss | 580.9 | 814.74 | met on the schematic |
 | OTA: DC gain with the outputs 0.3 V per side off the common mode | at least 50 | 43.401 | dB | ss temp=125 | 43.401 | 70.314 | missed on the schematic |
 | Power-up: DVALID stays low through a 10 us supply ramp with PD high | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
@@ -191,7 +200,7 @@ system's packages, where pip finds or installs the pinned packages of `requireme
 datasheet's plots); the controller's gate
 netlist under `build/ctrl`; and the drawn cells under `build/layout` (KLayout's Python,
 `$PYTHON_EXE`, with IHP's PCells). The convert run takes 30 minutes on one
-core in the CI run of section 1 and prints `ones_density` (0.625 at tt, section 1) with the mean supply current `idd_ua`.
+core in the CI run on 002fab7 (46 minutes at tt in the run on 28473fb, section 5) and prints `ones_density` (0.625 at tt, section 1) with the mean supply current `idd_ua`.
 
 Other targets: `make all` (everything above), `make layout`, `make wake`, `make settle`,
 `make stab`, `make start`, `make switch`, `make powerup`, `make clkgap`, `make offset` (one bench at tt; offset in its five mismatch samples),
@@ -210,10 +219,10 @@ raw files. Every input comes through a real source impedance (inputs 1 kOhm, ref
 100 Ohm, CLK and PD 50 Ohm with 1 ns edges), and DOUT and DVALID are loaded with 20 fF.
 
 The benches of `signoff/pumod.toml` are listed below with what they run and the wall time of
-one run at tt in the CI run named in section 1 (from the times of the first and last files
-that the run wrote in its folder), one ngspice thread a run, with eight runs sharing the 8
-cores of this build machine. Every bench that instantiates the integrator runs
-its extraction.
+one run at tt in the CI run on 002fab7 (from the times of the first and last files that the
+run wrote in its folder; section 5 gives the slower run on 28473fb), one ngspice thread a
+run, with eight runs sharing the 8 cores of this build machine. Every bench that
+instantiates the integrator runs its extraction.
 
 | bench | what it runs | figures | time at tt |
 |---|---|---|---|
@@ -242,8 +251,18 @@ The settle bench (gear at reltol 1e-4, a 1 ns maximum step and step-control corn
 apart through each 1 ns edge of its sources and the 8 ns after it) runs in
 `signoff/pumod_int.toml` alone, on the drawn integrator (section 9).
 
-The CI run named in section 1 took 82.0 minutes of wall time on 8 cores and 385 CPU minutes
-in all (user and system time of `.ci/run` and everything it started, from `/usr/bin/time`):
+The CI run on 28473fb named in section 1 took 114.5 minutes of wall time on 8 cores and 547
+CPU minutes in all (user and system time of `.ci/run` and everything it started, from
+`/usr/bin/time`): 62 minutes for the rows of `signoff/pumod.toml`, 46 for its planted faults
+and about 5 for `signoff/pumod_int.toml`. Its decks are those of 002fab7 and its figures the
+same to the last printed digit, but every long run took about 1.4 times as long: the eight
+convert runs 43 to 50 minutes each, the wake runs 8 to 9 and the offset row's clean samples 8
+to 9 (6.2 to 6.3 on 002fab7), and the fault chop_output_phase's samples 8 to 19. The layout
+build test that 28473fb adds takes about 4 s and 19 CPU seconds. Why the runs were slower was
+not examined; the machine read 8 cores, one thread a core, and no other run of this project
+was started during it. That leaves 5.5 minutes of the 120.
+
+The CI run on 002fab7 took 82.0 minutes of wall time on 8 cores and 385 CPU minutes:
 43 minutes for the rows of `signoff/pumod.toml`, 34 for its planted faults and 4 for
 `signoff/pumod_int.toml`. The eight convert runs took 29 to 34 minutes each. The planted fault
 chop_output_phase reruns the offset row's five mismatch samples, two at a time, and they took
@@ -255,8 +274,9 @@ minutes each, and the CI run on 9590164 73.2 minutes and 529 CPU minutes. The co
 step control is the same in all of them and the chopper adds eight transistors to the first
 OTA; why the convert runs took about half as long since the chopper was not examined, so the
 drop in CPU minutes is not claimed for the design. This build machine reads 8 cores
-(`nproc`), so CI finishes within 120 minutes; 385 CPU minutes are still far over the 200 that
-review finding R18 asks for, and a 2-core machine of this speed would need at least 3.2 hours.
+(`nproc`), so CI has finished within 120 minutes, the last time with 5.5 minutes to spare;
+385 to 547 CPU minutes are far over the 200 that review finding R18 asks for, and a 2-core
+machine of this speed would need at least 3.2 to 4.6 hours.
 Tried and taken back (design notes, sections 3 and 9): chgtol 1e-13, which once moved the
 controller two stages on one clock edge; a 10 ns maximum step and reltol 2e-3, each of which
 changed a ones density; corners 0.5 ns apart after each clock edge, which stopped at the first
@@ -332,7 +352,7 @@ modulator). The command is
 which runs `scripts/crossings.py`, three runs at a time, and prints the table below. Each
 figure is held to its row of `signoff/pumod.toml`, and the settle figure to the drawn
 integrator's row. The run was made on 2026-12-25 from 07:30 to 07:40 UTC on a clean clone of
-commit 002fab7, the commit of section 1, with six runs at a time (`make crossings
+commit 002fab7, whose CI run gave the figures of section 1, with six runs at a time (`make crossings
 CROSSINGS_JOBS=6`), after its CI run. Its figures are those of the crossings run on a5651de
 (05:42 to 05:51 UTC, beside that commit's CI run) to the last printed digit; only the chop lag
 row's limit differs. Every bench that
